@@ -1,0 +1,257 @@
+dacmatch: DAC1 and DAC2 gain with the trim on DAC2
+
+.include ../spice/dac_unit.spice
+.include ../spice/trim.spice
+
+.param vref=0.6 sweep=0
+.param tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 tb5=0
+
+* supplies and references
+vdd vdd 0 {vdd}
+vref vref 0 {vref}
+vrefh vrefh 0 {vref/2}
+vcmi vcmi 0 {vref/2}
+vsweep sweepflag 0 {sweep}
+
+* Instrument: the top plates sit on sources at VCMI, a virtual ground. Each
+* source current is integrated on an ideal 1 pF (1 V is 1 pC) with the
+* simulator's own integration formula, so that the charge balance is exact
+* whatever the time step.
+vt1p top1p 0 {vref/2}
+fq1p 0 q1p vt1p 1
+cq1p q1p 0 1p
+vt1n top1n 0 {vref/2}
+fq1n 0 q1n vt1n 1
+cq1n q1n 0 1p
+vt2p top2p 0 {vref/2}
+fq2p 0 q2p vt2p 1
+cq2p q2p 0 1p
+vt2n top2n 0 {vref/2}
+fq2n 0 q2n vt2n 1
+cq2n q2n 0 1p
+
+* phases of a 40 ns cycle in place of the clock generator
+vp1 p1 0 pulse({vdd} 0 17n 0.1n 0.1n 23.8n 40n)
+vp1b p1b 0 pulse(0 {vdd} 17n 0.1n 0.1n 23.8n 40n)
+vp2d p2d 0 pulse(0 {vdd} 19n 0.1n 0.1n 17.8n 40n)
+vp2db p2db 0 pulse({vdd} 0 19n 0.1n 0.1n 17.8n 40n)
+
+* code 0 in the first cycle, code 7 in the second
+vsel sel 0 pwl(0 0 40n 0 40.1n {vdd})
+
+* trim pins
+vtrim0 trim0 0 {tb0*vdd}
+vtrim1 trim1 0 {tb1*vdd}
+vtrim2 trim2 0 {tb2*vdd}
+vtrim3 trim3 0 {tb3*vdd}
+vtrim4 trim4 0 {tb4*vdd}
+vtrim5 trim5 0 {tb5*vdd}
+
+* DAC1
+xd1_0 top1p top1n b1p0 b1n0 sel p2d p2db vref vrefh vdd 0 dac_unit
+xd1_1 top1p top1n b1p1 b1n1 sel p2d p2db vref vrefh vdd 0 dac_unit
+xd1_2 top1p top1n b1p2 b1n2 sel p2d p2db vref vrefh vdd 0 dac_unit
+xd1_3 top1p top1n b1p3 b1n3 sel p2d p2db vref vrefh vdd 0 dac_unit
+xd1_4 top1p top1n b1p4 b1n4 sel p2d p2db vref vrefh vdd 0 dac_unit
+xd1_5 top1p top1n b1p5 b1n5 sel p2d p2db vref vrefh vdd 0 dac_unit
+xd1_6 top1p top1n b1p6 b1n6 sel p2d p2db vref vrefh vdd 0 dac_unit
+
+* DAC2 with its trim
+xd2_0 top2p top2n b2p0 b2n0 sel p2d p2db vref vrefh vdd 0 dac_unit
+xd2_1 top2p top2n b2p1 b2n1 sel p2d p2db vref vrefh vdd 0 dac_unit
+xd2_2 top2p top2n b2p2 b2n2 sel p2d p2db vref vrefh vdd 0 dac_unit
+xd2_3 top2p top2n b2p3 b2n3 sel p2d p2db vref vrefh vdd 0 dac_unit
+xd2_4 top2p top2n b2p4 b2n4 sel p2d p2db vref vrefh vdd 0 dac_unit
+xd2_5 top2p top2n b2p5 b2n5 sel p2d p2db vref vrefh vdd 0 dac_unit
+xd2_6 top2p top2n b2p6 b2n6 sel p2d p2db vref vrefh vdd 0 dac_unit
+xtrim top2p top2n b2p0 b2p1 b2p2 b2p3 b2p4 b2p5 b2p6 b2n0 b2n1 b2n2 b2n3 b2n4 b2n5 b2n6
++ trim0 trim1 trim2 trim3 trim4 trim5 p1 p1b vrefh vcmi vdd 0 trim
+
+.control
+set num_threads=1
+save q1p q1n q2p q2n sweepflag
+
+* The trim code is signed: T5 high and a magnitude for negative codes. Each
+* pass measures one code. Mode 0 is the search from code 0, mode 1 the reach
+* at -31 and +31, mode 2 the sweep over every code, and mode 3 ends.
+set mode = 0
+set code = 0
+set step = 0.035
+set measured = 0
+set best_code = 0
+set best_error = 1e9
+set last_error = 0
+set error_0 = 0
+set error_plus = 1e9
+set error_minus = -1e9
+set largest_step = 0
+set sweep = 0
+set gain_1 = 0
+set gain_2 = 0
+set failed = 0
+
+while $mode < 3
+  * trim pins of the code
+  let magnitude = abs($code)
+  let b4 = floor(magnitude/16)
+  let rest = magnitude - 16*b4
+  let b3 = floor(rest/8)
+  let rest = rest - 8*b3
+  let b2 = floor(rest/4)
+  let rest = rest - 4*b2
+  let b1 = floor(rest/2)
+  let b0 = rest - 2*b1
+  let b5 = 0
+  if $code < 0
+    let b5 = 1
+  end
+  alterparam tb0 = $&b0
+  alterparam tb1 = $&b1
+  alterparam tb2 = $&b2
+  alterparam tb3 = $&b3
+  alterparam tb4 = $&b4
+  alterparam tb5 = $&b5
+  reset
+
+  * charge of each DAC over P2, code 0 then code 7
+  tran 0.5n 80n
+  let charge_1 = v(q1p) - v(q1n)
+  let charge_2 = v(q2p) - v(q2n)
+  let start_10 = 1e30
+  let end_10 = 1e30
+  let start_17 = 1e30
+  let end_17 = 1e30
+  let start_20 = 1e30
+  let end_20 = 1e30
+  let start_27 = 1e30
+  let end_27 = 1e30
+  meas tran start_10 find charge_1 at=18n
+  meas tran end_10 find charge_1 at=36.5n
+  meas tran start_17 find charge_1 at=58n
+  meas tran end_17 find charge_1 at=76.5n
+  meas tran start_20 find charge_2 at=18n
+  meas tran end_20 find charge_2 at=36.5n
+  meas tran start_27 find charge_2 at=58n
+  meas tran end_27 find charge_2 at=76.5n
+  let g1 = (end_17 - start_17) - (end_10 - start_10)
+  let g2 = (end_27 - start_27) - (end_20 - start_20)
+  let error = 100*(g2/g1 - 1)
+  if abs(g1) > 1e3 | abs(g2) > 1e3 | g1 < 0.1
+    set failed = 1
+    break
+  end
+  let error_abs = abs(error)
+  let sweep_flag = v(sweepflag)[0]
+  if $measured = 0
+    set gain_1 = "$&g1"
+    set gain_2 = "$&g2"
+    set error_0 = "$&error"
+    set sweep = "$&sweep_flag"
+    if $sweep > 0.5
+      set mode = 2
+    end
+  end
+  let measured = $measured + 1
+  set measured = "$&measured"
+  if error_abs < $best_error
+    set best_error = "$&error_abs"
+    set best_code = $code
+  end
+  if $code = 31
+    set error_plus = "$&error"
+  end
+  if $code = -31
+    set error_minus = "$&error"
+  end
+
+  * next code
+  if $mode = 0
+    if $measured = 1
+      * first jump by the nominal step
+      let next = floor(-error/$step + 0.5)
+    else
+      * then sign-sign, one code a time, until the error changes sign
+      let next = $code - 1
+      if error < 0
+        let next = $code + 1
+      end
+      if error*$last_error < 0 | $measured > 10
+        let next = 99
+      end
+    end
+    if abs(next) > 31
+      let next = 31*next/abs(next)
+    end
+    if next = $code | $measured > 10 | error*$last_error < 0
+      set mode = 1
+      let next = 31
+      if $error_plus < 1e8
+        let next = -31
+      end
+    end
+    set code = "$&next"
+    set last_error = "$&error"
+  else
+    if $mode = 1
+      if $error_plus > 1e8
+        set code = 31
+      else
+        if $error_minus < -1e8
+          set code = -31
+        else
+          set mode = 3
+        end
+      end
+    else
+      * sweep from -31 upward
+      if $measured > 1
+        let rise = abs(error - $last_error)
+        if rise > $largest_step
+          set largest_step = "$&rise"
+        end
+      end
+      set last_error = "$&error"
+      if $measured = 1
+        set code = -31
+      else
+        let next = $code + 1
+        set code = "$&next"
+        if $code > 31
+          set mode = 3
+        end
+      end
+    end
+  end
+end
+
+* figures, failing ones when a run measured nothing
+if $failed = 1
+  echo "gain_mismatch_pct = 100"
+else
+  let dac1_gain_pc = $gain_1
+  let dac2_gain_pc = $gain_2
+  let untrimmed_mismatch_pct = abs($error_0)
+  let gain_mismatch_pct = $best_error
+  let trim_code = $best_code
+  let reach_plus = $error_plus - $error_0
+  let reach_minus = $error_0 - $error_minus
+  let trim_range_pct = reach_plus
+  if reach_minus < reach_plus
+    let trim_range_pct = reach_minus
+  end
+  let trim_runs = $measured
+  echo "dac1_gain_pc = $&dac1_gain_pc"
+  echo "dac2_gain_pc = $&dac2_gain_pc"
+  echo "untrimmed_mismatch_pct = $&untrimmed_mismatch_pct"
+  echo "trim_code = $&trim_code"
+  echo "gain_mismatch_pct = $&gain_mismatch_pct"
+  echo "trim_range_pct = $&trim_range_pct"
+  echo "trim_runs = $&trim_runs"
+  if $sweep > 0.5
+    let trim_step_pct = $largest_step
+    echo "trim_step_pct = $&trim_step_pct"
+  end
+end
+.endc
+
+.end

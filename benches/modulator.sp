@@ -1,0 +1,72 @@
+fogquadsdm whole modulator, 16 warm-up and 256 measured clocks, -6 dBFS complex tone on bin 65
+
+.include ../spice/fogquadsdm.spice
+
+* Tone on bin 65 of 256 at fs = 16 MHz, phase zero at the first measured sample.
+* The first measured sample is the P1E falling edge of clock 16, nominally 36.8 ns
+* after that clock's start (CLK rises 5 ns into each period and P1E falls just after CLK).
+.param fs=16e6 nbin=65 nrec=256 nwarm=16
+.param fin={nbin*fs/nrec} tsample0={nwarm/fs+36.8e-9}
+.param amp=0.15 phase0={-360*fin*tsample0}
+
+* supply, reference and enable
+vdd vdd 0 {vdd}
+vref_source vref_ideal 0 {vref}
+rref vref_ideal vref 5
+cref vref 0 10n
+ven en 0 {vdd}
+
+* trim at mid code, no magnitude bit set
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrim5 trim5 0 0
+
+* 16 MHz clock with 0.2 ns edges through the bench driver's 50 ohm
+vclk clk_ideal 0 pulse(0 {vdd} 5n 0.2n 0.2n 31.05n 62.5n)
+rclk clk_ideal clk 50
+
+* mixer outputs, 500 ohm each, common mode 0.6 V
+vinip inip_ideal 0 sin(0.6 {amp} {fin} 0 0 {phase0+90})
+vinin inin_ideal 0 sin(0.6 {amp} {fin} 0 0 {phase0+270})
+vinqp inqp_ideal 0 sin(0.6 {amp} {fin} 0 0 {phase0})
+vinqn inqn_ideal 0 sin(0.6 {amp} {fin} 0 0 {phase0+180})
+rinip inip_ideal inip 500
+rinin inin_ideal inin 500
+rinqp inqp_ideal inqp 500
+rinqn inqn_ideal inqn 500
+
+xdut vdd 0 vref clk en inip inin inqp inqn trim0 trim1 trim2 trim3 trim4 trim5
++ douti0 douti1 douti2 doutq0 doutq1 doutq2 fogquadsdm
+
+* output pins drive a pad-sized load
+cdouti0 douti0 0 50f
+cdouti1 douti1 0 50f
+cdouti2 douti2 0 50f
+cdoutq0 doutq0 0 50f
+cdoutq1 doutq1 0 50f
+cdoutq2 doutq2 0 50f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(douti0) v(douti1) v(douti2) v(doutq0) v(doutq1) v(doutq2) v(clk) v(vdd) i(vdd)
++ v(xdut.p1e) v(xdut.sumip) v(xdut.sumin) v(xdut.sumqp) v(xdut.sumqn)
++ v(xdut.r1ip) v(xdut.r1in) v(xdut.r7ip) v(xdut.r7in) v(xdut.r1qp) v(xdut.r1qn) v(xdut.r7qp) v(xdut.r7qn)
++ v(xdut.s1ip) v(xdut.s1in) v(xdut.s1qp) v(xdut.s1qn) v(xdut.vcmi)
+tran 0.1n 17.12u
+rusage totiter
+rusage trantime
+
+* supply power over the measured clocks
+let supply_power = -v(vdd)*i(vdd)
+meas tran power_w avg supply_power from=1.005u to=17.005u
+let power_mw = power_w*1000
+echo "power_mw = $&power_mw"
+
+wrdata modulator.txt v(douti0) v(douti1) v(douti2) v(doutq0) v(doutq1) v(doutq2) v(clk) v(xdut.p1e) v(xdut.sumip) v(xdut.sumin) v(xdut.sumqp) v(xdut.sumqn) v(xdut.r1ip) v(xdut.r1in) v(xdut.r7ip) v(xdut.r7in) v(xdut.r1qp) v(xdut.r1qn) v(xdut.r7qp) v(xdut.r7qn) v(xdut.s1ip) v(xdut.s1in) v(xdut.s1qp) v(xdut.s1qn) v(xdut.vcmi)
+.endc
+.end

@@ -1,0 +1,98 @@
+"""Spectrum, overload and cost figures of the whole-modulator run."""
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from fogquadsdm import spectrum  # noqa: E402
+
+WARMUP = 16
+RECORD = 256
+TONE_BIN = 65
+PERIOD = 62.5e-9
+# DOUT is registered at the next P1 rising edge, about 34 ns after the decision,
+# so it is read just before the following decision.
+READ_DELAY = 55e-9
+
+
+def falling_edges(time, wave, level):
+    above = wave > level
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (wave[index] - level) / (wave[index] - wave[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample(time, wave, at):
+    return np.interp(at, time, wave)
+
+
+def cost_figures(log_text):
+    figures = {}
+    match = re.search(r"Total iterations\s*=\s*([0-9]+)", log_text, re.IGNORECASE)
+    if match:
+        figures["newton_iterations"] = int(match.group(1))
+    match = re.search(r"Transient time\s*=\s*([0-9.eE+-]+)", log_text, re.IGNORECASE)
+    if match:
+        figures["transient_cpu_s"] = float(match.group(1))
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    columns = ["time", "v(clk)", "v(xdut.p1e)", "v(xdut.vcmi)"]
+    columns += [f"v(dout{path}{bit})" for path in "iq" for bit in range(3)]
+    columns += [f"v(xdut.{node}{path}{side})" for node in ("sum", "r1", "r7", "s1") for path in "iq" for side in "pn"]
+    record = spectrum.read_record(os.path.join(folder, "modulator.txt"), columns, minimum=1000)
+    time = record["time"]
+    vdd = float(np.max(record["v(clk)"]))
+    threshold = vdd / 2
+
+    decisions = falling_edges(time, record["v(xdut.p1e)"], threshold)
+    decisions = decisions[WARMUP:WARMUP + RECORD]
+    if len(decisions) < RECORD:
+        raise SystemExit(f"only {len(decisions)} decisions after warm-up, {RECORD} needed")
+    read_times = decisions + READ_DELAY
+    if read_times[-1] > time[-1]:
+        raise SystemExit("the run ends before the last code is registered")
+
+    codes = {}
+    for path in ("i", "q"):
+        bits = [sample(time, record[f"v(dout{path}{bit})"], read_times) > threshold for bit in range(3)]
+        codes[path] = bits[0] * 1 + bits[1] * 2 + bits[2] * 4
+
+    # quantizer input in full-scale units, from the sum node and the outer thresholds
+    before = decisions - 0.1e-9
+    quantizer_input = {}
+    for path in ("i", "q"):
+        total = sample(time, record[f"v(xdut.sum{path}p)"] - record[f"v(xdut.sum{path}n)"], before)
+        span = sample(time, (record[f"v(xdut.r7{path}p)"] - record[f"v(xdut.r7{path}n)"])
+                      - (record[f"v(xdut.r1{path}p)"] - record[f"v(xdut.r1{path}n)"]), before)
+        quantizer_input[path] = total / (span * 7 / 12)
+
+    # summing-node common mode in the middle of each transfer phase
+    transfer = decisions + 25e-9
+    shift = 0.0
+    for path in ("i", "q"):
+        common = sample(time, (record[f"v(xdut.s1{path}p)"] + record[f"v(xdut.s1{path}n)"]) / 2
+                        - record["v(xdut.vcmi)"], transfer)
+        shift = max(shift, float(np.max(np.abs(common))))
+
+    figures = spectrum.measure_codes(codes["i"], codes["q"], TONE_BIN)
+    figures["summing_cm_shift_mv"] = shift * 1e3
+    figures["overload_count"] = spectrum.overload_count(quantizer_input["i"]) + spectrum.overload_count(quantizer_input["q"])
+
+    log_path = os.path.join(folder, "run.log")
+    if os.path.exists(log_path):
+        with open(log_path) as log:
+            figures.update(cost_figures(log.read()))
+
+    np.savetxt(os.path.join(folder, "codes.txt"), np.column_stack([codes["i"], codes["q"]]), fmt="%d",
+               header="douti doutq")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,109 @@
+First integrator settling at the modulator's own edges
+
+* Supplies, references and the inputs from the outside world
+* VCMI, VREFH and the 10 uA references stand in for the bias block.
+vsupply vdd 0 {vdd}
+vreference vref 0 {vref}
+vcommon vcmi 0 {vref/2}
+vhalf vrefh 0 {vref/2}
+ibias1i ib1i 0 10u
+ibias1q ib1q 0 10u
+ibias2i ib2i 0 10u
+
+* 16 MHz clock through the clock generator
+vclock clk 0 pulse(0 {vdd} 0 0.1n 0.1n 31.15n 62.5n)
+xclock clk p1 p1b p1d p1db p1e p1eb p1ed p1edb p2 p2b p2d p2db vdd 0 clockgen
+
+* Integrators held discharged for ten clocks while the common-mode loops settle
+venb enb 0 pwl(0 {vdd} 634n {vdd} 634.1n 0)
+
+* I input through 500 ohm: -0.25 V, -0.1 V, then a step to +0.3 V differential
+* in the measured clock. The Q input rests at zero.
+vxp xp_source 0 pwl(0 {vref} 626n {vref} 626.1n {vref - 0.125} 688.5n {vref - 0.125} 688.6n {vref - 0.05} 751n {vref - 0.05} 751.1n {vref + 0.15})
+vxn xn_source 0 pwl(0 {vref} 626n {vref} 626.1n {vref + 0.125} 688.5n {vref + 0.125} 688.6n {vref + 0.05} 751n {vref + 0.05} 751.1n {vref - 0.15})
+rxp xp_source xip 500
+rxn xn_source xin 500
+vqp xq_source 0 {vref}
+rqp xq_source xqp 500
+rqn xq_source xqn 500
+
+* DAC selects, thermometer coded, and the swap, changing just after P1 rises
+* Codes (I, Q) are (1, 2), (3, 3) and (2, 5) in the last three clocks, so the
+* measured transfer moves the I output by about 0.56 V with input, cross,
+* damping and DAC charges all present.
+vsel1_0 sel1_0 0 pwl(0 {vdd})
+vsel1_1 sel1_1 0 pwl(0 {vdd} 634n {vdd} 634.1n 0 696.5n 0 696.6n {vdd})
+vsel1_2 sel1_2 0 pwl(0 {vdd} 634n {vdd} 634.1n 0 696.5n 0 696.6n {vdd} 759n {vdd} 759.1n 0 821.5n 0 821.6n {vdd})
+vsel1_3 sel1_3 0 pwl(0 0 821.5n 0 821.6n {vdd})
+vsel1_4 sel1_4 0 pwl(0 0 821.5n 0 821.6n {vdd})
+vsel1_5 sel1_5 0 pwl(0 0)
+vsel1_6 sel1_6 0 pwl(0 0)
+vsel2_0 sel2_0 0 pwl(0 {vdd})
+vsel2_1 sel2_1 0 pwl(0 {vdd})
+vsel2_2 sel2_2 0 pwl(0 {vdd} 634n {vdd} 634.1n 0 696.5n 0 696.6n {vdd} 821.5n {vdd} 821.6n 0)
+vsel2_3 sel2_3 0 pwl(0 {vdd} 634n {vdd} 634.1n 0 759n 0 759.1n {vdd} 821.5n {vdd} 821.6n 0)
+vsel2_4 sel2_4 0 pwl(0 0 759n 0 759.1n {vdd} 821.5n {vdd} 821.6n 0)
+vsel2_5 sel2_5 0 pwl(0 0)
+vsel2_6 sel2_6 0 pwl(0 0)
+vswap swap 0 pwl(0 0 71.5n 0 71.6n {vdd} 134n {vdd} 134.1n 0 196.5n 0 196.6n {vdd} 259n {vdd} 259.1n 0 321.5n 0 321.6n {vdd} 384n {vdd} 384.1n 0 446.5n 0 446.6n {vdd} 509n {vdd} 509.1n 0 571.5n 0 571.6n {vdd} 634n {vdd} 634.1n 0 696.5n 0 696.6n {vdd} 759n {vdd} 759.1n 0 821.5n 0 821.6n {vdd})
+
+* First stage, I path: the integrator and its core
+xint1i xip xin u1qn u1qp u1ip u1in s1ip s1in p1e p1eb p1ed p1edb p1 p1b p1d p1db
++ p2 p2b p2d p2db enb vcmi vdd 0 integrator stage=1
+xcore s1ip s1in u1ip u1in s1qp s1qn ib1i d2tp d2tn
++ d2b0p d2b1p d2b2p d2b3p d2b4p d2b5p d2b6p d2b0n d2b1n d2b2n d2b3n d2b4n d2b5n d2b6n
++ sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel2_0 sel2_1 sel2_2 sel2_3 sel2_4 sel2_5 sel2_6
++ swap p1 p1b p2 p2b p2d p2db vref vrefh vcmi vdd 0 integrator_core
+
+* First stage, Q path: supplies the cross charge and takes DAC2 when not swapped
+xint1q xqp xqn u1ip u1in u1qp u1qn s1qp s1qn p1e p1eb p1ed p1edb p1 p1b p1d p1db
++ p2 p2b p2d p2db enb vcmi vdd 0 integrator stage=1
+xota1q s1qp s1qn u1qp u1qn ib1q p1 p1b p2 p2b vref vdd 0 ota stage=1
+
+* Second stage, I path, as the load on the first stage's output
+xint2i u1ip u1in vref vref u2ip u2in s2ip s2in p1 p1b p1d p1db p1 p1b p1d p1db
++ p2 p2b p2d p2db enb vcmi vdd 0 integrator stage=2
+xota2i s2ip s2in u2ip u2in ib2i p1 p1b p2 p2b vref vdd 0 ota stage=2
+
+.option reltol=1e-4
+
+.control
+set num_threads=1
+save v(u1ip) v(u1in) v(u1qp) v(u1qn) v(p2) v(s1ip) v(s1in)
+tran 0.05n 830n 0 0.1n
+
+let output = v(u1ip) - v(u1in)
+let half_supply = {vdd}/2
+
+* Measured transfer: the P2 pulse of the thirteenth clock
+let p2_rise = -1
+let p2_fall = -1
+meas tran p2_rise when v(p2)=half_supply rise=1 from=770n
+meas tran p2_fall when v(p2)=half_supply fall=1 from=790n
+
+* Final value just before P2 falls, error band 0.2% of it
+let settle_ns = 1000
+let final_mv = 0
+let start_mv = 0
+let settled_at = -1
+if p2_fall > p2_rise
+  meas tran final find output at=$&p2_fall-0.3n
+  meas tran start find output at=$&p2_rise
+  let band = 0.002*abs(final)
+  let error = abs(output - final)
+  let error_over_band = error/band
+  meas tran settled_at when error_over_band=1 fall=last from=$&p2_rise to=$&p2_fall-0.3n
+  let final_mv = final*1e3
+  let start_mv = start*1e3
+end
+if settled_at > p2_rise
+  let settle_ns = (settled_at - p2_rise)*1e9
+end
+let step_mv = final_mv - start_mv
+
+echo settle_ns = $&settle_ns
+echo final_mv = $&final_mv
+echo step_mv = $&step_mv
+.endc
+
+.end

@@ -1,0 +1,159 @@
+Blocks and ports
+================
+
+Every analog block is a hand-written SPICE subcircuit in ``spice/``, one block a
+file, named as the subcircuit. Supplies are ``VDD`` and ``VSS``, the substrate is
+``VSS``, and every digital level swings between the two. The loop is built with
+b1 = b2 = 1, so each integrator has Cs = Cf = Cc = Cd (1.05 pF in stage 1, 250 fF
+in stage 2) and the adder weights are 1, 2 and 1.
+
+Loop equations
+--------------
+
+Differential voltages are taken P minus N. X is the input, U1 and U2 the stage
+outputs, and Y the DAC level VREF (2k - 7) / 7 for code k.
+
+.. code-block:: text
+
+   U1I(n+1) = -U1Q(n) + XI(n) - YI(n)      U1Q(n+1) = U1I(n) + XQ(n) - YQ(n)
+   U2I(n+1) = -U2Q(n) + U1I(n)             U2Q(n+1) = U2I(n) + U1Q(n)
+   VI = XI - 2 U1Q - U2I                   VQ = XQ + 2 U1I - U2Q
+
+Negative terms are made by crossing the P and N wires at the top level.
+
+Clock phases
+------------
+
+CLK is 16 MHz with 50% duty. The clock generator delays CLK by about 7 ns
+(CLKD) and builds non-overlapping P1 (CLKD high) and P2 (CLKD low) from it, so
+P1E can fall at the undelayed CLK falling edge, 7 ns ahead of P1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - rises
+     - falls
+     - used for
+   * - P1
+     - CLK rise + 8 ns
+     - CLK fall + 7.5 ns
+     - top plates of cross, damping, stage-2 input and DAC to VCMI; logic registers on its rising edge
+   * - P1D
+     - P1 + 0.5 ns
+     - P1 + 0.5 ns
+     - bottom plates that sample in P1
+   * - P1E
+     - with P1
+     - CLK fall
+     - stage-1 input top plates and the adder; comparators fire on its falling edge
+   * - P1ED
+     - P1E + 0.5 ns
+     - P1E + 0.5 ns
+     - stage-1 input bottom plates
+   * - P2
+     - P1 fall + 1 ns
+     - CLK rise + 7.5 ns
+     - charge transfer into every summing node
+   * - P2D
+     - P2 + 0.5 ns
+     - P2 + 0.5 ns
+     - DAC bottom-plate steps and transfer bottom plates
+
+Every phase comes with its complement (suffix B).
+
+Subcircuits
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - ports, in order
+   * - ``ota``
+     - ``INP INN OUTP OUTN IBIAS P1 P1B P2 P2B VCMO VDD VSS`` with parameter ``stage`` (1 or 2)
+   * - ``integrator``
+     - ``XP XN CP CN OUTP OUTN SUMP SUMN PS PSB PSD PSDB P1 P1B P1D P1DB P2 P2B P2D P2DB ENB VCMI VDD VSS`` with parameters for the capacitor sizes
+   * - ``integrator_core``
+     - ``SUMP SUMN OUTP OUTN SUMQP SUMQN IBIAS D2TP D2TN D2B0P D2B1P D2B2P D2B3P D2B4P D2B5P D2B6P D2B0N D2B1N D2B2N D2B3N D2B4N D2B5N D2B6N SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SWAP P1 P1B P2 P2B P2D P2DB VREF VREFH VCMI VDD VSS``
+   * - ``dac_unit``
+     - ``TOPP TOPN BOTP BOTN SEL P2D P2DB VREF VREFH VDD VSS``
+   * - ``trim``
+     - ``TOPP TOPN B0P B1P B2P B3P B4P B5P B6P B0N B1N B2N B3N B4N B5N B6N T0 T1 T2 T3 T4 T5 P1 P1B VREFH VCMI VDD VSS``
+   * - ``comparator``
+     - ``INP INN REFP REFN CLK OUT VDD VSS``
+   * - ``adder``
+     - ``XP XN AP AN BP BN SUMP SUMN R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N P1E P1EB P1ED P1EDB P2 P2B VREF VCMC VDD VSS``
+   * - ``clockgen``
+     - ``CLK P1 P1B P1D P1DB P1E P1EB P1ED P1EDB P2 P2B P2D P2DB VDD VSS``
+   * - ``bias``
+     - ``EN VREF IB1I IB1Q IB2I IB2Q VCMI VREFH VCMC VDD VSS``
+   * - ``rotation``
+     - ``P1 EN CI0 .. CI6 CQ0 .. CQ6 SEL1_0 .. SEL1_6 SEL2_0 .. SEL2_6 SWAP DOUTI0 DOUTI1 DOUTI2 DOUTQ0 DOUTQ1 DOUTQ2 VDD VSS``
+   * - ``fogquadsdm``
+     - ``VDD VSS VREF CLK EN INIP ININ INQP INQN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUTI0 DOUTI1 DOUTI2 DOUTQ0 DOUTQ1 DOUTQ2``
+
+Behaviour at the ports
+----------------------
+
+``ota``
+   Fully differential folded cascode with PMOS input and switched-capacitor
+   common-mode feedback that holds the output common mode at VCMO (VREF, 0.6 V).
+   The input common mode is 0.30 V. IBIAS sinks the reference current (10 uA
+   nominal) that the bias block draws from the OTA's own diode. OUTP falls when
+   INP rises.
+
+``integrator``
+   Capacitors and switches of one SC integrator, without its OTA. SUMP and
+   SUMN go to the OTA inputs and Cf joins SUMP to OUTP. The input branch
+   samples X on PS/PSD (P1E/P1ED in stage 1, P1/P1D in stage 2), the cross
+   branch samples C on P1/P1D, and the damping branch samples its own output
+   with P and N crossed, so that
+   OUT(n+1) = (Cc/Cf) C(n) + (Cs/Cf) X(n) - Q(n)/Cf, where Q is the
+   differential charge pushed into the summing nodes by any other branch (the
+   DAC). Each branch transfers in P2 by shorting its P and N bottom plates,
+   which carries no common-mode charge. ENB high discharges Cf.
+
+``dac_unit``
+   One unit pair, Cu = 150 fF (10 um square cap_cmim) per side. With P2D low
+   both bottom plates rest at VREFH. With P2D high, SEL high drives BOTP to
+   VREF and BOTN to VSS, and SEL low the reverse.
+
+``integrator_core``
+   The I-path stage-1 OTA with both 7-unit DAC arrays and the top-plate
+   switches. In P1 the DAC top plates rest at VCMI. In P2 DAC1 joins SUMP/SUMN
+   and DAC2 joins SUMQP/SUMQN when SWAP is low, and the other way round when
+   SWAP is high. DAC2's top plates and bottom plates are brought out for the
+   trim.
+
+``trim``
+   Node X on each side couples to DAC2's seven bottom plates through Cm (1.15 um
+   square cap_cmim) and is reset to VREFH in P1. Five binary magnitude
+   capacitors (1 to 16 Cm) hang from X, and each one's far plate goes to DAC2's
+   own top plate (T5 low), the opposite side's top plate (T5 high) or VCMI when
+   its bit is clear.
+
+``comparator``
+   StrongARM with differential-difference input and an SR latch. CLK high
+   evaluates (it is P1EB, so it fires on the falling edge of P1E). OUT is high
+   when INP - INN exceeds REFP - REFN, and holds through the reset phase.
+
+``adder``
+   Passive capacitive sum of one path. At the falling edge of P1E,
+   SUMP - SUMN = g (X + 2 A + B) with g set by the capacitor ratios, and
+   RjP - RjN = g VREF (2j - 8) / 7 for comparator j (j = 1 to 7).
+
+``clockgen``
+   Builds the phases in the table above from CLK.
+
+``bias``
+   Self-biased constant-gm reference (rppd) with start-up. EN low stops it and
+   every output current. IB1I, IB1Q, IB2I and IB2Q each sink 10 uA from an
+   OTA. VCMI and VREFH are 0.30 V from VREF, and VCMC is the comparator common
+   mode.
+
+``rotation``
+   The SystemVerilog rotation logic in ngspice through d_cosim, with its
+   bridges and CMOS output buffers. CIj and CQj are the comparator outputs,
+   SEL1_j and SEL2_j the element selects of DAC1 and DAC2, SWAP high while
+   DAC1 serves Q. Registers update on the rising edge of P1.

@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and
+who got only the requirements and the plan. They worked concrete cases by hand
+and with short Python models of the difference equations. A second reading of
+the plan added cases S1 to S3. Every case below held for the plan as it stood,
+and each was fixed in the plan before the circuits were drawn up.
+
+The last column names the bench or run that covers the case. Where that bench
+does not exist yet, or does not yet show the case, the entry says so, and the
+matching row or part stands on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At the slow corner the DAC code was valid only 4.5 to 5 ns into P2, and
+       with a feedback factor near 0.19 a 1.1 mS first-stage OTA settled to
+       0.2% in 29 to 33 ns against 28 ns. The DAC drivers also started on a
+       stale selection.
+     - high
+     - The comparators and the stage-1 input sample on an early phase P1E
+       that falls 7 ns before P1, so the code is valid before P2 rises and
+       every stage-1 charge moves from the same P2 edge. The stage-1 OTA is
+       sized for about 2 mS at slow.
+     - ``settling`` at every corner and at -40, 27 and 85 C, with all branches
+       switched at the modulator's own edges; ``modulator`` at slow.
+   * - R2
+     - Bottom plates that stepped from ground put 3.5 Cu VREF of
+       common-mode charge on each summing node every P2, lifting the OTA input
+       common mode by about 75 mV and leaving 0.085 V for the PMOS tail at
+       slow.
+     - high
+     - DAC bottom plates rest at VREF/2 and step to VREF or ground in opposite
+       directions. Every other branch transfers by shorting its P and N
+       bottom plates, so no branch carries common-mode charge.
+     - ``ota`` and ``settling`` biased as in the modulator; ``modulator``
+       prints ``summing_cm_shift_mv`` at every corner.
+   * - R3
+     - About 950 MOSFETs and some 45 switching instants a clock make one
+       whole-modulator corner cost 49 to 112 CPU minutes, so CI with planted
+       faults would exceed its time on a 2-core machine.
+     - high
+     - Iterations a clock and CPU time are measured as soon as the circuit
+       exists, and the budget is set from them. The run starts from a
+       converged operating point with the bias running. Every other CI run
+       stays under 60 CPU minutes in all.
+     - Recorded 32-clock and 272-clock figures and the CI time in the README.
+   * - R4
+     - A bias stuck at zero is within 5% of its own final value from t = 0,
+       and a failed crossing keeps an old value, so the start-up row could not
+       fail.
+     - high
+     - Start-up is measured against a reference current forced on at the same
+       corner and temperature. A final current more than 10% off, a missing
+       crossing or a failed measurement gives a failing figure. The bench uses
+       1 us and 100 us supply ramps and an EN toggle.
+     - ``bias``, and the tests of its measurement on a flat-zero trace and on a
+       trace that never settles.
+   * - R5
+     - The noise budget counted only the input and DAC branches. With the
+       cross and damping branches and the OTA it was 27 to 44 kT/Cs, which at
+       0.7 pF left 0.6 to 1 dB of margin at fast and 85 C.
+     - medium
+     - Cu = 150 fF and Cs = 1.05 pF, with the OTA current scaled to match. The
+       model injects the noise of every branch and the OTA's ``.noise``
+       estimate, labelled as an estimate.
+     - The model's noise breakdown at every corner. Not built yet.
+   * - R6
+     - Trim steps under 0.04% with a range of +-1% leave a narrow window for
+       the capacitance on the trim node. Two-way bit switches double the step,
+       and a 1.14 um square MIM is under the minimum area.
+     - medium
+     - Cm is a 1.15 um square MIM. Each magnitude bit has a neutral position
+       (VCMI), so the load on the trim node does not depend on the code.
+     - ``dacmatch`` code sweep at every corner, with the project's rows
+       ``trim_step`` and ``trim_range``.
+   * - R7
+     - EN released near a P1 edge could let swap, count and directions held in
+       separate registers slip by one cycle, which shapes element errors with
+       1 + j z^-1 and costs about 1.7 dB.
+     - medium
+     - EN is synchronised by two flops, and swap and both directions are
+       decoded from one 2-bit count.
+     - ``logic`` bench, every clock checked against the integer model, with EN
+       toggled at random phases.
+   * - R8
+     - The path from the SR latches to the DAC selects had 3 ns in the plan
+       but 37.5 ns in the usual constraints, and the transistor bench used
+       1 ns default bridge delays.
+     - medium
+     - Input delay from P1E falling and output delay to P2 rising on that path
+       in the SDC. Bridge delays in the transistor bench equal the flow's path
+       delay at the same corner.
+     - ``flow`` slack rows. Not built yet, so the bridge delays are an estimate
+       and say so.
+   * - R9
+     - A planted DAC2 unit 12% too large moved DAC2's gain by under 1%, which
+       the trim removes, so the fault could not fail a row.
+     - medium
+     - The fault draws one DAC2 unit a third too large, a 2.4% gain error
+       beyond the trim's reach.
+     - The ``[[fault]]`` entry with its expected figure. Not built yet.
+   * - R10
+     - Over 256 clocks a rectangular window lets out-of-band noise leak into
+       the band, so a perfect loop reads 40 to 60 dB depending on tone phase.
+     - medium
+     - Periodic Hann window, the tone bin plus and minus one as signal, tone
+       at phase zero shared by the transistor run and the model.
+     - Tests of the spectrum measurement with a shaped-noise record and a tone
+       at the image frequency.
+   * - R11
+     - The ideal loop over 8192 clocks gives 58.5 to 60.4 dB at -6 dBFS over
+       tone bins and phases, not the 60 dB of the linear model, which leaves
+       under 1.5 dB for every other error against 57 dB.
+     - high
+     - Every other error is held near -75 dB. The model's records use bin 2081
+       of 8192 at phase zero. The transistor rows over 256 clocks sit at 50 dB
+       (typical) and 46 dB (every corner).
+     - The model printing the ideal loop's SNDR beside its own. Not built yet.
+   * - S1
+     - A comparator offset sigma of 1/8 LSB adds 12/64 of the quantization
+       error power, -66.5 dB at bin 2081 instead of the budgeted -75 dB.
+       SNDR falls to 57.5 dB at bin 2081 and 56.9 dB at the worst tone bin and
+       phase.
+     - high
+     - The comparator offset sigma is held under 1/22 LSB at its input, which
+       gives -75 dB, and the comparators and adder attenuation are sized for
+       it.
+     - The project's comparator offset row, where the comparator bench exists.
+   * - S2
+     - Nothing failed on the trim's step and range. With 41 fF more wiring on
+       the trim node the range falls to 0.75%, and a part with 1% DAC mismatch
+       keeps 0.25% after trim while every row passes.
+     - medium
+     - ``dacmatch`` prints the worst step and the shorter reach of a code
+       sweep as figures with their own rows (step under 0.04%, reach at least
+       1%) at every corner.
+     - ``dacmatch``, rows ``trim_step`` and ``trim_range``.
+   * - S3
+     - The stability rows see only the stage-1 OTA. A stage-2 common-mode loop
+       with 25 degrees of margin would pass every row.
+     - medium
+     - The ``ota`` bench runs the stage-2 OTA with its own capacitors, feedback
+       factor and load, and reports the worse of the two stages in the
+       stability rows.
+     - ``ota``.

@@ -1,0 +1,1 @@
+"""Measurements for the fogquadsdm quadrature band-pass modulator."""

@@ -1,0 +1,104 @@
+* fogquadsdm top level
+.include bias.spice
+.include clockgen.spice
+.include integrator.spice
+.include integrator_core.spice
+.include ota.spice
+.include adder.spice
+.include comparator.spice
+.include trim.spice
+.include rotation.spice
+
+.subckt fogquadsdm VDD VSS VREF CLK EN INIP ININ INQP INQN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ DOUTI0 DOUTI1 DOUTI2 DOUTQ0 DOUTQ1 DOUTQ2
+
+* references and bias
+xbias EN VREF ib1i ib1q ib2i ib2q vcmi vrefh vcmc VDD VSS bias
+
+* clock phases
+xclock CLK p1 p1b p1d p1db p1e p1eb p1ed p1edb p2 p2b p2d p2db VDD VSS clockgen
+
+* integrator discharge while disabled
+xenbn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xenbp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* stage 1, I path: C = -U1Q, the core holds its OTA and both DACs
+xint1i INIP ININ u1qn u1qp u1ip u1in s1ip s1in p1e p1eb p1ed p1edb p1 p1b p1d p1db p2 p2b p2d p2db enb vcmi VDD VSS integrator stage=1
+xcore s1ip s1in u1ip u1in s1qp s1qn ib1i d2tp d2tn
++ d2b0p d2b1p d2b2p d2b3p d2b4p d2b5p d2b6p d2b0n d2b1n d2b2n d2b3n d2b4n d2b5n d2b6n
++ sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel2_0 sel2_1 sel2_2 sel2_3 sel2_4 sel2_5 sel2_6
++ swap p1 p1b p2 p2b p2d p2db VREF vrefh vcmi VDD VSS integrator_core
+
+* stage 1, Q path: C = U1I
+xint1q INQP INQN u1ip u1in u1qp u1qn s1qp s1qn p1e p1eb p1ed p1edb p1 p1b p1d p1db p2 p2b p2d p2db enb vcmi VDD VSS integrator stage=1
+xota1q s1qp s1qn u1qp u1qn ib1q p1 p1b p2 p2b VREF VDD VSS ota stage=1
+
+* stage 2, I path: X = U1I, C = -U2Q
+xint2i u1ip u1in u2qn u2qp u2ip u2in s2ip s2in p1 p1b p1d p1db p1 p1b p1d p1db p2 p2b p2d p2db enb vcmi VDD VSS integrator stage=2
+xota2i s2ip s2in u2ip u2in ib2i p1 p1b p2 p2b VREF VDD VSS ota stage=2
+
+* stage 2, Q path: X = U1Q, C = U2I
+xint2q u1qp u1qn u2ip u2in u2qp u2qn s2qp s2qn p1 p1b p1d p1db p1 p1b p1d p1db p2 p2b p2d p2db enb vcmi VDD VSS integrator stage=2
+xota2q s2qp s2qn u2qp u2qn ib2q p1 p1b p2 p2b VREF VDD VSS ota stage=2
+
+* DAC2 gain trim
+xtrim d2tp d2tn d2b0p d2b1p d2b2p d2b3p d2b4p d2b5p d2b6p d2b0n d2b1n d2b2n d2b3n d2b4n d2b5n d2b6n TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 p1 p1b vrefh vcmi VDD VSS trim
+
+* quantizer, I path: VI = XI - 2 U1Q - U2I
+xaddi INIP ININ u1qn u1qp u2in u2ip sumip sumin
++ r1ip r1in r2ip r2in r3ip r3in r4ip r4in r5ip r5in r6ip r6in r7ip r7in
++ p1e p1eb p1ed p1edb p2 p2b VREF vcmc VDD VSS adder
+xcmpi1 sumip sumin r1ip r1in p1eb ci0 VDD VSS comparator
+xcmpi2 sumip sumin r2ip r2in p1eb ci1 VDD VSS comparator
+xcmpi3 sumip sumin r3ip r3in p1eb ci2 VDD VSS comparator
+xcmpi4 sumip sumin r4ip r4in p1eb ci3 VDD VSS comparator
+xcmpi5 sumip sumin r5ip r5in p1eb ci4 VDD VSS comparator
+xcmpi6 sumip sumin r6ip r6in p1eb ci5 VDD VSS comparator
+xcmpi7 sumip sumin r7ip r7in p1eb ci6 VDD VSS comparator
+
+* quantizer, Q path: VQ = XQ + 2 U1I - U2Q
+xaddq INQP INQN u1ip u1in u2qn u2qp sumqp sumqn
++ r1qp r1qn r2qp r2qn r3qp r3qn r4qp r4qn r5qp r5qn r6qp r6qn r7qp r7qn
++ p1e p1eb p1ed p1edb p2 p2b VREF vcmc VDD VSS adder
+xcmpq1 sumqp sumqn r1qp r1qn p1eb cq0 VDD VSS comparator
+xcmpq2 sumqp sumqn r2qp r2qn p1eb cq1 VDD VSS comparator
+xcmpq3 sumqp sumqn r3qp r3qn p1eb cq2 VDD VSS comparator
+xcmpq4 sumqp sumqn r4qp r4qn p1eb cq3 VDD VSS comparator
+xcmpq5 sumqp sumqn r5qp r5qn p1eb cq4 VDD VSS comparator
+xcmpq6 sumqp sumqn r6qp r6qn p1eb cq5 VDD VSS comparator
+xcmpq7 sumqp sumqn r7qp r7qn p1eb cq6 VDD VSS comparator
+
+* element rotation, swap and output codes
+xrotation p1 EN ci0 ci1 ci2 ci3 ci4 ci5 ci6 cq0 cq1 cq2 cq3 cq4 cq5 cq6
++ sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel2_0 sel2_1 sel2_2 sel2_3 sel2_4 sel2_5 sel2_6 swap
++ DOUTI0 DOUTI1 DOUTI2 DOUTQ0 DOUTQ1 DOUTQ2 VDD VSS rotation
+
+* estimated wire loads
+* Phase lines run the length of the array and the summing nodes cross the core, so
+* we load them with estimates until the core is drawn and extracted.
+cwire_p1 p1 VSS 150f
+cwire_p1b p1b VSS 150f
+cwire_p2 p2 VSS 150f
+cwire_p2b p2b VSS 150f
+cwire_p1d p1d VSS 100f
+cwire_p1db p1db VSS 100f
+cwire_p2d p2d VSS 150f
+cwire_p2db p2db VSS 150f
+cwire_p1e p1e VSS 100f
+cwire_p1eb p1eb VSS 100f
+cwire_p1ed p1ed VSS 60f
+cwire_p1edb p1edb VSS 60f
+cwire_s1ip s1ip VSS 20f
+cwire_s1in s1in VSS 20f
+cwire_s1qp s1qp VSS 20f
+cwire_s1qn s1qn VSS 20f
+cwire_u1ip u1ip VSS 30f
+cwire_u1in u1in VSS 30f
+cwire_u1qp u1qp VSS 30f
+cwire_u1qn u1qn VSS 30f
+cwire_u2ip u2ip VSS 30f
+cwire_u2in u2in VSS 30f
+cwire_u2qp u2qp VSS 30f
+cwire_u2qn u2qn VSS 30f
+
+.ends fogquadsdm

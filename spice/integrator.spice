@@ -1,0 +1,132 @@
+* Switched-capacitor integrator, capacitors and switches without the OTA
+
+.subckt integrator XP XN CP CN OUTP OUTN SUMP SUMN PS PSB PSD PSDB P1 P1B P1D P1DB
++ P2 P2B P2D P2DB ENB VCMI VDD VSS stage=1 cs=0 cc=0 cd=0 cf=0
+
+* Capacitors default to the stage's unit (1.05 pF or 250 fF), and a nonzero
+* cs, cc, cd or cf overrides its own
+.param unit = {stage == 1 ? 1.05p : 0.25p}
+.param cs_value = {cs > 0 ? cs : unit}
+.param cc_value = {cc > 0 ? cc : unit}
+.param cd_value = {cd > 0 ? cd : unit}
+.param cf_value = {cf > 0 ? cf : unit}
+
+* Square cap_cmim sides from 1.5 fF/um2 and 0.04 fF/um of perimeter
+.param area_density = 1.5e-3
+.param edge_density = 4e-11
+.param side_s = {(sqrt(16*edge_density*edge_density + 4*area_density*cs_value) - 4*edge_density)/(2*area_density)}
+.param side_c = {(sqrt(16*edge_density*edge_density + 4*area_density*cc_value) - 4*edge_density)/(2*area_density)}
+.param side_d = {(sqrt(16*edge_density*edge_density + 4*area_density*cd_value) - 4*edge_density)/(2*area_density)}
+.param side_f = {(sqrt(16*edge_density*edge_density + 4*area_density*cf_value) - 4*edge_density)/(2*area_density)}
+
+* Switch widths follow the capacitors, 40 um for 1.05 pF. A 0.6 V
+* transmission gate peaks near 2.3 kohm at 40 um when slow and cold, so every
+* bottom plate still settles to 0.1% within a phase.
+.param wgate = {40u*cf_value/1.05p}
+.param wtop = {20u*cf_value/1.05p}
+
+* Feedback capacitors
+xfeedbackp SUMP OUTP cap_cmim w={side_f} l={side_f}
+xfeedbackn SUMN OUTN cap_cmim w={side_f} l={side_f}
+
+* Estimated wire loads
+csumwirep SUMP VSS 20f
+csumwiren SUMN VSS 20f
+coutwirep OUTP VSS 20f
+coutwiren OUTN VSS 20f
+
+* Input branch
+xsamplep top_sp bottom_sp cap_cmim w={side_s} l={side_s}
+xsamplen top_sn bottom_sn cap_cmim w={side_s} l={side_s}
+
+xinresetp top_sp PS VCMI VSS sg13_lv_nmos w={wtop} l=0.13u as={wtop*0.34u} ad={wtop*0.34u} ps={2*(wtop + 0.34u)} pd={2*(wtop + 0.34u)}
+xinresetn top_sn PS VCMI VSS sg13_lv_nmos w={wtop} l=0.13u as={wtop*0.34u} ad={wtop*0.34u} ps={2*(wtop + 0.34u)} pd={2*(wtop + 0.34u)}
+xintransp top_sp P2 SUMP VSS sg13_lv_nmos w={wtop} l=0.13u as={wtop*0.34u} ad={wtop*0.34u} ps={2*(wtop + 0.34u)} pd={2*(wtop + 0.34u)}
+xintransn top_sn P2 SUMN VSS sg13_lv_nmos w={wtop} l=0.13u as={wtop*0.34u} ad={wtop*0.34u} ps={2*(wtop + 0.34u)} pd={2*(wtop + 0.34u)}
+
+* A transmission gate at 0.6 V is near threshold on both sides when slow, and
+* its resistance then moves by kilohms over the input swing, far beyond the
+* few ohms that -75 dB allows with 1.05 pF at 4 MHz. The first stage
+* therefore samples through bootstrapped switches. The second stage is fed by
+* the first stage's outputs and uses plain gates.
+.if (stage == 1)
+xinputp XP bottom_sp PSD PSDB VDD VSS bootstrap_switch
+xinputn XN bottom_sn PSD PSDB VDD VSS bootstrap_switch
+.else
+xinputpn XP PSD bottom_sp VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xinputpp XP PSDB bottom_sp VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xinputnn XN PSD bottom_sn VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xinputnp XN PSDB bottom_sn VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+.endif
+
+xinshortn bottom_sp P2D bottom_sn VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xinshortp bottom_sp P2DB bottom_sn VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+
+* Cross and damping branches, sharing their top plates and top switches
+* Damping samples the own output with P and N crossed.
+xcrossp top_cdp bottom_cp cap_cmim w={side_c} l={side_c}
+xcrossn top_cdn bottom_cn cap_cmim w={side_c} l={side_c}
+xdampp top_cdp bottom_dp cap_cmim w={side_d} l={side_d}
+xdampn top_cdn bottom_dn cap_cmim w={side_d} l={side_d}
+
+xcdresetp top_cdp P1 VCMI VSS sg13_lv_nmos w={2*wtop} l=0.13u as={2*wtop*0.34u} ad={2*wtop*0.34u} ps={2*(2*wtop + 0.34u)} pd={2*(2*wtop + 0.34u)}
+xcdresetn top_cdn P1 VCMI VSS sg13_lv_nmos w={2*wtop} l=0.13u as={2*wtop*0.34u} ad={2*wtop*0.34u} ps={2*(2*wtop + 0.34u)} pd={2*(2*wtop + 0.34u)}
+xcdtransp top_cdp P2 SUMP VSS sg13_lv_nmos w={2*wtop} l=0.13u as={2*wtop*0.34u} ad={2*wtop*0.34u} ps={2*(2*wtop + 0.34u)} pd={2*(2*wtop + 0.34u)}
+xcdtransn top_cdn P2 SUMN VSS sg13_lv_nmos w={2*wtop} l=0.13u as={2*wtop*0.34u} ad={2*wtop*0.34u} ps={2*(2*wtop + 0.34u)} pd={2*(2*wtop + 0.34u)}
+
+xcrosspn CP P1D bottom_cp VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xcrosspp CP P1DB bottom_cp VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xcrossnn CN P1D bottom_cn VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xcrossnp CN P1DB bottom_cn VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+
+xdamppn OUTN P1D bottom_dp VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xdamppp OUTN P1DB bottom_dp VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xdampnn OUTP P1D bottom_dn VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xdampnp OUTP P1DB bottom_dn VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+
+xcrossshortn bottom_cp P2D bottom_cn VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xcrossshortp bottom_cp P2DB bottom_cn VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xdampshortn bottom_dp P2D bottom_dn VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xdampshortp bottom_dp P2DB bottom_dn VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+
+* Discharge
+* Cf keeps the 0.3 V between output and input common modes, so the outputs
+* are shorted together and the summing nodes go to VCMI. Shorting each Cf on
+* its own would pull the inputs to 0.6 V and starve the tail when slow.
+xenableinvn enable_bar ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xenableinvp enable_bar ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclearsump SUMP ENB VCMI VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclearsumn SUMN ENB VCMI VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclearoutn OUTP ENB OUTN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xclearoutp OUTP enable_bar OUTN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+.ends integrator
+
+
+* Bootstrapped NMOS sampling switch
+* The boost capacitor is charged to VDD while CLK is low and then lifted onto
+* the input, so the switch sees a constant gate drive. No device sees more
+* than VDD across its oxide: the gate pull-down has a cascode, and the PMOS
+* that passes the boosted voltage has its gate taken to the capacitor's
+* bottom plate.
+
+.subckt bootstrap_switch IN OUT CLK CLKB VDD VSS
+
+* Main switch, about 60 ohm when slow and cold
+xmain IN gate OUT VSS sg13_lv_nmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+
+* 0.5 pF keeps the gate drive within 10% of VDD against 50 fF of gate load
+xboost boost_top boost_bottom cap_cmim w=18u l=18u
+
+xcharge VDD gate boost_top boost_top sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbottomreset boost_bottom CLKB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbottomtrack boost_bottom gate IN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+xlift boost_top pass_gate gate boost_top sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xliftoff pass_gate CLK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlifton pass_gate CLK boost_bottom VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+xgatecascode gate VDD gate_low VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgatereset gate_low CLKB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.ends bootstrap_switch

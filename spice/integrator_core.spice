@@ -1,0 +1,62 @@
+* I-path first integrator core: OTA, both DAC arrays and their top-plate switches
+
+.subckt integrator_core SUMP SUMN OUTP OUTN SUMQP SUMQN IBIAS D2TP D2TN
++ D2B0P D2B1P D2B2P D2B3P D2B4P D2B5P D2B6P D2B0N D2B1N D2B2N D2B3N D2B4N D2B5N D2B6N
++ SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6
++ SWAP P1 P1B P2 P2B P2D P2DB VREF VREFH VCMI VDD VSS
+
+xota SUMP SUMN OUTP OUTN IBIAS P1 P1B P2 P2B VREF VDD VSS ota stage=1
+
+* DAC1
+xdac1_0 d1tp d1tn d1b0p d1b0n SEL1_0 P2D P2DB VREF VREFH VDD VSS dac_unit
+xdac1_1 d1tp d1tn d1b1p d1b1n SEL1_1 P2D P2DB VREF VREFH VDD VSS dac_unit
+xdac1_2 d1tp d1tn d1b2p d1b2n SEL1_2 P2D P2DB VREF VREFH VDD VSS dac_unit
+xdac1_3 d1tp d1tn d1b3p d1b3n SEL1_3 P2D P2DB VREF VREFH VDD VSS dac_unit
+xdac1_4 d1tp d1tn d1b4p d1b4n SEL1_4 P2D P2DB VREF VREFH VDD VSS dac_unit
+xdac1_5 d1tp d1tn d1b5p d1b5n SEL1_5 P2D P2DB VREF VREFH VDD VSS dac_unit
+xdac1_6 d1tp d1tn d1b6p d1b6n SEL1_6 P2D P2DB VREF VREFH VDD VSS dac_unit
+
+* DAC2, plates brought out for the trim
+xdac2_0 D2TP D2TN D2B0P D2B0N SEL2_0 P2D P2DB VREF VREFH VDD VSS dac_unit
+xdac2_1 D2TP D2TN D2B1P D2B1N SEL2_1 P2D P2DB VREF VREFH VDD VSS dac_unit
+xdac2_2 D2TP D2TN D2B2P D2B2N SEL2_2 P2D P2DB VREF VREFH VDD VSS dac_unit
+xdac2_3 D2TP D2TN D2B3P D2B3N SEL2_3 P2D P2DB VREF VREFH VDD VSS dac_unit
+xdac2_4 D2TP D2TN D2B4P D2B4N SEL2_4 P2D P2DB VREF VREFH VDD VSS dac_unit
+xdac2_5 D2TP D2TN D2B5P D2B5N SEL2_5 P2D P2DB VREF VREFH VDD VSS dac_unit
+xdac2_6 D2TP D2TN D2B6P D2B6N SEL2_6 P2D P2DB VREF VREFH VDD VSS dac_unit
+
+* Transfer selects: straight = P2 and not SWAP, crossed = P2 and SWAP
+xswapinvn swap_bar SWAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xswapinvp swap_bar SWAP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xstraightna straight_bar P2 straight_mid VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstraightnb straight_mid swap_bar VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstraightpa straight_bar P2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstraightpb straight_bar swap_bar VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstraightinvn straight straight_bar VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xstraightinvp straight straight_bar VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+xcrossedna crossed_bar P2 crossed_mid VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcrossednb crossed_mid SWAP VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcrossedpa crossed_bar P2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcrossedpb crossed_bar SWAP VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcrossedinvn crossed crossed_bar VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xcrossedinvp crossed crossed_bar VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* Top plates to VCMI in P1
+xrest1p d1tp P1 VCMI VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xrest1n d1tn P1 VCMI VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xrest2p D2TP P1 VCMI VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xrest2n D2TN P1 VCMI VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* Top plates to the summing nodes in P2
+xd1ip d1tp straight SUMP VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xd1in d1tn straight SUMN VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xd1qp d1tp crossed SUMQP VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xd1qn d1tn crossed SUMQN VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xd2qp D2TP straight SUMQP VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xd2qn D2TN straight SUMQN VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xd2ip D2TP crossed SUMP VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xd2in D2TN crossed SUMN VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+.ends integrator_core
