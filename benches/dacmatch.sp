@@ -7,6 +7,8 @@ dacmatch: DAC1 and DAC2 gain with the trim on DAC2
 .param tb0=0 tb1=0 tb2=0 tb3=0 tb4=0 tb5=0
 
 * supplies and references
+* VREFH and VCMI stand in for the bias block. The differential charge of a
+* DAC does not depend on either.
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
 vrefh vrefh 0 {vref/2}
@@ -72,8 +74,8 @@ set num_threads=1
 save q1p q1n q2p q2n sweepflag
 
 * The trim code is signed: T5 high and a magnitude for negative codes. Each
-* pass measures one code. Mode 0 is the search from code 0, mode 1 the reach
-* at -31 and +31, mode 2 the sweep over every code, and mode 3 ends.
+* pass measures one code. Mode 0 searches from code 0, mode 1 sweeps every
+* code from -31 to 31 (with sweep=1), and mode 2 ends.
 set mode = 0
 set code = 0
 set step = 0.035
@@ -81,16 +83,17 @@ set measured = 0
 set best_code = 0
 set best_error = 1e9
 set last_error = 0
+set last_code = 0
 set error_0 = 0
-set error_plus = 1e9
-set error_minus = -1e9
+set error_plus = 0
+set error_minus = 0
 set largest_step = 0
 set sweep = 0
 set gain_1 = 0
 set gain_2 = 0
 set failed = 0
 
-while $mode < 3
+while $mode < 2
   * trim pins of the code
   let magnitude = abs($code)
   let b4 = floor(magnitude/16)
@@ -135,21 +138,20 @@ while $mode < 3
   meas tran end_27 find charge_2 at=76.5n
   let g1 = (end_17 - start_17) - (end_10 - start_10)
   let g2 = (end_27 - start_27) - (end_20 - start_20)
-  let error = 100*(g2/g1 - 1)
   if abs(g1) > 1e3 | abs(g2) > 1e3 | g1 < 0.1
     set failed = 1
     break
   end
+  let error = 100*(g2/g1 - 1)
   let error_abs = abs(error)
-  let sweep_flag = v(sweepflag)[0]
+
+  * bookkeeping
   if $measured = 0
+    let sweep_flag = v(sweepflag)[0]
     set gain_1 = "$&g1"
     set gain_2 = "$&g2"
     set error_0 = "$&error"
     set sweep = "$&sweep_flag"
-    if $sweep > 0.5
-      set mode = 2
-    end
   end
   let measured = $measured + 1
   set measured = "$&measured"
@@ -163,68 +165,54 @@ while $mode < 3
   if $code = -31
     set error_minus = "$&error"
   end
+  if $mode = 1
+    if $code > -31
+      let rise = abs(error - $last_error)
+      if rise > $largest_step
+        set largest_step = "$&rise"
+      end
+    end
+  end
 
   * next code
-  if $mode = 0
+  if $sweep > 0.5
+    set mode = 1
+    let next = $code + 1
     if $measured = 1
-      * first jump by the nominal step
+      let next = -31
+    end
+    if next > 31
+      set mode = 2
+    end
+  else
+    if $measured = 1
+      * a jump by the nominal step
       let next = floor(-error/$step + 0.5)
+      if abs(next) > 31
+        let next = 31*next/abs(next)
+      end
+      if next = 0
+        set mode = 2
+      end
     else
-      * then sign-sign, one code a time, until the error changes sign
+      * then sign-sign, one code a pass, until the error changes sign
+      * between adjacent codes
       let next = $code - 1
       if error < 0
         let next = $code + 1
       end
-      if error*$last_error < 0 | $measured > 10
-        let next = 99
-      end
-    end
-    if abs(next) > 31
-      let next = 31*next/abs(next)
-    end
-    if next = $code | $measured > 10 | error*$last_error < 0
-      set mode = 1
-      let next = 31
-      if $error_plus < 1e8
-        let next = -31
-      end
-    end
-    set code = "$&next"
-    set last_error = "$&error"
-  else
-    if $mode = 1
-      if $error_plus > 1e8
-        set code = 31
-      else
-        if $error_minus < -1e8
-          set code = -31
-        else
-          set mode = 3
-        end
-      end
-    else
-      * sweep from -31 upward
-      if $measured > 1
-        let rise = abs(error - $last_error)
-        if rise > $largest_step
-          set largest_step = "$&rise"
-        end
-      end
-      set last_error = "$&error"
-      if $measured = 1
-        set code = -31
-      else
-        let next = $code + 1
-        set code = "$&next"
-        if $code > 31
-          set mode = 3
-        end
+      let adjacent = abs($code - $last_code)
+      if error*$last_error <= 0 & adjacent = 1 | abs(next) > 31 | $measured > 10
+        set mode = 2
       end
     end
   end
+  set last_code = $code
+  set code = "$&next"
+  set last_error = "$&error"
 end
 
-* figures, failing ones when a run measured nothing
+* figures, a failing one when a pass measured nothing
 if $failed = 1
   echo "gain_mismatch_pct = 100"
 else
@@ -233,23 +221,23 @@ else
   let untrimmed_mismatch_pct = abs($error_0)
   let gain_mismatch_pct = $best_error
   let trim_code = $best_code
-  let reach_plus = $error_plus - $error_0
-  let reach_minus = $error_0 - $error_minus
-  let trim_range_pct = reach_plus
-  if reach_minus < reach_plus
-    let trim_range_pct = reach_minus
-  end
   let trim_runs = $measured
   echo "dac1_gain_pc = $&dac1_gain_pc"
   echo "dac2_gain_pc = $&dac2_gain_pc"
   echo "untrimmed_mismatch_pct = $&untrimmed_mismatch_pct"
   echo "trim_code = $&trim_code"
   echo "gain_mismatch_pct = $&gain_mismatch_pct"
-  echo "trim_range_pct = $&trim_range_pct"
   echo "trim_runs = $&trim_runs"
   if $sweep > 0.5
+    let reach_plus = $error_plus - $error_0
+    let reach_minus = $error_0 - $error_minus
+    let trim_range_pct = reach_plus
+    if reach_minus < reach_plus
+      let trim_range_pct = reach_minus
+    end
     let trim_step_pct = $largest_step
     echo "trim_step_pct = $&trim_step_pct"
+    echo "trim_range_pct = $&trim_range_pct"
   end
 end
 .endc

@@ -49,14 +49,25 @@ cdoutq0 doutq0 0 50f
 cdoutq1 doutq1 0 50f
 cdoutq2 doutq2 0 50f
 
+* Start from the integrators' working point. Their summing nodes and the
+* common-mode feedback nodes are joined to the rest only through capacitors, so
+* the operating point cannot find them by itself.
+.ic v(xdut.s1ip)=0.3 v(xdut.s1in)=0.3 v(xdut.s1qp)=0.3 v(xdut.s1qn)=0.3
+.ic v(xdut.s2ip)=0.3 v(xdut.s2in)=0.3 v(xdut.s2qp)=0.3 v(xdut.s2qn)=0.3
+.ic v(xdut.u1ip)=0.6 v(xdut.u1in)=0.6 v(xdut.u1qp)=0.6 v(xdut.u1qn)=0.6
+.ic v(xdut.u2ip)=0.6 v(xdut.u2in)=0.6 v(xdut.u2qp)=0.6 v(xdut.u2qn)=0.6
+.ic v(xdut.xcore.xota.cmfb)={vdd-0.49} v(xdut.xota1q.cmfb)={vdd-0.49}
+.ic v(xdut.xota2i.cmfb)={vdd-0.49} v(xdut.xota2q.cmfb)={vdd-0.49}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(douti0) v(douti1) v(douti2) v(doutq0) v(doutq1) v(doutq2) v(clk) v(vdd) i(vdd)
 + v(xdut.p1e) v(xdut.sumip) v(xdut.sumin) v(xdut.sumqp) v(xdut.sumqn)
-+ v(xdut.r1ip) v(xdut.r1in) v(xdut.r7ip) v(xdut.r7in) v(xdut.r1qp) v(xdut.r1qn) v(xdut.r7qp) v(xdut.r7qn)
++ v(xdut.t1i) v(xdut.t7i) v(xdut.t1q) v(xdut.t7q)
 + v(xdut.s1ip) v(xdut.s1in) v(xdut.s1qp) v(xdut.s1qn) v(xdut.vcmi)
++ v(xdut.u1ip) v(xdut.u1in) v(xdut.u1qp) v(xdut.u1qn) v(xdut.u2ip) v(xdut.u2in) v(xdut.u2qp) v(xdut.u2qn)
 tran 0.1n 17.12u
 rusage totiter
 rusage trantime
@@ -67,6 +78,6 @@ meas tran power_w avg supply_power from=1.005u to=17.005u
 let power_mw = power_w*1000
 echo "power_mw = $&power_mw"
 
-wrdata modulator.txt v(douti0) v(douti1) v(douti2) v(doutq0) v(doutq1) v(doutq2) v(clk) v(xdut.p1e) v(xdut.sumip) v(xdut.sumin) v(xdut.sumqp) v(xdut.sumqn) v(xdut.r1ip) v(xdut.r1in) v(xdut.r7ip) v(xdut.r7in) v(xdut.r1qp) v(xdut.r1qn) v(xdut.r7qp) v(xdut.r7qn) v(xdut.s1ip) v(xdut.s1in) v(xdut.s1qp) v(xdut.s1qn) v(xdut.vcmi)
+wrdata modulator.txt v(douti0) v(douti1) v(douti2) v(doutq0) v(doutq1) v(doutq2) v(clk) v(xdut.p1e) v(xdut.sumip) v(xdut.sumin) v(xdut.sumqp) v(xdut.sumqn) v(xdut.t1i) v(xdut.t7i) v(xdut.t1q) v(xdut.t7q) v(xdut.s1ip) v(xdut.s1in) v(xdut.s1qp) v(xdut.s1qn) v(xdut.vcmi) v(xdut.u1ip) v(xdut.u1in) v(xdut.u1qp) v(xdut.u1qn) v(xdut.u2ip) v(xdut.u2in) v(xdut.u2qp) v(xdut.u2qn)
 .endc
 .end

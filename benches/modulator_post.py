@@ -43,7 +43,8 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     columns = ["time", "v(clk)", "v(xdut.p1e)", "v(xdut.vcmi)"]
     columns += [f"v(dout{path}{bit})" for path in "iq" for bit in range(3)]
-    columns += [f"v(xdut.{node}{path}{side})" for node in ("sum", "r1", "r7", "s1") for path in "iq" for side in "pn"]
+    columns += [f"v(xdut.{node}{path}{side})" for node in ("sum", "s1") for path in "iq" for side in "pn"]
+    columns += [f"v(xdut.t{tap}{path})" for tap in (1, 7) for path in "iq"]
     record = spectrum.read_record(os.path.join(folder, "modulator.txt"), columns, minimum=1000)
     time = record["time"]
     vdd = float(np.max(record["v(clk)"]))
@@ -67,9 +68,9 @@ def main():
     quantizer_input = {}
     for path in ("i", "q"):
         total = sample(time, record[f"v(xdut.sum{path}p)"] - record[f"v(xdut.sum{path}n)"], before)
-        span = sample(time, (record[f"v(xdut.r7{path}p)"] - record[f"v(xdut.r7{path}n)"])
-                      - (record[f"v(xdut.r1{path}p)"] - record[f"v(xdut.r1{path}n)"]), before)
-        quantizer_input[path] = total / (span * 7 / 12)
+        # taps 7 and 1 are the outer thresholds' references, g VREF 6/7 apart
+        span = sample(time, record[f"v(xdut.t7{path})"] - record[f"v(xdut.t1{path})"], before)
+        quantizer_input[path] = total / (span * 7 / 6)
 
     # summing-node common mode in the middle of each transfer phase
     transfer = decisions + 25e-9

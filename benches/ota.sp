@@ -58,6 +58,30 @@ xota2 sum2p_amp sum2n_amp u2p u2n ib2 p1 p1b p2 p2b vref vdd 0 ota stage=2
 xint2 u1p u1n crossn crossp u2p u2n sum2p_net sum2n_net p1 p1b p1d p1db p1 p1b p1d p1db
 + p2 p2b p2d p2db enb vcmi vdd 0 integrator stage=2
 
+* Stage 1 again, held in P1 (hold) with its own phases
+* In the hold phase the feedback factor rises toward 0.65 and the output
+* carries the damping, cross and stage-2 sampling capacitors, so this loop has
+* its own crossover.
+vh1 h1 0 {vdd}
+vh1b h1b 0 0
+vh2 h2 0 0
+vh2b h2b 0 {vdd}
+xcoreh sumhp_amp sumhn_amp uhp uhn vcmi vcmi ib3 dh2tp dh2tn
++ dh2b0p dh2b1p dh2b2p dh2b3p dh2b4p dh2b5p dh2b6p dh2b0n dh2b1n dh2b2n dh2b3n dh2b4n dh2b5n dh2b6n
++ selhigh selhigh selhigh selhigh 0 0 0 selhigh selhigh selhigh 0 0 0 0
++ swap h1 h1b h2 h2b h2 h2b vref vrefh vcmi vdd 0 integrator_core
+xinth inp inn crossn crossp uhp uhn sumhp_net sumhn_net h1 h1b h1 h1b h1 h1b h1 h1b
++ h2 h2b h2 h2b enb vcmi vdd 0 integrator stage=1
+xloadhq inp inn uhp uhn loadhqp loadhqn vcmi vcmi h1 h1b h1 h1b h1 h1b h1 h1b
++ h2 h2b h2 h2b enb vcmi vdd 0 integrator stage=1
+xloadh2 uhp uhn crossp crossn loadh2p loadh2n vcmi vcmi h1 h1b h1 h1b h1 h1b h1 h1b
++ h2 h2b h2 h2b enb vcmi vdd 0 integrator stage=2
+vloadhqp loadhqp 0 {vref}
+vloadhqn loadhqn 0 {vref}
+vloadh2p loadh2p 0 {vref}
+vloadh2n loadh2n 0 {vref}
+ibias3 ib3 0 10u
+
 * Loop cuts for Tian's injection
 vcut1p sum1p_amp sum1p_net dc 0 ac 0
 vcut1n sum1n_amp sum1n_net dc 0 ac 0
@@ -67,15 +91,19 @@ vcut2p sum2p_amp sum2p_net dc 0 ac 0
 vcut2n sum2n_amp sum2n_net dc 0 ac 0
 icut2p 0 sum2p_amp dc 0 ac 0
 icut2n 0 sum2n_amp dc 0 ac 0
+vcuthp sumhp_amp sumhp_net dc 0 ac 0
+vcuthn sumhn_amp sumhn_net dc 0 ac 0
+icuthp 0 sumhp_amp dc 0 ac 0
+icuthn 0 sumhn_amp dc 0 ac 0
 
 * Forcing capacitors for the common-mode loop, 1 F when active and 1 aF when idle
-vforce 1force 0 dc 0 ac 1
-cforce1c 1force xcore1.xota.cmfb 1e-18
-cforce1p 1force u1p 1e-18
-cforce1n 1force u1n 1e-18
-cforce2c 1force xota2.cmfb 1e-18
-cforce2p 1force u2p 1e-18
-cforce2n 1force u2n 1e-18
+vforce force 0 dc 0 ac 1
+cforce1c force xcore1.xota.cmfb 1e-18
+cforce1p force u1p 1e-18
+cforce1n force u1n 1e-18
+cforce2c force xota2.cmfb 1e-18
+cforce2p force u2p 1e-18
+cforce2n force u2n 1e-18
 
 * DC paths for the operating point, inert above 100 Hz
 * The summing nodes and the shorted bottom plates float in a held transfer
@@ -86,6 +114,8 @@ rhold1p sum1p_amp vcmi 1g
 rhold1n sum1n_amp vcmi 1g
 rhold2p sum2p_amp vcmi 1g
 rhold2n sum2n_amp vcmi 1g
+rholdhp sumhp_amp vcmi 1g
+rholdhn sumhn_amp vcmi 1g
 rbottom1s xint1.bottom_sp vref 1g
 rbottom1c xint1.bottom_cp vref 1g
 rbottom1d xint1.bottom_dp vref 1g
@@ -102,6 +132,8 @@ bservo1 servo1 0 v = v(xcore1.xota.bias_cm) + (v(u1p) + v(u1n))/2 - v(vref)
 lservo1 servo1 xcore1.xota.cmfb 1e9
 bservo2 servo2 0 v = v(xota2.bias_cm) + (v(u2p) + v(u2n))/2 - v(vref)
 lservo2 servo2 xota2.cmfb 1e9
+bservoh servoh 0 v = v(xcoreh.xota.bias_cm) + (v(uhp) + v(uhn))/2 - v(vref)
+lservoh servoh xcoreh.xota.cmfb 1e9
 
 .control
 set num_threads=1
@@ -112,7 +144,10 @@ alter vcut1p ac = 0.5
 alter vcut1n ac = -0.5
 alter vcut2p ac = 0.5
 alter vcut2n ac = -0.5
+alter vcuthp ac = 0.5
+alter vcuthn ac = -0.5
 ac dec 40 100 3g
+let tvh = -(v(sumhp_net) - v(sumhn_net))/(v(sumhp_amp) - v(sumhn_amp))
 let tv1 = -(v(sum1p_net) - v(sum1n_net))/(v(sum1p_amp) - v(sum1n_amp))
 let tv2 = -(v(sum2p_net) - v(sum2n_net))/(v(sum2p_amp) - v(sum2n_amp))
 let gain1 = (v(u1p) - v(u1n))/(v(sum1p_amp) - v(sum1n_amp))
@@ -121,19 +156,26 @@ alter vcut1p ac = 0
 alter vcut1n ac = 0
 alter vcut2p ac = 0
 alter vcut2n ac = 0
+alter vcuthp ac = 0
+alter vcuthn ac = 0
 
 * Run 2: differential loop, current injection
 alter icut1p ac = 0.5
 alter icut1n ac = -0.5
 alter icut2p ac = 0.5
 alter icut2n ac = -0.5
+alter icuthp ac = 0.5
+alter icuthn ac = -0.5
 ac dec 40 100 3g
+let tih = (i(vcuthp) - i(vcuthn))/(1 - i(vcuthp) + i(vcuthn))
 let ti1 = (i(vcut1p) - i(vcut1n))/(1 - i(vcut1p) + i(vcut1n))
 let ti2 = (i(vcut2p) - i(vcut2n))/(1 - i(vcut2p) + i(vcut2n))
 alter icut1p ac = 0
 alter icut1n ac = 0
 alter icut2p ac = 0
 alter icut2n ac = 0
+alter icuthp ac = 0
+alter icuthn ac = 0
 
 * Run 3: common-mode loop, forced at the feedback node
 alter cforce1c 1
@@ -160,15 +202,18 @@ let cmsense2 = v(xota2.cmfb)
 * closed-loop common-mode poles as its zeros.
 let loop1 = (ac1.tv1*ac2.ti1 - 1)/(ac1.tv1 + ac2.ti1 + 2)
 let loop2 = (ac1.tv2*ac2.ti2 - 1)/(ac1.tv2 + ac2.ti2 + 2)
+let looph = (ac1.tvh*ac2.tih - 1)/(ac1.tvh + ac2.tih + 2)
 let cmloop1 = -ac3.cmout1*cmsense1
 let cmloop2 = -ac3.cmout2*cmsense2
 
 let loop1_db = db(loop1)
 let loop2_db = db(loop2)
+let looph_db = db(looph)
 let cmloop1_db = db(cmloop1)
 let cmloop2_db = db(cmloop2)
 let loop1_phase = 180/pi*cph(loop1)
 let loop2_phase = 180/pi*cph(loop2)
+let looph_phase = 180/pi*cph(looph)
 let cmloop1_phase = 180/pi*cph(cmloop1)
 let cmloop2_phase = 180/pi*cph(cmloop2)
 let gain1_db = db(ac1.gain1)
@@ -179,6 +224,8 @@ let dc_gain_stage1_db = -1
 let dc_gain_stage2_db = -1
 let cross1 = -1
 let cross2 = -1
+let crossh = -1
+let phaseh = -181
 let cmcross1 = -1
 let cmcross2 = -1
 let phase1 = -181
@@ -190,6 +237,7 @@ meas ac dc_gain_stage1_db find gain1_db at=1e3
 meas ac dc_gain_stage2_db find gain2_db at=1e3
 meas ac cross1 when loop1_db=0 fall=1
 meas ac cross2 when loop2_db=0 fall=1
+meas ac crossh when looph_db=0 fall=1
 meas ac cmcross1 when cmloop1_db=0 fall=1
 meas ac cmcross2 when cmloop2_db=0 fall=1
 if cross1 > 0
@@ -197,6 +245,9 @@ if cross1 > 0
 end
 if cross2 > 0
   meas ac phase2 find loop2_phase at=$&cross2
+end
+if crossh > 0
+  meas ac phaseh find looph_phase at=$&crossh
 end
 if cmcross1 > 0
   meas ac cmphase1 find cmloop1_phase at=$&cmcross1
@@ -209,6 +260,8 @@ let phase_margin_stage1_deg = 180 + phase1
 let phase_margin_stage2_deg = 180 + phase2
 let cm_phase_margin_stage1_deg = 180 + cmphase1
 let cm_phase_margin_stage2_deg = 180 + cmphase2
+let phase_margin_hold_stage1_deg = 180 + phaseh
+let crossover_hold_stage1_mhz = crossh/1e6
 let crossover_stage1_mhz = cross1/1e6
 let crossover_stage2_mhz = cross2/1e6
 let cm_crossover_stage1_mhz = cmcross1/1e6
@@ -227,7 +280,9 @@ echo phase_margin_stage1_deg = $&phase_margin_stage1_deg
 echo phase_margin_stage2_deg = $&phase_margin_stage2_deg
 echo cm_phase_margin_stage1_deg = $&cm_phase_margin_stage1_deg
 echo cm_phase_margin_stage2_deg = $&cm_phase_margin_stage2_deg
+echo phase_margin_hold_stage1_deg = $&phase_margin_hold_stage1_deg
 echo crossover_stage1_mhz = $&crossover_stage1_mhz
+echo crossover_hold_stage1_mhz = $&crossover_hold_stage1_mhz
 echo crossover_stage2_mhz = $&crossover_stage2_mhz
 echo cm_crossover_stage1_mhz = $&cm_crossover_stage1_mhz
 echo cm_crossover_stage2_mhz = $&cm_crossover_stage2_mhz

@@ -69,37 +69,35 @@ xota2i s2ip s2in u2ip u2in ib2i p1 p1b p2 p2b vref vdd 0 ota stage=2
 
 .control
 set num_threads=1
-save v(u1ip) v(u1in) v(u1qp) v(u1qn) v(p2) v(s1ip) v(s1in)
+save v(u1ip) v(u1in) v(u1qp) v(u1qn) v(p2) v(s1ip) v(s1in) v(vdd)
 tran 0.05n 830n 0 0.1n
 
 let output = v(u1ip) - v(u1in)
-let half_supply = {vdd}/2
+let half_supply = mean(v(vdd))/2
 
 * Measured transfer: the P2 pulse of the thirteenth clock
 let p2_rise = -1
 let p2_fall = -1
-meas tran p2_rise when v(p2)=half_supply rise=1 from=770n
-meas tran p2_fall when v(p2)=half_supply fall=1 from=790n
+meas tran p2_rise when v(p2)=$&half_supply rise=1 from=770n
+meas tran p2_fall when v(p2)=$&half_supply fall=1 from=790n
 
 * Final value just before P2 falls, error band 0.2% of it
 let settle_ns = 1000
-let final_mv = 0
-let start_mv = 0
+let final = 0
+let start = 0
 let settled_at = -1
 if p2_fall > p2_rise
-  meas tran final find output at=$&p2_fall-0.3n
+  let final_time = p2_fall - 0.3e-9
+  meas tran final find output at=$&final_time
   meas tran start find output at=$&p2_rise
-  let band = 0.002*abs(final)
-  let error = abs(output - final)
-  let error_over_band = error/band
-  meas tran settled_at when error_over_band=1 fall=last from=$&p2_rise to=$&p2_fall-0.3n
-  let final_mv = final*1e3
-  let start_mv = start*1e3
+  let deviation = abs(output - final)/(0.002*abs(final))
+  meas tran settled_at when deviation=1 fall=last from=$&p2_rise to=$&final_time
 end
 if settled_at > p2_rise
   let settle_ns = (settled_at - p2_rise)*1e9
 end
-let step_mv = final_mv - start_mv
+let final_mv = final*1e3
+let step_mv = (final - start)*1e3
 
 echo settle_ns = $&settle_ns
 echo final_mv = $&final_mv

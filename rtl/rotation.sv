@@ -14,7 +14,8 @@ module rotation (
   output logic [6:0] sel2,
   output logic       swap,
   output logic [2:0] douti,
-  output logic [2:0] doutq
+  output logic [2:0] doutq,
+  output logic       run
 );
 
   logic       enable_meta, enable_sync;
@@ -28,6 +29,9 @@ module rotation (
   always_ff @(posedge clock or negedge en)
     if (!en) {enable_sync, enable_meta} <= 2'b00;
     else     {enable_sync, enable_meta} <= {enable_meta, 1'b1};
+
+  // integrators leave reset together with the logic
+  assign run = enable_sync;
 
   // codes as counts of ones, so a bubble costs one level at most
   function automatic logic [2:0] ones(input logic [6:0] thermometer);

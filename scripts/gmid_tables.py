@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables for sg13_lv_nmos and sg13_lv_pmos, swept in ngspice.
-
-Each device is biased at |Vds| = 0.6 V with W = 5 um and swept in Vgs for
-every channel length and corner. gm, gds and the gate capacitance are read
-from the PSP operating point, and the tables go to gmid/ as CSV.
-"""
+"""gm/ID tables for sg13_lv_nmos and sg13_lv_pmos from ngspice sweeps."""
 
 import os
 import shutil

@@ -18,9 +18,24 @@ xbias EN VREF ib1i ib1q ib2i ib2q vcmi vrefh vcmc VDD VSS bias
 * clock phases
 xclock CLK p1 p1b p1d p1db p1e p1eb p1ed p1edb p2 p2b p2d p2db VDD VSS clockgen
 
-* integrator discharge while disabled
-xenbn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xenbp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* comparator clock
+* The comparators evaluate from the falling edge of P1E until P1 falls, and
+* stay reset through P2 and the next P1E. Their reset kickback then lands after
+* the decision, on a sum node that P2 resets anyway, and never in the gap
+* between P2 and P1E, when a clock of NOR(P1E, P2) would fire them on a zero
+* input.
+xcknorna cmpclk_nor p1e VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcknornb cmpclk_nor p1b VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcknorpa cknor_mid p1e VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xcknorpb cmpclk_nor p1b cknor_mid VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xckinvn cmpclk_bar cmpclk_nor VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xckinvp cmpclk_bar cmpclk_nor VDD VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xckbufn cmpclk cmpclk_bar VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xckbufp cmpclk cmpclk_bar VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* integrator discharge until the logic has synchronised EN
+xenbn enb run VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xenbp enb run VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * stage 1, I path: C = -U1Q, the core holds its OTA and both DACs
 xint1i INIP ININ u1qn u1qp u1ip u1in s1ip s1in p1e p1eb p1ed p1edb p1 p1b p1d p1db p2 p2b p2d p2db enb vcmi VDD VSS integrator stage=1
@@ -46,32 +61,30 @@ xtrim d2tp d2tn d2b0p d2b1p d2b2p d2b3p d2b4p d2b5p d2b6p d2b0n d2b1n d2b2n d2b3
 
 * quantizer, I path: VI = XI - 2 U1Q - U2I
 xaddi INIP ININ u1qn u1qp u2in u2ip sumip sumin
-+ r1ip r1in r2ip r2in r3ip r3in r4ip r4in r5ip r5in r6ip r6in r7ip r7in
-+ p1e p1eb p1ed p1edb p2 p2b VREF vcmc VDD VSS adder
-xcmpi1 sumip sumin r1ip r1in p1eb ci0 VDD VSS comparator
-xcmpi2 sumip sumin r2ip r2in p1eb ci1 VDD VSS comparator
-xcmpi3 sumip sumin r3ip r3in p1eb ci2 VDD VSS comparator
-xcmpi4 sumip sumin r4ip r4in p1eb ci3 VDD VSS comparator
-xcmpi5 sumip sumin r5ip r5in p1eb ci4 VDD VSS comparator
-xcmpi6 sumip sumin r6ip r6in p1eb ci5 VDD VSS comparator
-xcmpi7 sumip sumin r7ip r7in p1eb ci6 VDD VSS comparator
++ t1i t2i t3i t4i t5i t6i t7i p1ed p1edb p2 p2b VREF vcmc VDD VSS adder
+xcmpi1 sumip sumin t1i t7i cmpclk ci0 VDD VSS comparator
+xcmpi2 sumip sumin t2i t6i cmpclk ci1 VDD VSS comparator
+xcmpi3 sumip sumin t3i t5i cmpclk ci2 VDD VSS comparator
+xcmpi4 sumip sumin t4i t4i cmpclk ci3 VDD VSS comparator
+xcmpi5 sumip sumin t5i t3i cmpclk ci4 VDD VSS comparator
+xcmpi6 sumip sumin t6i t2i cmpclk ci5 VDD VSS comparator
+xcmpi7 sumip sumin t7i t1i cmpclk ci6 VDD VSS comparator
 
 * quantizer, Q path: VQ = XQ + 2 U1I - U2Q
 xaddq INQP INQN u1ip u1in u2qn u2qp sumqp sumqn
-+ r1qp r1qn r2qp r2qn r3qp r3qn r4qp r4qn r5qp r5qn r6qp r6qn r7qp r7qn
-+ p1e p1eb p1ed p1edb p2 p2b VREF vcmc VDD VSS adder
-xcmpq1 sumqp sumqn r1qp r1qn p1eb cq0 VDD VSS comparator
-xcmpq2 sumqp sumqn r2qp r2qn p1eb cq1 VDD VSS comparator
-xcmpq3 sumqp sumqn r3qp r3qn p1eb cq2 VDD VSS comparator
-xcmpq4 sumqp sumqn r4qp r4qn p1eb cq3 VDD VSS comparator
-xcmpq5 sumqp sumqn r5qp r5qn p1eb cq4 VDD VSS comparator
-xcmpq6 sumqp sumqn r6qp r6qn p1eb cq5 VDD VSS comparator
-xcmpq7 sumqp sumqn r7qp r7qn p1eb cq6 VDD VSS comparator
++ t1q t2q t3q t4q t5q t6q t7q p1ed p1edb p2 p2b VREF vcmc VDD VSS adder
+xcmpq1 sumqp sumqn t1q t7q cmpclk cq0 VDD VSS comparator
+xcmpq2 sumqp sumqn t2q t6q cmpclk cq1 VDD VSS comparator
+xcmpq3 sumqp sumqn t3q t5q cmpclk cq2 VDD VSS comparator
+xcmpq4 sumqp sumqn t4q t4q cmpclk cq3 VDD VSS comparator
+xcmpq5 sumqp sumqn t5q t3q cmpclk cq4 VDD VSS comparator
+xcmpq6 sumqp sumqn t6q t2q cmpclk cq5 VDD VSS comparator
+xcmpq7 sumqp sumqn t7q t1q cmpclk cq6 VDD VSS comparator
 
 * element rotation, swap and output codes
 xrotation p1 EN ci0 ci1 ci2 ci3 ci4 ci5 ci6 cq0 cq1 cq2 cq3 cq4 cq5 cq6
 + sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel2_0 sel2_1 sel2_2 sel2_3 sel2_4 sel2_5 sel2_6 swap
-+ DOUTI0 DOUTI1 DOUTI2 DOUTQ0 DOUTQ1 DOUTQ2 VDD VSS rotation
++ DOUTI0 DOUTI1 DOUTI2 DOUTQ0 DOUTQ1 DOUTQ2 run VDD VSS rotation
 
 * estimated wire loads
 * Phase lines run the length of the array and the summing nodes cross the core, so

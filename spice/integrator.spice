@@ -25,6 +25,12 @@
 .param wgate = {40u*cf_value/1.05p}
 .param wtop = {20u*cf_value/1.05p}
 
+* Gate fingers of 10 um at most, since wider PMOS fingers lose their current
+* in the kit's model
+.param fingers = {max(1, ceil(wgate/10u - 0.01))}
+.param gate_area = {(fingers + 1)/2*wgate/fingers*0.34u}
+.param gate_perimeter = {(fingers + 1)*(wgate/fingers + 0.34u)}
+
 * Feedback capacitors
 xfeedbackp SUMP OUTP cap_cmim w={side_f} l={side_f}
 xfeedbackn SUMN OUTN cap_cmim w={side_f} l={side_f}
@@ -53,17 +59,17 @@ xintransn top_sn P2 SUMN VSS sg13_lv_nmos w={wtop} l=0.13u as={wtop*0.34u} ad={w
 xinputp XP bottom_sp PSD PSDB VDD VSS bootstrap_switch
 xinputn XN bottom_sn PSD PSDB VDD VSS bootstrap_switch
 .else
-xinputpn XP PSD bottom_sp VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
-xinputpp XP PSDB bottom_sp VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
-xinputnn XN PSD bottom_sn VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
-xinputnp XN PSDB bottom_sn VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xinputpn XP PSD bottom_sp VSS sg13_lv_nmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xinputpp XP PSDB bottom_sp VDD sg13_lv_pmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xinputnn XN PSD bottom_sn VSS sg13_lv_nmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xinputnp XN PSDB bottom_sn VDD sg13_lv_pmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
 .endif
 
-xinshortn bottom_sp P2D bottom_sn VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
-xinshortp bottom_sp P2DB bottom_sn VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xinshortn bottom_sp P2D bottom_sn VSS sg13_lv_nmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xinshortp bottom_sp P2DB bottom_sn VDD sg13_lv_pmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
 
 * Cross and damping branches, sharing their top plates and top switches
-* Damping samples the own output with P and N crossed.
+* Damping samples its own output with P and N crossed.
 xcrossp top_cdp bottom_cp cap_cmim w={side_c} l={side_c}
 xcrossn top_cdn bottom_cn cap_cmim w={side_c} l={side_c}
 xdampp top_cdp bottom_dp cap_cmim w={side_d} l={side_d}
@@ -74,39 +80,41 @@ xcdresetn top_cdn P1 VCMI VSS sg13_lv_nmos w={2*wtop} l=0.13u as={2*wtop*0.34u} 
 xcdtransp top_cdp P2 SUMP VSS sg13_lv_nmos w={2*wtop} l=0.13u as={2*wtop*0.34u} ad={2*wtop*0.34u} ps={2*(2*wtop + 0.34u)} pd={2*(2*wtop + 0.34u)}
 xcdtransn top_cdn P2 SUMN VSS sg13_lv_nmos w={2*wtop} l=0.13u as={2*wtop*0.34u} ad={2*wtop*0.34u} ps={2*(2*wtop + 0.34u)} pd={2*(2*wtop + 0.34u)}
 
-xcrosspn CP P1D bottom_cp VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
-xcrosspp CP P1DB bottom_cp VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
-xcrossnn CN P1D bottom_cn VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
-xcrossnp CN P1DB bottom_cn VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xcrosspn CP P1D bottom_cp VSS sg13_lv_nmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xcrosspp CP P1DB bottom_cp VDD sg13_lv_pmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xcrossnn CN P1D bottom_cn VSS sg13_lv_nmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xcrossnp CN P1DB bottom_cn VDD sg13_lv_pmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
 
-xdamppn OUTN P1D bottom_dp VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
-xdamppp OUTN P1DB bottom_dp VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
-xdampnn OUTP P1D bottom_dn VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
-xdampnp OUTP P1DB bottom_dn VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xdamppn OUTN P1D bottom_dp VSS sg13_lv_nmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xdamppp OUTN P1DB bottom_dp VDD sg13_lv_pmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xdampnn OUTP P1D bottom_dn VSS sg13_lv_nmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xdampnp OUTP P1DB bottom_dn VDD sg13_lv_pmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
 
-xcrossshortn bottom_cp P2D bottom_cn VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
-xcrossshortp bottom_cp P2DB bottom_cn VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
-xdampshortn bottom_dp P2D bottom_dn VSS sg13_lv_nmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
-xdampshortp bottom_dp P2DB bottom_dn VDD sg13_lv_pmos w={wgate} l=0.13u as={wgate*0.34u} ad={wgate*0.34u} ps={2*(wgate + 0.34u)} pd={2*(wgate + 0.34u)}
+xcrossshortn bottom_cp P2D bottom_cn VSS sg13_lv_nmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xcrossshortp bottom_cp P2DB bottom_cn VDD sg13_lv_pmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xdampshortn bottom_dp P2D bottom_dn VSS sg13_lv_nmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xdampshortp bottom_dp P2DB bottom_dn VDD sg13_lv_pmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
 
 * Discharge
 * Cf keeps the 0.3 V between output and input common modes, so the outputs
 * are shorted together and the summing nodes go to VCMI. Shorting each Cf on
 * its own would pull the inputs to 0.6 V and starve the tail when slow.
-xenableinvn enable_bar ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xenableinvp enable_bar ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xclearsump SUMP ENB VCMI VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xclearsumn SUMN ENB VCMI VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xclearoutn OUTP ENB OUTN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xclearoutp OUTP enable_bar OUTN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xenableinvn enable_bar ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenableinvp enable_bar ENB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The DAC keeps switching while disabled, so the switches are sized to hold
+* the outputs within a few millivolts against its charge when slow.
+xclearsump SUMP ENB VCMI VSS sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xclearsumn SUMN ENB VCMI VSS sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xclearoutn OUTP ENB OUTN VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xclearoutp OUTP enable_bar OUTN VDD sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 .ends integrator
 
 
 * Bootstrapped NMOS sampling switch
 * The boost capacitor is charged to VDD while CLK is low and then lifted onto
-* the input, so the switch sees a constant gate drive. No device sees more
-* than VDD across its oxide: the gate pull-down has a cascode, and the PMOS
+* the input, so the switch sees a constant gate drive. No gate oxide sees much
+* more than VDD: the gate pull-down has a cascode, and the PMOS
 * that passes the boosted voltage has its gate taken to the capacitor's
 * bottom plate.
 

@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fogquadsdm import spectrum
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))  # the package runs from the source tree
+
+from fogquadsdm import spectrum  # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
 N = 8192
 TONE = 2081  # 4.0649 MHz

@@ -12,6 +12,7 @@ module rotation_tb;
   logic [6:0] sel1, sel2;
   logic       swap;
   logic [2:0] douti, doutq;
+  logic       run;
 
   integer seed = 20261219;
   integer failures = 0;
