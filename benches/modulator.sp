@@ -64,8 +64,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(douti0) v(douti1) v(douti2) v(doutq0) v(doutq1) v(doutq2) v(clk) v(vdd) i(vdd)
-+ v(xdut.p1e) v(xdut.sumip) v(xdut.sumin) v(xdut.sumqp) v(xdut.sumqn)
-+ v(xdut.t1i) v(xdut.t7i) v(xdut.t1q) v(xdut.t7q)
++ v(xdut.p1e) v(xdut.add1ip) v(xdut.add1in) v(xdut.add4ip) v(xdut.add4in) v(xdut.add7ip) v(xdut.add7in)
++ v(xdut.add1qp) v(xdut.add1qn) v(xdut.add4qp) v(xdut.add4qn) v(xdut.add7qp) v(xdut.add7qn)
 + v(xdut.s1ip) v(xdut.s1in) v(xdut.s1qp) v(xdut.s1qn) v(xdut.vcmi)
 + v(xdut.u1ip) v(xdut.u1in) v(xdut.u1qp) v(xdut.u1qn) v(xdut.u2ip) v(xdut.u2in) v(xdut.u2qp) v(xdut.u2qn)
 tran 0.1n 17.12u
@@ -78,6 +78,6 @@ meas tran power_w avg supply_power from=1.005u to=17.005u
 let power_mw = power_w*1000
 echo "power_mw = $&power_mw"
 
-wrdata modulator.txt v(douti0) v(douti1) v(douti2) v(doutq0) v(doutq1) v(doutq2) v(clk) v(xdut.p1e) v(xdut.sumip) v(xdut.sumin) v(xdut.sumqp) v(xdut.sumqn) v(xdut.t1i) v(xdut.t7i) v(xdut.t1q) v(xdut.t7q) v(xdut.s1ip) v(xdut.s1in) v(xdut.s1qp) v(xdut.s1qn) v(xdut.vcmi) v(xdut.u1ip) v(xdut.u1in) v(xdut.u1qp) v(xdut.u1qn) v(xdut.u2ip) v(xdut.u2in) v(xdut.u2qp) v(xdut.u2qn)
+wrdata modulator.txt v(douti0) v(douti1) v(douti2) v(doutq0) v(doutq1) v(doutq2) v(clk) v(xdut.p1e) v(xdut.add1ip) v(xdut.add1in) v(xdut.add4ip) v(xdut.add4in) v(xdut.add7ip) v(xdut.add7in) v(xdut.add1qp) v(xdut.add1qn) v(xdut.add4qp) v(xdut.add4qn) v(xdut.add7qp) v(xdut.add7qn) v(xdut.s1ip) v(xdut.s1in) v(xdut.s1qp) v(xdut.s1qn) v(xdut.vcmi) v(xdut.u1ip) v(xdut.u1in) v(xdut.u1qp) v(xdut.u1qn) v(xdut.u2ip) v(xdut.u2in) v(xdut.u2qp) v(xdut.u2qn)
 .endc
 .end

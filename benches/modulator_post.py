@@ -43,8 +43,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     columns = ["time", "v(clk)", "v(xdut.p1e)", "v(xdut.vcmi)"]
     columns += [f"v(dout{path}{bit})" for path in "iq" for bit in range(3)]
-    columns += [f"v(xdut.{node}{path}{side})" for node in ("sum", "s1") for path in "iq" for side in "pn"]
-    columns += [f"v(xdut.t{tap}{path})" for tap in (1, 7) for path in "iq"]
+    columns += [f"v(xdut.{node}{path}{side})" for node in ("add1", "add4", "add7", "s1") for path in "iq" for side in "pn"]
     record = spectrum.read_record(os.path.join(folder, "modulator.txt"), columns, minimum=1000)
     time = record["time"]
     vdd = float(np.max(record["v(clk)"]))
@@ -63,14 +62,17 @@ def main():
         bits = [sample(time, record[f"v(dout{path}{bit})"], read_times) > threshold for bit in range(3)]
         codes[path] = bits[0] * 1 + bits[1] * 2 + bits[2] * 4
 
-    # quantizer input in full-scale units, from the sum node and the outer thresholds
+    # Quantizer input in full-scale units. Comparator j sees g (V - (2j - 8)/7),
+    # so comparators 1 and 7 give the scale g and comparator 4 gives V.
     before = decisions - 0.1e-9
     quantizer_input = {}
     for path in ("i", "q"):
-        total = sample(time, record[f"v(xdut.sum{path}p)"] - record[f"v(xdut.sum{path}n)"], before)
-        # taps 7 and 1 are the outer thresholds' references, g VREF 6/7 apart
-        span = sample(time, record[f"v(xdut.t7{path})"] - record[f"v(xdut.t1{path})"], before)
-        quantizer_input[path] = total / (span * 7 / 6)
+        seen = {}
+        for comparator in (1, 4, 7):
+            seen[comparator] = sample(time, record[f"v(xdut.add{comparator}{path}p)"]
+                                      - record[f"v(xdut.add{comparator}{path}n)"], before)
+        scale = (seen[1] - seen[7]) / (12 / 7)
+        quantizer_input[path] = seen[4] / scale
 
     # summing-node common mode in the middle of each transfer phase
     transfer = decisions + 25e-9

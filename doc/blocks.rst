@@ -83,7 +83,7 @@ Subcircuits
    * - ``comparator``
      - ``INP INN REFP REFN CLK OUT VDD VSS``
    * - ``adder``
-     - ``XP XN AP AN BP BN SUMP SUMN R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N R6P R6N R7P R7N P1E P1EB P1ED P1EDB P2 P2B VREF VCMC VDD VSS``
+     - ``XP XN AP AN BP BN SUMP SUMN T1 T2 T3 T4 T5 T6 T7 P1ED P1EDB P2 P2B VREF VCMC VDD VSS``
    * - ``clockgen``
      - ``CLK P1 P1B P1D P1DB P1E P1EB P1ED P1EDB P2 P2B P2D P2DB VDD VSS``
    * - ``bias``
@@ -135,13 +135,17 @@ Behaviour at the ports
 
 ``comparator``
    StrongARM with differential-difference input and an SR latch. CLK high
-   evaluates (it is P1EB, so it fires on the falling edge of P1E). OUT is high
-   when INP - INN exceeds REFP - REFN, and holds through the reset phase.
+   evaluates. The top level drives CLK with NOR(P1E, P1B), so the comparators
+   fire on the falling edge of P1E and reset when P1 falls. OUT is high when
+   INP - INN exceeds REFP - REFN, and holds through the reset phase.
 
 ``adder``
-   Passive capacitive sum of one path. At the falling edge of P1E,
-   SUMP - SUMN = g (X + 2 A + B) with g set by the capacitor ratios, and
-   RjP - RjN = g VREF (2j - 8) / 7 for comparator j (j = 1 to 7).
+   Passive capacitive sum of one path. The sum nodes reset to VCMC in P2 while
+   the input-side plates rest at VREF, and the plates follow X, A and B from
+   P1ED. At the falling edge of P1E, SUMP - SUMN = g (X + 2 A + B), where g is
+   the attenuation of the adder capacitors under the comparator inputs. The
+   ladder taps Tj step by g VREF / 7 around VCMC, and comparator j takes Tj as
+   REFP and T(8-j) as REFN, so its threshold is g VREF (2j - 8) / 7.
 
 ``clockgen``
    Builds the phases in the table above from CLK.
@@ -156,4 +160,6 @@ Behaviour at the ports
    The SystemVerilog rotation logic in ngspice through d_cosim, with its
    bridges and CMOS output buffers. CIj and CQj are the comparator outputs,
    SEL1_j and SEL2_j the element selects of DAC1 and DAC2, SWAP high while
-   DAC1 serves Q. Registers update on the rising edge of P1.
+   DAC1 serves Q. Registers update on the rising edge of P1. Until EN has
+   passed its two-flop synchroniser the selects hold codes 4 (DAC1) and 3
+   (DAC2).

@@ -34,3 +34,68 @@ Trim sweep step measured across the sign change
 Trim search stopping beside the best code
    The search stopped at the first sign change even after a jump of several
    codes. It now needs a sign change between adjacent codes.
+
+OTA current mirrors off by 30%
+   A 1.2 um diode mirrored into 9 um fingers gave a 30% current error. Every
+   mirror in the OTA is now built from fingers equal to its diode, so ratios
+   are finger counts.
+
+OTA cascode out of saturation when fast and hot
+   A plain long diode for the NMOS cascode bias let the cascodes leave
+   saturation below 0.56 V of output at ff, 85 C. The cascode gates now come
+   from a replica at the cascode's own current density, lifted by an rppd IR
+   drop.
+
+OTA DC gain near 45 dB
+   The lv NMOS intrinsic gain is only about 20 at 0.3 V, so equal branch
+   currents gave about 45 dB. The sinks and cascodes are 1.5 um long and the
+   output branches carry half of the input current, which gives 52 to 56 dB.
+
+Stage-1 settling at 26 ns
+   The first cut had a 38 MHz crossover and took 26 ns at tt. The tail went from
+   200 to 320 uA and the input pair was widened, for 56 MHz and 17 ns.
+
+Common-mode feedback slow to start
+   The feedback node floats at DC and gate leakage starts it near VDD, so the
+   output common mode started near 0.07 V and the switched capacitors, at half
+   the sense capacitors, took many clocks to recover. They are now equal to
+   the sense capacitors, so a start-up error halves every clock. The
+   whole-modulator bench also starts the four feedback nodes, the summing
+   nodes and the outputs at their working levels with ``.ic``, because the
+   operating point cannot find nodes that are joined to the rest only through
+   capacitors.
+
+PMOS fingers wider than 12 um
+   The kit's PMOS model loses current in fingers wider than about 12 um (30% at
+   16 um, 99% at 30 um), which made 40 um single-finger transmission gates
+   NMOS-only. Every PMOS finger is now 12 um or less.
+
+Stage-1 input sampling distortion
+   A 40 um transmission gate sampling 0.15 V per side through 500 ohm gave
+   -37.7 dB of third harmonic at ss, 1.08 V, -40 C, where both halves are near
+   threshold at the 0.6 V common mode. The stage-1 input switches are
+   bootstrapped NMOS (-87.6 dB).
+
+Integrators overloaded at enable
+   The integrators were released by EN directly, but the rotation logic holds
+   its selects for two clocks while EN passes its synchroniser. With every
+   select low the DAC fed back full scale for two clocks, which drove both
+   stages into saturation. While the logic is still disabled its selects now
+   hold codes 4 and 3, the levels nearest zero.
+
+Comparator reset kickback on the floating sum nodes
+   With the comparators clocked by P1EB they were reset when P1E rose, just as
+   the adder's sum nodes were left floating to track the inputs. The reset
+   kickback of seven large PMOS input pairs pulled the sum nodes to -0.36 V,
+   which forward-biased the reset switch junctions. The comparators now
+   evaluate only from the falling edge of P1E until P1 falls (NOR of P1E and
+   P1B), so every reset lands on a node that P2 resets anyway. A first try
+   with NOR of P1E and P2 fired the comparators in the 1 ns gap between P2 and
+   P1E on a zero input.
+
+Threshold ladder against the real attenuation
+   The ladder first assumed an adder attenuation of 0.5, but the seven
+   comparator inputs on each sum node add about 2.7 pF against 0.6 pF of adder
+   capacitance, and a fit over a transistor run gave 0.184. The thresholds were
+   2.7 times too wide, which cut the quantizer gain to 0.37. The ladder now
+   steps by 0.184 VREF / 7.

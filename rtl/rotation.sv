@@ -14,8 +14,7 @@ module rotation (
   output logic [6:0] sel2,
   output logic       swap,
   output logic [2:0] douti,
-  output logic [2:0] doutq,
-  output logic       run
+  output logic [2:0] doutq
 );
 
   logic       enable_meta, enable_sync;
@@ -29,9 +28,6 @@ module rotation (
   always_ff @(posedge clock or negedge en)
     if (!en) {enable_sync, enable_meta} <= 2'b00;
     else     {enable_sync, enable_meta} <= {enable_meta, 1'b1};
-
-  // integrators leave reset together with the logic
-  assign run = enable_sync;
 
   // codes as counts of ones, so a bubble costs one level at most
   function automatic logic [2:0] ones(input logic [6:0] thermometer);
@@ -75,8 +71,11 @@ module rotation (
 
   // a left move selects the elements below the pointer, which is the window
   // that starts at the next pointer
-  assign sel1 = enable_sync ? window(right1 ? pointer1 : next1, code1) : 7'd0;
-  assign sel2 = enable_sync ? window(right2 ? pointer2 : next2, code2) : 7'd0;
+  // Until enable is through its synchroniser the DACs hold codes 4 and 3, the
+  // two levels nearest zero, so the integrators that EN has already released
+  // see a kick of one step instead of full scale.
+  assign sel1 = enable_sync ? window(right1 ? pointer1 : next1, code1) : 7'b0001111;
+  assign sel2 = enable_sync ? window(right2 ? pointer2 : next2, code2) : 7'b0000111;
 
   // state
   always_ff @(posedge clock or negedge en)

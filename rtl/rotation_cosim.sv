@@ -4,26 +4,25 @@
 // against the port order of the rotation subcircuit.
 module rotation_cosim (
   input  logic [15:0] pins_in,
-  output logic [21:0] pins_out
+  output logic [20:0] pins_out
 );
 
   logic [6:0] ci, cq, sel1, sel2;
   logic [2:0] douti, doutq;
-  logic       swap, run;
+  logic       swap;
 
   for (genvar j = 0; j < 7; j++) begin : g_bits
     assign ci[j] = pins_in[13 - j];
     assign cq[j] = pins_in[6 - j];
-    assign pins_out[21 - j] = sel1[j];
-    assign pins_out[14 - j] = sel2[j];
+    assign pins_out[20 - j] = sel1[j];
+    assign pins_out[13 - j] = sel2[j];
   end
 
-  assign pins_out[7] = swap;
-  assign pins_out[0] = run;
+  assign pins_out[6] = swap;
 
   for (genvar b = 0; b < 3; b++) begin : g_codes
-    assign pins_out[6 - b] = douti[b];
-    assign pins_out[3 - b] = doutq[b];
+    assign pins_out[5 - b] = douti[b];
+    assign pins_out[2 - b] = doutq[b];
   end
 
   rotation core (
@@ -35,8 +34,7 @@ module rotation_cosim (
     .sel2 (sel2),
     .swap (swap),
     .douti(douti),
-    .doutq(doutq),
-    .run  (run)
+    .doutq(doutq)
   );
 
 endmodule

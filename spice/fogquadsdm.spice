@@ -33,9 +33,9 @@ xckinvp cmpclk_bar cmpclk_nor VDD VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p 
 xckbufn cmpclk cmpclk_bar VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xckbufp cmpclk cmpclk_bar VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* integrator discharge until the logic has synchronised EN
-xenbn enb run VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xenbp enb run VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* integrator discharge while disabled
+xenbn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xenbp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * stage 1, I path: C = -U1Q, the core holds its OTA and both DACs
 xint1i INIP ININ u1qn u1qp u1ip u1in s1ip s1in p1e p1eb p1ed p1edb p1 p1b p1d p1db p2 p2b p2d p2db enb vcmi VDD VSS integrator stage=1
@@ -60,31 +60,33 @@ xota2q s2qp s2qn u2qp u2qn ib2q p1 p1b p2 p2b VREF VDD VSS ota stage=2
 xtrim d2tp d2tn d2b0p d2b1p d2b2p d2b3p d2b4p d2b5p d2b6p d2b0n d2b1n d2b2n d2b3n d2b4n d2b5n d2b6n TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 p1 p1b vrefh vcmi VDD VSS trim
 
 * quantizer, I path: VI = XI - 2 U1Q - U2I
-xaddi INIP ININ u1qn u1qp u2in u2ip sumip sumin
-+ t1i t2i t3i t4i t5i t6i t7i p1ed p1edb p2 p2b VREF vcmc VDD VSS adder
-xcmpi1 sumip sumin t1i t7i cmpclk ci0 VDD VSS comparator
-xcmpi2 sumip sumin t2i t6i cmpclk ci1 VDD VSS comparator
-xcmpi3 sumip sumin t3i t5i cmpclk ci2 VDD VSS comparator
-xcmpi4 sumip sumin t4i t4i cmpclk ci3 VDD VSS comparator
-xcmpi5 sumip sumin t5i t3i cmpclk ci4 VDD VSS comparator
-xcmpi6 sumip sumin t6i t2i cmpclk ci5 VDD VSS comparator
-xcmpi7 sumip sumin t7i t1i cmpclk ci6 VDD VSS comparator
+xaddi INIP ININ u1qn u1qp u2in u2ip
++ add1ip add1in add2ip add2in add3ip add3in add4ip add4in add5ip add5in add6ip add6in add7ip add7in
++ p1ed p1edb p2 p2b VREF vcmc VDD VSS adder
+xcmpi1 add1ip add1in vcmc vcmc cmpclk ci0 VDD VSS comparator
+xcmpi2 add2ip add2in vcmc vcmc cmpclk ci1 VDD VSS comparator
+xcmpi3 add3ip add3in vcmc vcmc cmpclk ci2 VDD VSS comparator
+xcmpi4 add4ip add4in vcmc vcmc cmpclk ci3 VDD VSS comparator
+xcmpi5 add5ip add5in vcmc vcmc cmpclk ci4 VDD VSS comparator
+xcmpi6 add6ip add6in vcmc vcmc cmpclk ci5 VDD VSS comparator
+xcmpi7 add7ip add7in vcmc vcmc cmpclk ci6 VDD VSS comparator
 
 * quantizer, Q path: VQ = XQ + 2 U1I - U2Q
-xaddq INQP INQN u1ip u1in u2qn u2qp sumqp sumqn
-+ t1q t2q t3q t4q t5q t6q t7q p1ed p1edb p2 p2b VREF vcmc VDD VSS adder
-xcmpq1 sumqp sumqn t1q t7q cmpclk cq0 VDD VSS comparator
-xcmpq2 sumqp sumqn t2q t6q cmpclk cq1 VDD VSS comparator
-xcmpq3 sumqp sumqn t3q t5q cmpclk cq2 VDD VSS comparator
-xcmpq4 sumqp sumqn t4q t4q cmpclk cq3 VDD VSS comparator
-xcmpq5 sumqp sumqn t5q t3q cmpclk cq4 VDD VSS comparator
-xcmpq6 sumqp sumqn t6q t2q cmpclk cq5 VDD VSS comparator
-xcmpq7 sumqp sumqn t7q t1q cmpclk cq6 VDD VSS comparator
+xaddq INQP INQN u1ip u1in u2qn u2qp
++ add1qp add1qn add2qp add2qn add3qp add3qn add4qp add4qn add5qp add5qn add6qp add6qn add7qp add7qn
++ p1ed p1edb p2 p2b VREF vcmc VDD VSS adder
+xcmpq1 add1qp add1qn vcmc vcmc cmpclk cq0 VDD VSS comparator
+xcmpq2 add2qp add2qn vcmc vcmc cmpclk cq1 VDD VSS comparator
+xcmpq3 add3qp add3qn vcmc vcmc cmpclk cq2 VDD VSS comparator
+xcmpq4 add4qp add4qn vcmc vcmc cmpclk cq3 VDD VSS comparator
+xcmpq5 add5qp add5qn vcmc vcmc cmpclk cq4 VDD VSS comparator
+xcmpq6 add6qp add6qn vcmc vcmc cmpclk cq5 VDD VSS comparator
+xcmpq7 add7qp add7qn vcmc vcmc cmpclk cq6 VDD VSS comparator
 
 * element rotation, swap and output codes
 xrotation p1 EN ci0 ci1 ci2 ci3 ci4 ci5 ci6 cq0 cq1 cq2 cq3 cq4 cq5 cq6
 + sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel2_0 sel2_1 sel2_2 sel2_3 sel2_4 sel2_5 sel2_6 swap
-+ DOUTI0 DOUTI1 DOUTI2 DOUTQ0 DOUTQ1 DOUTQ2 run VDD VSS rotation
++ DOUTI0 DOUTI1 DOUTI2 DOUTQ0 DOUTQ1 DOUTQ2 VDD VSS rotation
 
 * estimated wire loads
 * Phase lines run the length of the array and the summing nodes cross the core, so

@@ -2,7 +2,7 @@
 
 .subckt rotation P1 EN CI0 CI1 CI2 CI3 CI4 CI5 CI6 CQ0 CQ1 CQ2 CQ3 CQ4 CQ5 CQ6
 + SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6
-+ SWAP DOUTI0 DOUTI1 DOUTI2 DOUTQ0 DOUTQ1 DOUTQ2 RUN VDD VSS
++ SWAP DOUTI0 DOUTI1 DOUTI2 DOUTQ0 DOUTQ1 DOUTQ2 VDD VSS
 
 * Verilator model, built by make -f rtl/rtl.mk cosim
 .include ../build/rtl/rotation_cosim.spice
@@ -41,13 +41,13 @@ acodes [CI0 CI1 CI2 CI3 CI4 CI5 CI6 CQ0 CQ1 CQ2 CQ3 CQ4 CQ5 CQ6]
 * logic, one input and one output vector in port order
 alogic [clock enable dci0 dci1 dci2 dci3 dci4 dci5 dci6 dcq0 dcq1 dcq2 dcq3 dcq4 dcq5 dcq6]
 + [s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6
-+ sw di0 di1 di2 dq0 dq1 dq2 drun] rotation_logic
++ sw di0 di1 di2 dq0 dq1 dq2] rotation_logic
 
 * output bridges, at the corner supply
 aout [s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6
-+ sw di0 di1 di2 dq0 dq1 dq2 drun]
++ sw di0 di1 di2 dq0 dq1 dq2]
 + [b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 b2_6
-+ bsw bi0 bi1 bi2 bq0 bq1 bq2 brun] bridge_out
++ bsw bi0 bi1 bi2 bq0 bq1 bq2] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=100p t_fall=100p)
 
 * output buffers
@@ -72,7 +72,6 @@ xdi2 bi2 DOUTI2 VDD VSS rotation_buffer
 xdq0 bq0 DOUTQ0 VDD VSS rotation_buffer
 xdq1 bq1 DOUTQ1 VDD VSS rotation_buffer
 xdq2 bq2 DOUTQ2 VDD VSS rotation_buffer
-xrun brun RUN VDD VSS rotation_buffer
 
 .ends rotation
 

@@ -9,7 +9,6 @@ module reset_tb;
   logic [6:0] sel1, sel2;
   logic       swap;
   logic [2:0] douti, doutq;
-  logic       run;
 
   integer unknown_outputs = 0;
   integer checks = 0;

@@ -12,7 +12,6 @@ module rotation_tb;
   logic [6:0] sel1, sel2;
   logic       swap;
   logic [2:0] douti, doutq;
-  logic       run;
 
   integer seed = 20261219;
   integer failures = 0;
@@ -110,8 +109,8 @@ module rotation_tb;
     logic [6:0] expected1, expected2;
     integer running;
     running = (model_stage == 2);
-    expected1 = running ? walk(model_p1, code_of_dac1(), dac1_right(model_count)) : 7'd0;
-    expected2 = running ? walk(model_p2, code_of_dac2(), dac2_right(model_count)) : 7'd0;
+    expected1 = running ? walk(model_p1, code_of_dac1(), dac1_right(model_count)) : 7'b0001111;
+    expected2 = running ? walk(model_p2, code_of_dac2(), dac2_right(model_count)) : 7'b0000111;
     check("pointer1", dut.pointer1, model_p1);
     check("pointer2", dut.pointer2, model_p2);
     check("right1", dut.right1, dac1_right(model_count));
