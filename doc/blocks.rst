@@ -83,7 +83,7 @@ Subcircuits
    * - ``comparator``
      - ``INP INN REFP REFN CLK OUT VDD VSS``
    * - ``adder``
-     - ``XP XN AP AN BP BN SUMP SUMN T1 T2 T3 T4 T5 T6 T7 P1ED P1EDB P2 P2B VREF VCMC VDD VSS``
+     - ``XP XN AP AN BP BN S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N S6P S6N S7P S7N P1ED P1EDB P2 P2B VREF VCMC VDD VSS``
    * - ``clockgen``
      - ``CLK P1 P1B P1D P1DB P1E P1EB P1ED P1EDB P2 P2B P2D P2DB VDD VSS``
    * - ``bias``
@@ -140,12 +140,15 @@ Behaviour at the ports
    INP - INN exceeds REFP - REFN, and holds through the reset phase.
 
 ``adder``
-   Passive capacitive sum of one path. The sum nodes reset to VCMC in P2 while
-   the input-side plates rest at VREF, and the plates follow X, A and B from
-   P1ED. At the falling edge of P1E, SUMP - SUMN = g (X + 2 A + B), where g is
-   the attenuation of the adder capacitors under the comparator inputs. The
-   ladder taps Tj step by g VREF / 7 around VCMC, and comparator j takes Tj as
-   REFP and T(8-j) as REFN, so its threshold is g VREF (2j - 8) / 7.
+   Passive capacitive sum of one path, with a pair of sum nodes for each of
+   the seven comparators. Each pair takes X, 2A and B from 50 fF units and the
+   threshold from a half unit whose bottom plate steps between two taps of a
+   ladder on VREF. The sum nodes reset to VCMC in P2 while the input plates
+   rest at VREF, and the plates follow X, A and B from P1ED. At the falling
+   edge of P1E, SjP - SjN = g (X + 2 A + B - VREF (2j - 8) / 7), where g is the
+   attenuation under the comparator input. Comparator j takes SjP and SjN, and
+   VCMC on both reference inputs, so it sees only the sign of V against its own
+   threshold, however far V overloads.
 
 ``clockgen``
    Builds the phases in the table above from CLK.
