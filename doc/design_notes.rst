@@ -99,3 +99,29 @@ Threshold ladder against the real attenuation
    capacitance, and a fit over a transistor run gave 0.184. The thresholds were
    2.7 times too wide, which cut the quantizer gain to 0.37. The ladder now
    steps by 0.184 VREF / 7.
+
+Whole modulator stops with "timestep too small"
+   Every whole-modulator run with a 1 ns print step (which also caps the
+   internal step) stopped within the first ten clocks with "timestep too
+   small", at a P1E, P1 or P2 edge. With a 0.1 ns step the bench ran 26 to 32
+   clocks in 30 minutes without a stop, at several times the cost. With the rotation logic
+   replaced by fixed selects it still stopped, so d_cosim is not the cause.
+   In every stop that was traced, the last time points show the clock
+   generator's RC delay mid-edge: the sensing inverter sits half-way while its
+   input ramps with a 7 ns time constant, just as the non-overlap latch and the
+   phase drivers switch. With the delay capacitor cut from 0.3 pF to 14 fF or
+   75 fF (a faster ramp, a shorter delay), the same netlist ran 4.8 clocks with
+   gear integration, with and without the logic. Tight tolerances (reltol
+   1e-4, abstol 1e-13, vntol 1e-7) also got through, at 62 CPU seconds a clock.
+   The fix to carry forward is a delay line whose inverters never see a slow
+   ramp, which keeps the 7 ns that the comparators and the logic need.
+
+Cost of the whole-modulator run
+   One clock of the whole modulator (about 1,400 MOSFETs, 4,700 circuit
+   equations) costs 15 CPU seconds with trapezoidal integration and 23 to 36
+   with gear, against the 11 s (50 CPU minutes over 272 clocks) that the budget
+   allows. Matrix load, that is the PSP evaluation, takes 85% of it, about
+   7 ms an iteration, and a clock takes 1,700 to 3,000 Newton iterations. The
+   first run used a 0.1 ns print step, which capped every internal step at
+   0.1 ns, and XSPICE devices, which cut trtol to 1; ``.option xtrtol=7`` and a
+   1 ns step took it from 49 to 15 seconds a clock.

@@ -31,7 +31,8 @@ matching row or part stands on the pending list (``signoff/pending``).
        every stage-1 charge moves from the same P2 edge. The stage-1 OTA is
        sized for about 2 mS at slow.
      - ``settling`` at every corner and at -40, 27 and 85 C, with all branches
-       switched at the modulator's own edges; ``modulator`` at slow.
+       switched at the modulator's own edges. ``modulator`` at slow is
+       pending.
    * - R2
      - Bottom plates that stepped from ground put 3.5 Cu VREF of
        common-mode charge on each summing node every P2, lifting the OTA input
@@ -41,8 +42,9 @@ matching row or part stands on the pending list (``signoff/pending``).
      - DAC bottom plates rest at VREF/2 and step to VREF or ground in opposite
        directions. Every other branch transfers by shorting its P and N
        bottom plates, so no branch carries common-mode charge.
-     - ``ota`` and ``settling`` biased as in the modulator; ``modulator``
-       prints ``summing_cm_shift_mv`` at every corner.
+     - ``ota`` and ``settling`` biased as in the modulator. ``modulator``
+       prints ``summing_cm_shift_mv`` at every corner once its run finishes,
+       which it does not yet.
    * - R3
      - About 950 MOSFETs and some 45 switching instants a clock make one
        whole-modulator corner cost 49 to 112 CPU minutes, so CI with planted
@@ -52,7 +54,8 @@ matching row or part stands on the pending list (``signoff/pending``).
        exists, and the budget is set from them. The run starts from a
        converged operating point with the bias running. Every other CI run
        stays under 60 CPU minutes in all.
-     - Recorded 32-clock and 272-clock figures and the CI time in the README.
+     - Cost figures of partial runs in the README. No 32-clock or 272-clock
+       run has finished yet, so the modulator rows stay pending.
    * - R4
      - A bias stuck at zero is within 5% of its own final value from t = 0,
        and a failed crossing keeps an old value, so the start-up row could not
@@ -134,7 +137,8 @@ matching row or part stands on the pending list (``signoff/pending``).
      - The comparator offset sigma is held under 1/22 LSB at its input, which
        gives -75 dB, and the comparators and adder attenuation are sized for
        it.
-     - The project's comparator offset row, where the comparator bench exists.
+     - A comparator offset row with mismatch samples. Not built yet, so it
+       stands on the pending list.
    * - S2
      - Nothing failed on the trim's step and range. With 41 fF more wiring on
        the trim node the range falls to 0.75%, and a part with 1% DAC mismatch
