@@ -1,13 +1,15 @@
 OTA loop gain: first and second stage in their integrators, held in the transfer phase
 
 * Supplies and references
-* VCMI, VREFH and the 10 uA references stand in for the bias block.
 vsupply vdd 0 {vdd}
 vreference vref 0 {vref}
-vcommon vcmi 0 {vref/2}
-vhalf vrefh 0 {vref/2}
-ibias1 ib1 0 10u
-ibias2 ib2 0 10u
+venable en 0 {vdd}
+
+* bias block: OTA references, VCMI and VREFH; its two spare outputs sink into
+* diodes like the OTAs' own
+xbias en vref ib1 ib2 ibspare1 ibspare2 vcmi vrefh vcmc vdd 0 bias
+xspare1 ibspare1 ibspare1 vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xspare2 ibspare2 ibspare2 vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * Phases held in the transfer state: P2 and P2D high, everything else low
 vp1 p1 0 0

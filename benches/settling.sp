@@ -1,14 +1,12 @@
 First integrator settling at the modulator's own edges
 
 * Supplies, references and the inputs from the outside world
-* VCMI, VREFH and the 10 uA references stand in for the bias block.
 vsupply vdd 0 {vdd}
 vreference vref 0 {vref}
-vcommon vcmi 0 {vref/2}
-vhalf vrefh 0 {vref/2}
-ibias1i ib1i 0 10u
-ibias1q ib1q 0 10u
-ibias2i ib2i 0 10u
+venable en 0 {vdd}
+
+* bias block: OTA references, VCMI and VREFH
+xbias en vref ib1i ib1q ib2i ib2q vcmi vrefh vcmc vdd 0 bias
 
 * 16 MHz clock through the clock generator
 vclock clk 0 pulse(0 {vdd} 0 0.1n 0.1n 31.15n 62.5n)
@@ -65,7 +63,7 @@ xint2i u1ip u1in vref vref u2ip u2in s2ip s2in p1 p1b p1d p1db p1 p1b p1d p1db
 + p2 p2b p2d p2db enb vcmi vdd 0 integrator stage=2
 xota2i s2ip s2in u2ip u2in ib2i p1 p1b p2 p2b vref vdd 0 ota stage=2
 
-.option reltol=1e-4
+.option reltol=2e-4
 
 .control
 set num_threads=1

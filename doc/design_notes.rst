@@ -125,3 +125,11 @@ Cost of the whole-modulator run
    first run used a 0.1 ns print step, which capped every internal step at
    0.1 ns, and XSPICE devices, which cut trtol to 1; ``.option xtrtol=7`` and a
    1 ns step took it from 49 to 15 seconds a clock.
+
+Settling bench operating point at slow, 27 C
+   With ``.option reltol=1e-4`` the operating point of the settling bench
+   failed at slow, 27 C (gmin and source stepping both gave up), so the row had
+   no value there. At 2e-4 it converges, and the node tolerance of about
+   0.12 mV is still well inside the 0.2% band (0.58 mV on a 0.29 V step). The
+   ``ota`` and ``settling`` benches now take their references and OTA currents
+   from the bias block itself instead of bench sources.
