@@ -121,10 +121,11 @@ Cost of the whole-modulator run
    equations) costs 15 CPU seconds with trapezoidal integration and 23 to 36
    with gear, against the 11 s (50 CPU minutes over 272 clocks) that the budget
    allows. Matrix load, that is the PSP evaluation, takes 85% of it, about
-   7 ms an iteration, and a clock takes 1,700 to 3,000 Newton iterations. The
-   first run used a 0.1 ns print step, which capped every internal step at
-   0.1 ns, and XSPICE devices, which cut trtol to 1; ``.option xtrtol=7`` and a
-   1 ns step took it from 49 to 15 seconds a clock.
+   7 ms an iteration, and a clock takes 1,700 to 3,000 Newton iterations. Two
+   settings made it worse at first. A 0.1 ns print step caps every internal
+   step at 0.1 ns, and XSPICE devices cut trtol to 1 unless ``.option xtrtol``
+   restores it. With a 1 ns step, ``xtrtol=7`` took a clock from 49 to about
+   30 seconds, and trapezoidal integration without the logic to 15.
 
 Settling bench operating point at slow, 27 C
    With ``.option reltol=1e-4`` the operating point of the settling bench

@@ -33,16 +33,16 @@ Block ports and phases are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-Figures from `signoff run signoff/fogquadsdm.toml` on this machine (the run
-that CI makes), on the schematic: no block is drawn yet, so the rows that the
+Figures from `signoff run signoff/fogquadsdm.toml` in a clean clone's
+`.ci/run` on this machine, on the schematic: no block is drawn yet, so the rows that the
 specification judges extracted are met on the schematic only.
 
 | figure | value | limit | from | where |
 |---|---|---|---|---|
-| loaded OTA DC gain, worse of stage 1 and stage 2 | 52.0 to 55.9 dB | at least 50 dB | schematic | worst at slow, 85 C |
-| differential phase margin with integrator feedback and CMFB | 71.1 to 88.3 degrees | at least 60 | schematic | worst at fast, 85 C |
-| common-mode loop phase margin | 96.6 to 98.5 degrees | at least 45 | schematic | worst at slow, 85 C |
-| first integrator settling to 0.2% | SETTLING_RANGE | at most 28 ns | schematic | every corner, -40 to 85 C |
+| loaded OTA DC gain, worse of stage 1 and stage 2 | 52.1 to 55.7 dB | at least 50 dB | schematic | worst at slow, 85 C |
+| differential phase margin with integrator feedback and CMFB | 71.0 to 88.4 degrees | at least 60 | schematic | worst at fast, 85 C |
+| common-mode loop phase margin | 96.3 to 98.6 degrees | at least 45 | schematic | worst at slow, 85 C |
+| first integrator settling to 0.2% | 12.0 to 22.5 ns | at most 28 ns | schematic | every corner, -40 to 85 C |
 | DAC1/DAC2 gain mismatch after trim, 30 samples | 0.0009 to 0.018% | at most 0.1% | schematic | tt |
 | trim step, sweep of every code | 0.0353 to 0.0354% | under 0.04% (own row) | schematic | every corner |
 | trim reach, shorter side | 1.094 to 1.098% | at least 1% (own row) | schematic | every corner |
@@ -64,10 +64,11 @@ the pending list until it fits.
 
 | run | figure |
 |---|---|
-| first run, 0.1 ns step, trapezoidal, XSPICE trtol cut to 1 | 6.7 clocks in 328 s, then "timestep too small"; about 6,000 Newton iterations and 49 s a clock |
-| 1 ns step, `.option xtrtol=7`, trapezoidal | about 15 CPU seconds a clock, stops within 10 clocks |
-| the same with gear integration | 23 to 36 CPU seconds a clock, stops within 10 clocks |
-| the modulator bench in CI: 0.1 ns step, gear, `xtrtol=7` | 26 to 32 clocks in its 30 minutes on 8 loaded cores, 56 to 68 s a clock, no stop |
+| first run: 1 ns step, gear, XSPICE trtol cut to 1, stand-in adder and bias | 6.7 clocks in 328 s, then "timestep too small"; about 6,000 Newton iterations and 49 s a clock |
+| the same with `.option xtrtol=7` | about 30 s a clock, stopped after 3.7 clocks |
+| trapezoidal with `xtrtol=7`, logic replaced by fixed selects | about 15 s a clock over 4 clocks |
+| gear with `xtrtol=7`, final adder and bias, with the logic | 23 to 36 s a clock, stops within 10 clocks |
+| the modulator bench in CI: 0.1 ns step, gear, `xtrtol=7` | at least 26 to 35 clocks in its 30 minutes on 8 loaded cores, about 50 to 68 s a clock, no stop |
 | gear with reltol 1e-4, abstol 1e-13, vntol 1e-7 | 62 CPU seconds a clock, ran 4.8 clocks without stopping |
 | matrix load (PSP evaluation) share of the time | 85%, about 7 ms an iteration |
 
@@ -77,8 +78,8 @@ that the plan allows. The stops with a 1 ns step are traced to the clock
 generator's slow RC edge (see the design notes), and the cost will be cut by
 edges and device count before anything is added. CI bounds the modulator bench
 at 30 minutes a corner, so its rows fail on time and stay pending. The whole
-`signoff run` took 30 minutes of wall time and 173 CPU minutes on this
-machine's 8 cores.
+`.ci/run` in a clean clone took 30.5 minutes of wall time and 172 CPU minutes
+on this machine's 8 cores.
 
 ## Tools
 
