@@ -99,13 +99,17 @@ spectrum figures and write the spectrum plot to `doc/spectrum_tt.png`:
 
     make modulator
 
+At present this run takes hours and does not finish in the bench's own time
+limit (see the simulation cost below), so it writes no plot yet.
+
 Run the tests (pytest, then `signoff run` on every configuration in
 `signoff/`), which is what CI runs:
 
     make test
 
 `.ci/run` installs the Python packages, checks that the tools are present,
-builds the Verilator model of the rotation logic and runs `make test`.
+prints the open items, builds the Verilator model of the rotation logic and
+runs `make test`, which takes about 31 minutes on 8 cores.
 
 ## Layout of the repository
 
