@@ -1,31 +1,17 @@
-Bias start-up from a 1 us and a 100 us supply ramp and an enable toggle, against a reference forced on
-
-* Every bias instance has its own supply, so the three start-ups and the
-* reference share one run at the same corner and temperature. The traces go
-* to startup.txt for python3 -m fogquadsdm.startup.
-
-* OTA bias input: the OTA's 8 um diode and, as gate load, its tail and the
-* two bias mirrors that hang from IBIAS
+bias start-up from supply ramps and an enable toggle
 .subckt ota_bias_input PIN VDD stage=1
 .param scale = {1 - (stage - 1)*0.5}
 .param width = {256u*scale + 16u}
 .param fingers = {32*scale + 2}
 xdiode PIN PIN VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xgates VDD PIN VDD VDD sg13_lv_pmos w={width} l=0.5u ng={fingers}
-+ as={width*0.19u} ad={width*0.19u} ps={width + fingers*0.38u} pd={width + fingers*0.38u}
+xgates VDD PIN VDD VDD sg13_lv_pmos w={width} l=0.5u ng={fingers}  as={width*0.19u} ad={width*0.19u} ps={width + fingers*0.38u} pd={width + fingers*0.38u}
 .ends ota_bias_input
-
-* Supplies and enable
-* The ramp runs tie EN to their own supply. The toggle run drops EN for 5 us
-* with the supply up, long enough for the core to stop.
 vfast supply_fast 0 pwl(0 0 1u 0 2u {vdd})
 vslow supply_slow 0 pwl(0 0 1u 0 101u {vdd})
 vsteady supply_steady 0 {vdd}
 venable enable 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 6u 0 6.001u {vdd})
 vreference vref 0 {vref}
 vreferencesupply supply_steady reference_supply 0
-
-* 1 us ramp
 xfast supply_fast vref fast_1i fast_1q fast_2i fast_2q fast_vcmi fast_vrefh fast_vcmc supply_fast 0 bias
 vsensefast1i fast_1i_load fast_1i 0
 vsensefast1q fast_1q_load fast_1q 0
@@ -35,8 +21,6 @@ xloadfast1i fast_1i_load supply_fast ota_bias_input stage=1
 xloadfast1q fast_1q_load supply_fast ota_bias_input stage=1
 xloadfast2i fast_2i_load supply_fast ota_bias_input stage=2
 xloadfast2q fast_2q_load supply_fast ota_bias_input stage=2
-
-* 100 us ramp
 xslow supply_slow vref slow_1i slow_1q slow_2i slow_2q slow_vcmi slow_vrefh slow_vcmc supply_slow 0 bias
 vsenseslow1i slow_1i_load slow_1i 0
 vsenseslow1q slow_1q_load slow_1q 0
@@ -46,8 +30,6 @@ xloadslow1i slow_1i_load supply_slow ota_bias_input stage=1
 xloadslow1q slow_1q_load supply_slow ota_bias_input stage=1
 xloadslow2i slow_2i_load supply_slow ota_bias_input stage=2
 xloadslow2q slow_2q_load supply_slow ota_bias_input stage=2
-
-* Enable toggle
 xtoggle enable vref toggle_1i toggle_1q toggle_2i toggle_2q toggle_vcmi toggle_vrefh toggle_vcmc supply_steady 0 bias
 vsensetoggle1i toggle_1i_load toggle_1i 0
 vsensetoggle1q toggle_1q_load toggle_1q 0
@@ -57,13 +39,7 @@ xloadtoggle1i toggle_1i_load supply_steady ota_bias_input stage=1
 xloadtoggle1q toggle_1q_load supply_steady ota_bias_input stage=1
 xloadtoggle2i toggle_2i_load supply_steady ota_bias_input stage=2
 xloadtoggle2q toggle_2q_load supply_steady ota_bias_input stage=2
-
-* Reference
-* Same circuit on a steady supply. For its first microsecond the bench pulls
-* 20 uA out of its PMOS gate, then lets go over another microsecond, so it
-* runs in its working state whatever its own start-up does.
-xreference reference_supply vref reference_1i reference_1q reference_2i reference_2q
-+ reference_vcmi reference_vrefh reference_vcmc reference_supply 0 bias
+xreference reference_supply vref reference_1i reference_1q reference_2i reference_2q  reference_vcmi reference_vrefh reference_vcmc reference_supply 0 bias
 iforce xreference.pmos_gate 0 pwl(0 20u 1u 20u 2u 0)
 vsensereference1i reference_1i_load reference_1i 0
 vsensereference1q reference_1q_load reference_1q 0
@@ -73,17 +49,10 @@ xloadreference1i reference_1i_load supply_steady ota_bias_input stage=1
 xloadreference1q reference_1q_load supply_steady ota_bias_input stage=1
 xloadreference2i reference_2i_load supply_steady ota_bias_input stage=2
 xloadreference2q reference_2q_load supply_steady ota_bias_input stage=2
-
 .control
 set num_threads=1
-save v(supply_fast) v(supply_slow) v(enable) v(reference_vcmi) v(reference_vrefh) v(reference_vcmc)
-+ i(vreferencesupply)
-+ i(vsensefast1i) i(vsensefast1q) i(vsensefast2i) i(vsensefast2q)
-+ i(vsenseslow1i) i(vsenseslow1q) i(vsenseslow2i) i(vsenseslow2q)
-+ i(vsensetoggle1i) i(vsensetoggle1q) i(vsensetoggle2i) i(vsensetoggle2q)
-+ i(vsensereference1i) i(vsensereference1q) i(vsensereference2i) i(vsensereference2q)
+save v(supply_fast) v(supply_slow) v(enable) v(reference_vcmi) v(reference_vrefh) v(reference_vcmc)  i(vreferencesupply)  i(vsensefast1i) i(vsensefast1q) i(vsensefast2i) i(vsensefast2q)  i(vsenseslow1i) i(vsenseslow1q) i(vsenseslow2i) i(vsenseslow2q)  i(vsensetoggle1i) i(vsensetoggle1q) i(vsensetoggle2i) i(vsensetoggle2q)  i(vsensereference1i) i(vsensereference1q) i(vsensereference2i) i(vsensereference2q)
 tran 20n 111u 0 50n
-
 let reference_supply_current = i(vreferencesupply)
 let fast_1i = i(vsensefast1i)
 let fast_1q = i(vsensefast1q)
@@ -101,12 +70,8 @@ let reference_1i = i(vsensereference1i)
 let reference_1q = i(vsensereference1q)
 let reference_2i = i(vsensereference2i)
 let reference_2q = i(vsensereference2q)
-
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt supply_fast supply_slow enable reference_vcmi reference_vrefh reference_vcmc
-+ reference_supply_current fast_1i fast_1q fast_2i fast_2q slow_1i slow_1q slow_2i slow_2q
-+ toggle_1i toggle_1q toggle_2i toggle_2q reference_1i reference_1q reference_2i reference_2q
+wrdata startup.txt supply_fast supply_slow enable reference_vcmi reference_vrefh reference_vcmc  reference_supply_current fast_1i fast_1q fast_2i fast_2q slow_1i slow_1q slow_2i slow_2q  toggle_1i toggle_1q toggle_2i toggle_2q reference_1i reference_1q reference_2i reference_2q
 .endc
-
 .end

@@ -1,8 +1,9 @@
 comparator decision time and offset
-* Inputs sit at the comparator common mode of 0.30 V. P1EB clocks the latch.
-.param vcm=0.3 od=1m offset=0
+* Inputs sit at VCMC (0.35 V from the bias block). CLK is high for 7 ns a
+* clock, as NOR(P1E, P1B) is at the top level.
+.param vcm=0.35 od=1m offset=0
 vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 24n 0.35n 0.35n 39.15n 62.5n)
+vclk clk 0 pulse(0 {vdd} 24n 0.35n 0.35n 7n 62.5n)
 vinp inp 0 pulse({vcm+offset/2-od/2} {vcm+offset/2+od/2} 0 0.2n 0.2n 62.3n 125n)
 vinn inn 0 pulse({vcm-offset/2+od/2} {vcm-offset/2-od/2} 0 0.2n 0.2n 62.3n 125n)
 vrefp refp 0 {vcm}
@@ -19,6 +20,9 @@ save v(vdd) v(clk) v(out)
 tran 5p 200n
 let half_vdd = v(vdd)[0] / 2
 set half = "$&half_vdd"
+* a failed measure keeps the value it had
+let fall_delay = -1
+let rise_delay = -1
 meas tran fall_delay trig v(clk) val=$half rise=2 targ v(out) val=$half fall=1 td=80n
 meas tran rise_delay trig v(clk) val=$half rise=3 targ v(out) val=$half rise=1 td=140n
 let decision_vec = 1000
@@ -28,18 +32,17 @@ end
 set decision = "$&decision_vec"
 
 * offset by bisection on a static input
-* Each step reads OUT late in the second evaluation. The range is off centre so
-* that no step lands on an exact tie, which a sample without mismatch would hit.
+* Each step reads OUT after one evaluation. The range is off centre so that no
+* step lands on an exact tie, which a sample without mismatch would hit.
 alterparam od=0
 set low = -0.0203
 set high = 0.0197
-let step = 0
-repeat 14
+repeat 13
   let middle_vec = ($low + $high) / 2
   set middle = "$&middle_vec"
   alterparam offset = $middle
   reset
-  tran 5p 125n
+  tran 5p 40n
   let last = v(out)[length(v(out)) - 1]
   if last > $half
     set high = $middle

@@ -10,7 +10,7 @@ xbias en vref ib1i ib1q ib2i ib2q vcmi vrefh vcmc vdd 0 bias
 
 * 16 MHz clock through the clock generator
 vclock clk 0 pulse(0 {vdd} 0 0.1n 0.1n 31.15n 62.5n)
-xclock clk p1 p1b p1d p1db p1e p1eb p1ed p1edb p2 p2b p2d p2db vdd 0 clockgen
+xclock clk p1 p1b p1d p1db p1e p1eb p1ed p1edb p2 p2b p2d p2db cmpb vdd 0 clockgen
 
 * Integrators held discharged for ten clocks while the common-mode loops settle
 venb enb 0 pwl(0 {vdd} 634n {vdd} 634.1n 0)

@@ -1,6 +1,6 @@
 * clockgen: non-overlapping phases, early and delayed copies
 
-.subckt clockgen CLK P1 P1B P1D P1DB P1E P1EB P1ED P1EDB P2 P2B P2D P2DB VDD VSS
+.subckt clockgen CLK P1 P1B P1D P1DB P1E P1EB P1ED P1EDB P2 P2B P2D P2DB CMPB VDD VSS
 
 * CLKD delay
 * An rppd-cmim RC sets the 7 ns delay. Its spread over the corners is the
@@ -77,5 +77,16 @@ xdlyen P1ED P1EB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.
 xdlyep P1ED P1EB VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
 xdlyebn P1EDB P1ED VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.06u pd=10.06u
 xdlyebp P1EDB P1ED VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+
+* comparator clock, low while the comparators evaluate
+* The comparators evaluate from the falling edge of P1E until P1 falls, and
+* stay reset through P2 and the next P1E. Their reset kickback then lands after
+* the decision, on a sum node that P2 resets anyway.
+xcknorna cmpclk_nor P1E VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcknornb cmpclk_nor P1B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcknorpa cknor_mid P1E VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xcknorpb cmpclk_nor P1B cknor_mid VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xckinvn CMPB cmpclk_nor VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xckinvp CMPB cmpclk_nor VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 .ends clockgen

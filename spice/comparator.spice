@@ -1,29 +1,46 @@
-.subckt comparator INP INN REFP REFN CLK OUT VDD VSS
-xclkn clkb CLK VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xclkp clkb CLK VDD VDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xtail tail clkb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
-xinp xa INP tail VDD sg13_lv_pmos w=12u l=1u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
-xrefn xa REFN tail VDD sg13_lv_pmos w=12u l=1u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
-xinn xb INN tail VDD sg13_lv_pmos w=12u l=1u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
-xrefp xb REFP tail VDD sg13_lv_pmos w=12u l=1u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
-xlatpa outa outb xa VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlatpb outb outa xb VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlatna outa outb VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlatnb outb outa VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrsta outa clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrstb outb clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrstxa xa clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrstxb xb clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbufan seta outa VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbufap seta outa VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbufbn setb outb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbufbp setb outb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsrna1 OUT setb sra VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsrna2 sra outq VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsrpa1 OUT setb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsrpa2 OUT outq VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsrnb1 outq seta srb VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsrnb2 srb OUT VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsrpb1 outq seta VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsrpb2 outq OUT VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* comparator: PMOS StrongARM with an SR latch
+
+.subckt comparator INP INN CLKB OUT VDD VSS
+
+* tail
+* The tail is kept weak (0.26 um) on purpose. A stronger tail pushes the input
+* pair into triode once the drains rise, and the latch PMOS offset then reaches
+* the input almost undivided.
+xtail tail CLKB VDD VDD sg13_lv_pmos w=8u l=0.26u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
+
+* input pair
+* 12 um2 each: 0.63 mV of Vt sigma per device (2.2 mV um)
+xinp drain_a INP tail VDD sg13_lv_pmos w=24u l=0.5u ng=4 as=5.46p ad=5.46p ps=31.82u pd=31.82u
+xinn drain_b INN tail VDD sg13_lv_pmos w=24u l=0.5u ng=4 as=5.46p ad=5.46p ps=31.82u pd=31.82u
+
+* latch
+* The pair drains are not reset. They settle one PMOS threshold above the reset
+* outputs, which cancels part of the latch PMOS mismatch, where a reset to
+* ground adds it.
+xlatchpa latch_a latch_b drain_a VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlatchpb latch_b latch_a drain_b VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 0.5 um long: reaches the input divided by about ten
+xlatchna latch_a latch_b VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xlatchnb latch_b latch_a VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xreseta latch_a CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xresetb latch_b CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* buffers
+* The SR latch loads its two inputs differently in each state. Fed straight
+* from the latch nodes, that gave 0.7 mV of hysteresis.
+xbuffera set_a latch_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbufferap set_a latch_a VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbufferb set_b latch_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbufferbp set_b latch_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* SR latch
+xnandan1 OUT set_b nand_a VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandan2 nand_a out_bar VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandap1 OUT set_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandap2 OUT out_bar VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandbn1 out_bar set_a nand_b VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandbn2 nand_b OUT VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandbp1 out_bar set_a VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandbp2 out_bar OUT VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 .ends comparator

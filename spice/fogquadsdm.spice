@@ -16,22 +16,7 @@
 xbias EN VREF ib1i ib1q ib2i ib2q vcmi vrefh vcmc VDD VSS bias
 
 * clock phases
-xclock CLK p1 p1b p1d p1db p1e p1eb p1ed p1edb p2 p2b p2d p2db VDD VSS clockgen
-
-* comparator clock
-* The comparators evaluate from the falling edge of P1E until P1 falls, and
-* stay reset through P2 and the next P1E. Their reset kickback then lands after
-* the decision, on a sum node that P2 resets anyway, and never in the gap
-* between P2 and P1E, when a clock of NOR(P1E, P2) would fire them on a zero
-* input.
-xcknorna cmpclk_nor p1e VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcknornb cmpclk_nor p1b VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcknorpa cknor_mid p1e VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xcknorpb cmpclk_nor p1b cknor_mid VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xckinvn cmpclk_bar cmpclk_nor VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xckinvp cmpclk_bar cmpclk_nor VDD VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xckbufn cmpclk cmpclk_bar VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xckbufp cmpclk cmpclk_bar VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xclock CLK p1 p1b p1d p1db p1e p1eb p1ed p1edb p2 p2b p2d p2db cmpb VDD VSS clockgen
 
 * integrator discharge while disabled
 xenbn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -63,25 +48,25 @@ xtrim d2tp d2tn d2b0p d2b1p d2b2p d2b3p d2b4p d2b5p d2b6p d2b0n d2b1n d2b2n d2b3
 xaddi INIP ININ u1qn u1qp u2in u2ip
 + add1ip add1in add2ip add2in add3ip add3in add4ip add4in add5ip add5in add6ip add6in add7ip add7in
 + p1ed p1edb p2 p2b VREF vcmc VDD VSS adder
-xcmpi1 add1ip add1in vcmc vcmc cmpclk ci0 VDD VSS comparator
-xcmpi2 add2ip add2in vcmc vcmc cmpclk ci1 VDD VSS comparator
-xcmpi3 add3ip add3in vcmc vcmc cmpclk ci2 VDD VSS comparator
-xcmpi4 add4ip add4in vcmc vcmc cmpclk ci3 VDD VSS comparator
-xcmpi5 add5ip add5in vcmc vcmc cmpclk ci4 VDD VSS comparator
-xcmpi6 add6ip add6in vcmc vcmc cmpclk ci5 VDD VSS comparator
-xcmpi7 add7ip add7in vcmc vcmc cmpclk ci6 VDD VSS comparator
+xcmpi1 add1ip add1in cmpb ci0 VDD VSS comparator
+xcmpi2 add2ip add2in cmpb ci1 VDD VSS comparator
+xcmpi3 add3ip add3in cmpb ci2 VDD VSS comparator
+xcmpi4 add4ip add4in cmpb ci3 VDD VSS comparator
+xcmpi5 add5ip add5in cmpb ci4 VDD VSS comparator
+xcmpi6 add6ip add6in cmpb ci5 VDD VSS comparator
+xcmpi7 add7ip add7in cmpb ci6 VDD VSS comparator
 
 * quantizer, Q path: VQ = XQ + 2 U1I - U2Q
 xaddq INQP INQN u1ip u1in u2qn u2qp
 + add1qp add1qn add2qp add2qn add3qp add3qn add4qp add4qn add5qp add5qn add6qp add6qn add7qp add7qn
 + p1ed p1edb p2 p2b VREF vcmc VDD VSS adder
-xcmpq1 add1qp add1qn vcmc vcmc cmpclk cq0 VDD VSS comparator
-xcmpq2 add2qp add2qn vcmc vcmc cmpclk cq1 VDD VSS comparator
-xcmpq3 add3qp add3qn vcmc vcmc cmpclk cq2 VDD VSS comparator
-xcmpq4 add4qp add4qn vcmc vcmc cmpclk cq3 VDD VSS comparator
-xcmpq5 add5qp add5qn vcmc vcmc cmpclk cq4 VDD VSS comparator
-xcmpq6 add6qp add6qn vcmc vcmc cmpclk cq5 VDD VSS comparator
-xcmpq7 add7qp add7qn vcmc vcmc cmpclk cq6 VDD VSS comparator
+xcmpq1 add1qp add1qn cmpb cq0 VDD VSS comparator
+xcmpq2 add2qp add2qn cmpb cq1 VDD VSS comparator
+xcmpq3 add3qp add3qn cmpb cq2 VDD VSS comparator
+xcmpq4 add4qp add4qn cmpb cq3 VDD VSS comparator
+xcmpq5 add5qp add5qn cmpb cq4 VDD VSS comparator
+xcmpq6 add6qp add6qn cmpb cq5 VDD VSS comparator
+xcmpq7 add7qp add7qn cmpb cq6 VDD VSS comparator
 
 * element rotation, swap and output codes
 xrotation p1 EN ci0 ci1 ci2 ci3 ci4 ci5 ci6 cq0 cq1 cq2 cq3 cq4 cq5 cq6
