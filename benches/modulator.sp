@@ -49,28 +49,53 @@ cdoutq0 doutq0 0 50f
 cdoutq1 doutq1 0 50f
 cdoutq2 doutq2 0 50f
 
-* Start from the integrators' working point. Their summing nodes and the
-* common-mode feedback nodes are joined to the rest only through capacitors, so
-* the operating point cannot find them by itself.
-.ic v(xdut.s1ip)=0.3 v(xdut.s1in)=0.3 v(xdut.s1qp)=0.3 v(xdut.s1qn)=0.3
-.ic v(xdut.s2ip)=0.3 v(xdut.s2in)=0.3 v(xdut.s2qp)=0.3 v(xdut.s2qn)=0.3
-.ic v(xdut.u1ip)=0.6 v(xdut.u1in)=0.6 v(xdut.u1qp)=0.6 v(xdut.u1qn)=0.6
-.ic v(xdut.u2ip)=0.6 v(xdut.u2in)=0.6 v(xdut.u2qp)=0.6 v(xdut.u2qn)=0.6
-.ic v(xdut.xcore.xota.cmfb)={vdd-0.49} v(xdut.xota1q.cmfb)={vdd-0.49}
-.ic v(xdut.xota2i.cmfb)={vdd-0.49} v(xdut.xota2q.cmfb)={vdd-0.49}
+* Working point
+* The summing nodes, the stage outputs and the common-mode feedback nodes are
+* joined to the rest only through capacitors, so the operating point cannot
+* find them. They start at VCMI, VREF and each OTA's own replica level, read
+* from this corner's operating point in the control block below.
+.param vcmi_start=0.3 cmfb1i_start=0.7 cmfb1q_start=0.7 cmfb2i_start=0.7 cmfb2q_start=0.7
+.ic v(xdut.s1ip)={vcmi_start} v(xdut.s1in)={vcmi_start} v(xdut.s1qp)={vcmi_start} v(xdut.s1qn)={vcmi_start}
+.ic v(xdut.s2ip)={vcmi_start} v(xdut.s2in)={vcmi_start} v(xdut.s2qp)={vcmi_start} v(xdut.s2qn)={vcmi_start}
+.ic v(xdut.u1ip)={vref} v(xdut.u1in)={vref} v(xdut.u1qp)={vref} v(xdut.u1qn)={vref}
+.ic v(xdut.u2ip)={vref} v(xdut.u2in)={vref} v(xdut.u2qp)={vref} v(xdut.u2qn)={vref}
+.ic v(xdut.xcore.xota.cmfb)={cmfb1i_start} v(xdut.xota1q.cmfb)={cmfb1q_start}
+.ic v(xdut.xota2i.cmfb)={cmfb2i_start} v(xdut.xota2q.cmfb)={cmfb2q_start}
+
+* Trapezoidal integration with a 5 ns step cap. XSPICE devices would cut
+* trtol to 1 and double the time points, so xtrtol puts it back to 7. A
+* charge floor of 0.1 pC in the truncation error test lets the small device
+* charges of the logic edges take long steps, while every integrator, DAC and
+* sampling capacitor (0.15 to 1.05 pF near 0.6 V) keeps its own relative
+* tolerance. It takes the points a clock from 226 to 129 at tt.
+.option method=trap xtrtol=7 chgtol=1e-13
+.csparam tstop={(nwarm + nrec)/fs + 120e-9}
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
+
+* working point of this corner
+op
+let vcmi_op = v(xdut.vcmi)
+let cmfb1i_op = v(xdut.xcore.xota.bias_cm)
+let cmfb1q_op = v(xdut.xota1q.bias_cm)
+let cmfb2i_op = v(xdut.xota2i.bias_cm)
+let cmfb2q_op = v(xdut.xota2q.bias_cm)
+alterparam vcmi_start = $&vcmi_op
+alterparam cmfb1i_start = $&cmfb1i_op
+alterparam cmfb1q_start = $&cmfb1q_op
+alterparam cmfb2i_start = $&cmfb2i_op
+alterparam cmfb2q_start = $&cmfb2q_op
+reset
 save v(douti0) v(douti1) v(douti2) v(doutq0) v(doutq1) v(doutq2) v(clk) v(vdd) i(vdd)
 + v(xdut.p1e) v(xdut.add1ip) v(xdut.add1in) v(xdut.add4ip) v(xdut.add4in) v(xdut.add7ip) v(xdut.add7in)
 + v(xdut.add1qp) v(xdut.add1qn) v(xdut.add4qp) v(xdut.add4qn) v(xdut.add7qp) v(xdut.add7qn)
 + v(xdut.s1ip) v(xdut.s1in) v(xdut.s1qp) v(xdut.s1qn) v(xdut.vcmi)
 + v(xdut.u1ip) v(xdut.u1in) v(xdut.u1qp) v(xdut.u1qn) v(xdut.u2ip) v(xdut.u2in) v(xdut.u2qp) v(xdut.u2qn)
-tran 0.1n 17.12u
-rusage totiter
-rusage trantime
+
+tran 1n $&tstop 0 5n
+rusage totiter tranpoints trantime
+listing e > listing.txt
 
 * supply power over the measured clocks
 let supply_power = -v(vdd)*i(vdd)

@@ -1,12 +1,11 @@
 """Spectrum, overload and cost figures of the whole-modulator run."""
 import os
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from fogquadsdm import spectrum  # noqa: E402
+from fogquadsdm import runcost, spectrum  # noqa: E402
 
 WARMUP = 16
 RECORD = 256
@@ -26,17 +25,6 @@ def falling_edges(time, wave, level):
 
 def sample(time, wave, at):
     return np.interp(at, time, wave)
-
-
-def cost_figures(log_text):
-    figures = {}
-    match = re.search(r"Total iterations\s*=\s*([0-9]+)", log_text, re.IGNORECASE)
-    if match:
-        figures["newton_iterations"] = int(match.group(1))
-    match = re.search(r"Transient time\s*=\s*([0-9.eE+-]+)", log_text, re.IGNORECASE)
-    if match:
-        figures["transient_cpu_s"] = float(match.group(1))
-    return figures
 
 
 def main():
@@ -85,11 +73,17 @@ def main():
     figures = spectrum.measure_codes(codes["i"], codes["q"], TONE_BIN)
     figures["summing_cm_shift_mv"] = shift * 1e3
     figures["overload_count"] = spectrum.overload_count(quantizer_input["i"]) + spectrum.overload_count(quantizer_input["q"])
+    figures["quantizer_peak"] = float(max(np.max(np.abs(quantizer_input["i"])), np.max(np.abs(quantizer_input["q"]))))
 
-    log_path = os.path.join(folder, "run.log")
-    if os.path.exists(log_path):
-        with open(log_path) as log:
-            figures.update(cost_figures(log.read()))
+    # cost of the whole run, warm-up included, over the clocks it simulates
+    with open(os.path.join(folder, "run.log")) as log:
+        cost = runcost.rusage_figures(log.read())
+    figures.update(runcost.per_clock(cost, WARMUP + RECORD))
+    figures["transient_cpu_minutes"] = cost["transient_cpu_s"] / 60
+    listing = os.path.join(folder, "listing.txt")
+    with open(listing) as expanded:
+        figures["mosfets"] = runcost.count_mosfets(expanded.read())
+    os.remove(listing)
 
     np.savetxt(os.path.join(folder, "codes.txt"), np.column_stack([codes["i"], codes["q"]]), fmt="%d",
                header="douti doutq")

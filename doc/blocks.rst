@@ -76,16 +76,18 @@ Subcircuits
      - ``XP XN CP CN OUTP OUTN SUMP SUMN PS PSB PSD PSDB P1 P1B P1D P1DB P2 P2B P2D P2DB ENB VCMI VDD VSS`` with parameters for the capacitor sizes
    * - ``integrator_core``
      - ``SUMP SUMN OUTP OUTN SUMQP SUMQN IBIAS D2TP D2TN D2B0P D2B1P D2B2P D2B3P D2B4P D2B5P D2B6P D2B0N D2B1N D2B2N D2B3N D2B4N D2B5N D2B6N SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SWAP P1 P1B P2 P2B P2D P2DB VREF VREFH VCMI VDD VSS``
+   * - ``bootstrap_switch``
+     - ``IN OUT CLK CLKB VDD VSS`` with parameters ``width`` (main switch) and ``side`` (boost capacitor)
    * - ``dac_unit``
      - ``TOPP TOPN BOTP BOTN SEL P2D P2DB VREF VREFH VDD VSS``
    * - ``trim``
      - ``TOPP TOPN B0P B1P B2P B3P B4P B5P B6P B0N B1N B2N B3N B4N B5N B6N T0 T1 T2 T3 T4 T5 P1 P1B VREFH VCMI VDD VSS``
    * - ``comparator``
-     - ``INP INN REFP REFN CLK OUT VDD VSS``
+     - ``INP INN CLKB OUT VDD VSS``
    * - ``adder``
      - ``XP XN AP AN BP BN S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N S6P S6N S7P S7N P1ED P1EDB P2 P2B VREF VCMC VDD VSS``
    * - ``clockgen``
-     - ``CLK P1 P1B P1D P1DB P1E P1EB P1ED P1EDB P2 P2B P2D P2DB VDD VSS``
+     - ``CLK P1 P1B P1D P1DB P1E P1EB P1ED P1EDB P2 P2B P2D P2DB CMPB VDD VSS``
    * - ``bias``
      - ``EN VREF IB1I IB1Q IB2I IB2Q VCMI VREFH VCMC VDD VSS``
    * - ``rotation``
@@ -134,10 +136,10 @@ Behaviour at the ports
    its bit is clear.
 
 ``comparator``
-   StrongARM with differential-difference input and an SR latch. CLK high
-   evaluates. The top level drives CLK with NOR(P1E, P1B), so the comparators
-   fire on the falling edge of P1E and reset when P1 falls. OUT is high when
-   INP - INN exceeds REFP - REFN, and holds through the reset phase.
+   StrongARM with an SR latch. CLKB low evaluates. The clock generator's CMPB
+   falls with P1E and rises shortly after P1 falls, so the comparators fire on
+   the falling edge of P1E and are reset through P2. OUT is high when INP
+   exceeds INN, and holds through the reset phase.
 
 ``adder``
    Passive capacitive sum of one path, with a pair of sum nodes for each of
@@ -147,11 +149,18 @@ Behaviour at the ports
    rest at VREF, and the plates follow X, A and B from P1ED. At the falling
    edge of P1E, SjP - SjN = g (X + 2 A + B - VREF (2j - 8) / 7), where g is the
    attenuation under the comparator input. Comparator j takes SjP and SjN, and
-   VCMC on both reference inputs, so it sees only the sign of V against its own
-   threshold, however far V overloads.
+   so it sees only the sign of V against its own threshold, however far V
+   overloads. The X plates track through bootstrapped switches, so when P1E
+   falls they load the input pins as a fixed capacitor.
 
 ``clockgen``
-   Builds the phases in the table above from CLK.
+   Builds the phases in the table above from CLK, and CMPB, the comparators'
+   clock, low from the falling edge of P1E until P1 has fallen.
+
+``bootstrap_switch``
+   NMOS sampling switch whose gate is lifted onto its input while CLK is high,
+   so its resistance does not follow the signal. It samples the stage-1 inputs
+   and feeds the adder's X plates.
 
 ``bias``
    Self-biased constant-gm reference (rppd) with start-up. EN low stops it and
@@ -161,7 +170,8 @@ Behaviour at the ports
 
 ``rotation``
    The SystemVerilog rotation logic in ngspice through d_cosim, with its
-   bridges and CMOS output buffers. CIj and CQj are the comparator outputs,
+   bridges and CMOS output drivers (one inverter each, fed the complement of
+   each logic output). CIj and CQj are the comparator outputs,
    SEL1_j and SEL2_j the element selects of DAC1 and DAC2, SWAP high while
    DAC1 serves Q. Registers update on the rising edge of P1. Until EN has
    passed its two-flop synchroniser the selects hold codes 4 (DAC1) and 3

@@ -8,8 +8,12 @@
 * only the sign of V - threshold and stays right however far V overloads.
 
 * shared input plates: inputs from P1ED, VREF in P2
-xinXPn plate_xp P1ED XP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xinXPp plate_xp P1EDB XP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The X plates share the input pins with the first stage's sampler, and
+* through the 500 ohm source any current they draw when P1E falls moves the
+* sampled input. They therefore track through bootstrapped switches, which
+* settle them within a nanosecond of P1ED rising, so when P1E falls they load
+* the pins only as a fixed capacitor. 4 um is about 270 ohm when slow.
+xinXP XP plate_xp P1ED P1EDB VDD VSS bootstrap_switch width=4u side=11.5u
 xrestXPn plate_xp P2 VREF VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrestXPp plate_xp P2B VREF VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xinAPn plate_ap P1ED AP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -20,8 +24,7 @@ xinBPn plate_bp P1ED BP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u
 xinBPp plate_bp P1EDB BP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrestBPn plate_bp P2 VREF VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrestBPp plate_bp P2B VREF VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xinXNn plate_xn P1ED XN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xinXNp plate_xn P1EDB XN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xinXN XN plate_xn P1ED P1EDB VDD VSS bootstrap_switch width=4u side=11.5u
 xrestXNn plate_xn P2 VREF VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrestXNp plate_xn P2B VREF VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xinANn plate_an P1ED AN VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -2,39 +2,43 @@
 
 .subckt clockgen CLK P1 P1B P1D P1DB P1E P1EB P1ED P1EDB P2 P2B P2D P2DB CMPB VDD VSS
 
-* CLKD delay
-* An rppd-cmim RC sets the 7 ns delay. Its spread over the corners is the
-* resistor and capacitor tolerance (about +-20%), where an inverter chain
-* would swing by a factor of two between ss at -40 C and ff at 85 C and miss
-* the 5 to 9 ns window from P1E falling to P2 rising.
-xrampn clock_bar CLK VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrampp clock_bar CLK VDD VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* 24 kohm
-xdelay_r clock_bar ramp VSS rppd w=0.5u l=11.2u b=3
-* 0.3 pF
-xdelay_c ramp VSS cap_cmim w=14.1u l=14.1u
+* CLK delay line
+* Eleven short RC stages make the P1E lead instead of one 7 ns RC edge,
+* because an inverter that crosses its threshold on a slow ramp stops the
+* whole-modulator run with "timestep too small". Each stage loads its rppd
+* with the next inverter's gate alone, so the MIM tolerance drops out and the
+* lead moves by less than 20% over the corners.
+xdelay1 CLK delay1 VDD VSS delay_stage
+xdelay2 delay1 delay2 VDD VSS delay_stage
+xdelay3 delay2 delay3 VDD VSS delay_stage
+xdelay4 delay3 delay4 VDD VSS delay_stage
+xdelay5 delay4 delay5 VDD VSS delay_stage
+xdelay6 delay5 delay6 VDD VSS delay_stage
+xdelay7 delay6 delay7 VDD VSS delay_stage
+xdelay8 delay7 delay8 VDD VSS delay_stage
+xdelay9 delay8 delay9 VDD VSS delay_stage
+xdelay10 delay9 delay10 VDD VSS delay_stage
+xdelay11 delay10 delay11 VDD VSS delay_stage
 
-* threshold and clean-up
-* The first inverter sees the slow RC edge, so it is kept small with a light
-* load, and the P/N ratio puts its threshold near VDD/2 to keep the duty cycle.
-xsensen sensed ramp VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsensep sensed ramp VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbuf1n clkdb sensed VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbuf1p clkdb sensed VDD VDD sg13_lv_pmos w=1.25u l=0.13u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-xbuf2n clkd clkdb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbuf2p clkd clkdb VDD VDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* delayed clock, both polarities
+xsensen clkd delay11 VSS VSS sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xsensep clkd delay11 VDD VDD sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbufn clkdb clkd VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbufp clkdb clkd VDD VDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * non-overlap latch
 * Each NOR waits for the other side's delayed copy, so a phase rises only when
-* the bottom-plate switches of the other phase are already open.
+* the bottom-plate switches of the other phase are already open. The weak
+* pull-ups (1 um, 0.26 um long) slow only that rising edge and hold both gaps
+* above 0.5 ns when fast.
 xnor1na p1_nor clkdb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnor1nb p1_nor P2D VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor1pa nor1_mid clkdb VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.06u pd=10.06u
-xnor1pb p1_nor P2D nor1_mid VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.06u pd=10.06u
+xnor1pa nor1_mid clkdb VDD VDD sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnor1pb p1_nor P2D nor1_mid VDD sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnor2na p2_nor clkd VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnor2nb p2_nor P1D VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnor2pa nor2_mid clkd VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.06u pd=10.06u
-xnor2pb p2_nor P1D nor2_mid VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.06u pd=10.06u
+xnor2pa nor2_mid clkd VDD VDD sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnor2pb p2_nor P1D nor2_mid VDD sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * P1 drivers
 * Final stages drive about 1 pF (P1, P1B) and 0.5 pF (P1D, P1DB) with edges
@@ -63,30 +67,39 @@ xdly2bn P2DB P2D VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.
 xdly2bp P2DB P2D VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
 
 * P1E = P1 and CLK
-* P1E falls on the undelayed CLK edge. P1EB also clocks the fourteen
-* comparators, so its driver is larger.
+* P1E falls on the undelayed CLK edge.
 xnandna p1e_nand P1 nand_mid VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xnandnb nand_mid CLK VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xnandpa p1e_nand P1 VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xnandpb p1e_nand CLK VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xdrven P1E p1e_nand VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.06u pd=10.06u
 xdrvep P1E p1e_nand VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-xdrvebn P1EB P1E VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
-xdrvebp P1EB P1E VDD VDD sg13_lv_pmos w=25u l=0.13u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+xdrvebn P1EB P1E VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdrvebp P1EB P1E VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xdlyen P1ED P1EB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.06u pd=10.06u
 xdlyep P1ED P1EB VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
 xdlyebn P1EDB P1ED VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.06u pd=10.06u
 xdlyebp P1EDB P1ED VDD VDD sg13_lv_pmos w=15u l=0.13u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
 
 * comparator clock, low while the comparators evaluate
-* The comparators evaluate from the falling edge of P1E until P1 falls, and
-* stay reset through P2 and the next P1E. Their reset kickback then lands after
-* the decision, on a sum node that P2 resets anyway.
-xcknorna cmpclk_nor P1E VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcknornb cmpclk_nor P1B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The window opens when P1E falls and closes when P1DB rises after P1 falls.
+* P1DB is three inverters behind P1 and P1E only two, so when P1 rises P1E is
+* high before P1DB falls and the window cannot open.
+xcknorna cmp_clock P1E VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcknornb cmp_clock P1DB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcknorpa cknor_mid P1E VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xcknorpb cmpclk_nor P1B cknor_mid VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xckinvn CMPB cmpclk_nor VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xckinvp CMPB cmpclk_nor VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xcknorpb cmp_clock P1DB cknor_mid VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* 0.4 pF of tails, resets and wiring, 0.2 to 0.3 ns edges
+xckinvn CMPB cmp_clock VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xckinvp CMPB cmp_clock VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 .ends clockgen
+
+
+* One delay stage: inverter into 21 kohm, loaded by the next gate, about
+* 0.55 ns with 1.1 ns edges at typical
+.subckt delay_stage A Y VDD VSS
+xn drive A VSS VSS sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xp drive A VDD VDD sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xr drive Y VSS rppd w=0.5u l=41u b=0
+.ends delay_stage

@@ -2,6 +2,7 @@
 .include bias.spice
 .include clockgen.spice
 .include integrator.spice
+.include bootstrap_switch.spice
 .include integrator_core.spice
 .include ota.spice
 .include adder.spice
@@ -88,6 +89,7 @@ cwire_p1e p1e VSS 100f
 cwire_p1eb p1eb VSS 100f
 cwire_p1ed p1ed VSS 60f
 cwire_p1edb p1edb VSS 60f
+cwire_cmpb cmpb VSS 100f
 cwire_s1ip s1ip VSS 20f
 cwire_s1in s1in VSS 20f
 cwire_s1qp s1qp VSS 20f

@@ -109,32 +109,3 @@ xclearoutn OUTP ENB OUTN VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68
 xclearoutp OUTP enable_bar OUTN VDD sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 .ends integrator
-
-
-* Bootstrapped NMOS sampling switch
-* The boost capacitor is charged to VDD while CLK is low and then lifted onto
-* the input, so the switch sees a constant gate drive. No gate oxide sees much
-* more than VDD: the gate pull-down has a cascode, and the PMOS
-* that passes the boosted voltage has its gate taken to the capacitor's
-* bottom plate.
-
-.subckt bootstrap_switch IN OUT CLK CLKB VDD VSS
-
-* Main switch, about 60 ohm when slow and cold
-xmain IN gate OUT VSS sg13_lv_nmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.68u pd=60.68u
-
-* 0.5 pF keeps the gate drive within 10% of VDD against 50 fF of gate load
-xboost boost_top boost_bottom cap_cmim w=18u l=18u
-
-xcharge VDD gate boost_top boost_top sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbottomreset boost_bottom CLKB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbottomtrack boost_bottom gate IN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-xlift boost_top pass_gate gate boost_top sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xliftoff pass_gate CLK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlifton pass_gate CLK boost_bottom VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-xgatecascode gate VDD gate_low VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xgatereset gate_low CLKB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-.ends bootstrap_switch

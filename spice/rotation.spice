@@ -1,4 +1,4 @@
-* Rotation logic through d_cosim, with bridges and CMOS output buffers
+* Rotation logic through d_cosim, with bridges and CMOS output drivers
 
 .subckt rotation P1 EN CI0 CI1 CI2 CI3 CI4 CI5 CI6 CQ0 CQ1 CQ2 CQ3 CQ4 CQ5 CQ6
 + SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6
@@ -50,43 +50,36 @@ aout [s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6
 + bsw bi0 bi1 bi2 bq0 bq1 bq2] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=100p t_fall=100p)
 
-* output buffers
-xs1_0 b1_0 SEL1_0 VDD VSS rotation_buffer
-xs1_1 b1_1 SEL1_1 VDD VSS rotation_buffer
-xs1_2 b1_2 SEL1_2 VDD VSS rotation_buffer
-xs1_3 b1_3 SEL1_3 VDD VSS rotation_buffer
-xs1_4 b1_4 SEL1_4 VDD VSS rotation_buffer
-xs1_5 b1_5 SEL1_5 VDD VSS rotation_buffer
-xs1_6 b1_6 SEL1_6 VDD VSS rotation_buffer
-xs2_0 b2_0 SEL2_0 VDD VSS rotation_buffer
-xs2_1 b2_1 SEL2_1 VDD VSS rotation_buffer
-xs2_2 b2_2 SEL2_2 VDD VSS rotation_buffer
-xs2_3 b2_3 SEL2_3 VDD VSS rotation_buffer
-xs2_4 b2_4 SEL2_4 VDD VSS rotation_buffer
-xs2_5 b2_5 SEL2_5 VDD VSS rotation_buffer
-xs2_6 b2_6 SEL2_6 VDD VSS rotation_buffer
-xswap bsw SWAP VDD VSS rotation_buffer_strong
-xdi0 bi0 DOUTI0 VDD VSS rotation_buffer
-xdi1 bi1 DOUTI1 VDD VSS rotation_buffer
-xdi2 bi2 DOUTI2 VDD VSS rotation_buffer
-xdq0 bq0 DOUTQ0 VDD VSS rotation_buffer
-xdq1 bq1 DOUTQ1 VDD VSS rotation_buffer
-xdq2 bq2 DOUTQ2 VDD VSS rotation_buffer
+* output drivers
+xs1_0 b1_0 SEL1_0 VDD VSS rotation_driver
+xs1_1 b1_1 SEL1_1 VDD VSS rotation_driver
+xs1_2 b1_2 SEL1_2 VDD VSS rotation_driver
+xs1_3 b1_3 SEL1_3 VDD VSS rotation_driver
+xs1_4 b1_4 SEL1_4 VDD VSS rotation_driver
+xs1_5 b1_5 SEL1_5 VDD VSS rotation_driver
+xs1_6 b1_6 SEL1_6 VDD VSS rotation_driver
+xs2_0 b2_0 SEL2_0 VDD VSS rotation_driver
+xs2_1 b2_1 SEL2_1 VDD VSS rotation_driver
+xs2_2 b2_2 SEL2_2 VDD VSS rotation_driver
+xs2_3 b2_3 SEL2_3 VDD VSS rotation_driver
+xs2_4 b2_4 SEL2_4 VDD VSS rotation_driver
+xs2_5 b2_5 SEL2_5 VDD VSS rotation_driver
+xs2_6 b2_6 SEL2_6 VDD VSS rotation_driver
+xswap bsw SWAP VDD VSS rotation_driver
+xdi0 bi0 DOUTI0 VDD VSS rotation_driver
+xdi1 bi1 DOUTI1 VDD VSS rotation_driver
+xdi2 bi2 DOUTI2 VDD VSS rotation_driver
+xdq0 bq0 DOUTQ0 VDD VSS rotation_driver
+xdq1 bq1 DOUTQ1 VDD VSS rotation_driver
+xdq2 bq2 DOUTQ2 VDD VSS rotation_driver
 
 .ends rotation
 
-* A select drives one dac_unit decode, about 6 fF of gates.
-.subckt rotation_buffer A Y VDD VSS
-xn1 mid A VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp1 mid A VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn2 Y mid VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp2 Y mid VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.ends rotation_buffer
-
-* SWAP steers every DAC top-plate switch of the core, some hundreds of fF.
-.subckt rotation_buffer_strong A Y VDD VSS
-xn1 mid A VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp1 mid A VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn2 Y mid VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp2 Y mid VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-.ends rotation_buffer_strong
+* Output driver, one inverter as in the library's output cells. The wrapper
+* hands it the complement of each logic output. A select drives one dac_unit
+* decode and SWAP the two transfer gates of the core, each under 10 fF, and
+* the codes a 50 fF pad load.
+.subckt rotation_driver A Y VDD VSS
+xn Y A VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp Y A VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends rotation_driver
