@@ -9,17 +9,28 @@
 xtail tail CLKB VDD VDD sg13_lv_pmos w=8u l=0.26u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
 
 * input pair
-* 12 um2 each: 0.63 mV of Vt sigma per device (2.2 mV um)
-xinp drain_a INP tail VDD sg13_lv_pmos w=24u l=0.5u ng=4 as=5.46p ad=5.46p ps=31.82u pd=31.82u
-xinn drain_b INN tail VDD sg13_lv_pmos w=24u l=0.5u ng=4 as=5.46p ad=5.46p ps=31.82u pd=31.82u
+* Four 24 um units a side (24 um2). The width sets how far the latch offset is
+* divided down. The kit draws one 2 nm length error per instance, and with one
+* instance a side it gave more offset than the Vt mismatch at fast, so the
+* units are separate instances. At 0.25 um that error hardly moves the current
+* when slow, where at 0.5 um it matched the Vt term.
+xinp1 drain_a INP tail VDD sg13_lv_pmos w=24u l=0.25u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xinp2 drain_a INP tail VDD sg13_lv_pmos w=24u l=0.25u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xinp3 drain_a INP tail VDD sg13_lv_pmos w=24u l=0.25u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xinp4 drain_a INP tail VDD sg13_lv_pmos w=24u l=0.25u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xinn1 drain_b INN tail VDD sg13_lv_pmos w=24u l=0.25u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xinn2 drain_b INN tail VDD sg13_lv_pmos w=24u l=0.25u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xinn3 drain_b INN tail VDD sg13_lv_pmos w=24u l=0.25u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xinn4 drain_b INN tail VDD sg13_lv_pmos w=24u l=0.25u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 
 * latch
 * The pair drains are not reset. They settle one PMOS threshold above the reset
 * outputs, which cancels part of the latch PMOS mismatch, where a reset to
 * ground adds it.
-xlatchpa latch_a latch_b drain_a VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlatchpb latch_b latch_a drain_b VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 0.5 um long: reaches the input divided by about ten
+* The PMOS pair regenerates before the NMOS pair conducts, so its mismatch is
+* divided least. At 4 um x 0.13 um it was the second largest offset term.
+xlatchpa latch_a latch_b drain_a VDD sg13_lv_pmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xlatchpb latch_b latch_a drain_b VDD sg13_lv_pmos w=8u l=0.2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xlatchna latch_a latch_b VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xlatchnb latch_b latch_a VSS VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xreseta latch_a CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
