@@ -6,9 +6,11 @@ Input network distortion, I path, -6 dBFS at 4.5 MHz from 500 ohm
 .param rsource = 500
 
 * Supplies, references and bias
-vsupply vdd 0 {vdd}
-vreference vref 0 {vref}
-venable en 0 {vdd}
+* Supply, reference and enable ramp up over 10 ns. No DC operating point of
+* the clock generator converges at ss, -40 C, while one at zero supply does.
+vsupply vdd 0 pwl(0 0 10n {vdd})
+vreference vref 0 pwl(0 0 10n {vref})
+venable en 0 pwl(0 0 10n {vdd})
 xbias en vref ib1i ib1q ib2i ib2q vcmi vrefh vcmc vdd 0 bias
 xload1i ib1i ib1i vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xload1q ib1q ib1q vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -83,7 +85,7 @@ tran 0.5n 2.27u 0 0.5n
 * of VDD on its way down. The top switches are off by then, and the bottom
 * switches open only after P1ED falls.
 let held = v(xint1i.bottom_sp) - v(xint1i.top_sp) - v(xint1i.bottom_sn) + v(xint1i.top_sn)
-let level = 0.2*v(vdd)[0]
+let level = 0.2*v(vdd)[length(v(vdd)) - 1]
 let warmup = 4
 let count = 32
 let samples = vector(count)

@@ -9,12 +9,17 @@ fogquadsdm whole modulator, 16 warm-up and 256 measured clocks, -6 dBFS complex 
 .param fin={nbin*fs/nrec} tsample0={nwarm/fs+36.8e-9}
 .param amp=0.15 phase0={-360*fin*tsample0}
 
-* supply, reference and enable
-vdd vdd 0 {vdd}
-vref_source vref_ideal 0 {vref}
+* Power-up
+* Supply, reference and enable ramp up together in 10 ns and the bias starts
+* by itself, so every node finds this corner's own working point during the
+* warm-up clocks. A DC operating point of the whole circuit does not
+* converge at the slow corner, and one taken at typical would hand the other
+* corners the wrong common-mode feedback levels.
+vdd vdd 0 pwl(0 0 10n {vdd})
+vref_source vref_ideal 0 pwl(0 0 10n {vref})
 rref vref_ideal vref 5
 cref vref 0 10n
-ven en 0 {vdd}
+ven en 0 pwl(0 0 10n {vdd})
 
 * trim at mid code, no magnitude bit set
 vtrim0 trim0 0 0
@@ -49,44 +54,18 @@ cdoutq0 doutq0 0 50f
 cdoutq1 doutq1 0 50f
 cdoutq2 doutq2 0 50f
 
-* Working point
-* The summing nodes, the stage outputs and the common-mode feedback nodes are
-* joined to the rest only through capacitors, so the operating point cannot
-* find them. They start at VCMI, VREF and each OTA's own replica level, read
-* from this corner's operating point in the control block below.
-.param vcmi_start=0.3 cmfb1i_start=0.7 cmfb1q_start=0.7 cmfb2i_start=0.7 cmfb2q_start=0.7
-.ic v(xdut.s1ip)={vcmi_start} v(xdut.s1in)={vcmi_start} v(xdut.s1qp)={vcmi_start} v(xdut.s1qn)={vcmi_start}
-.ic v(xdut.s2ip)={vcmi_start} v(xdut.s2in)={vcmi_start} v(xdut.s2qp)={vcmi_start} v(xdut.s2qn)={vcmi_start}
-.ic v(xdut.u1ip)={vref} v(xdut.u1in)={vref} v(xdut.u1qp)={vref} v(xdut.u1qn)={vref}
-.ic v(xdut.u2ip)={vref} v(xdut.u2in)={vref} v(xdut.u2qp)={vref} v(xdut.u2qn)={vref}
-.ic v(xdut.xcore.xota.cmfb)={cmfb1i_start} v(xdut.xota1q.cmfb)={cmfb1q_start}
-.ic v(xdut.xota2i.cmfb)={cmfb2i_start} v(xdut.xota2q.cmfb)={cmfb2q_start}
-
 * Trapezoidal integration with a 5 ns step cap. XSPICE devices would cut
 * trtol to 1 and double the time points, so xtrtol puts it back to 7. A
-* charge floor of 0.1 pC in the truncation error test lets the small device
+* charge floor of 20 fC in the truncation error test lets the small device
 * charges of the logic edges take long steps, while every integrator, DAC and
 * sampling capacitor (0.15 to 1.05 pF near 0.6 V) keeps its own relative
-* tolerance. It takes the points a clock from 226 to 129 at tt.
-.option method=trap xtrtol=7 chgtol=1e-13
+* tolerance. KLU takes an eighth off the run time, and the bench runs no .noise.
+.option method=trap xtrtol=7 chgtol=2e-14 klu
 .csparam tstop={(nwarm + nrec)/fs + 120e-9}
 
 .control
 set num_threads=1
 
-* working point of this corner
-op
-let vcmi_op = v(xdut.vcmi)
-let cmfb1i_op = v(xdut.xcore.xota.bias_cm)
-let cmfb1q_op = v(xdut.xota1q.bias_cm)
-let cmfb2i_op = v(xdut.xota2i.bias_cm)
-let cmfb2q_op = v(xdut.xota2q.bias_cm)
-alterparam vcmi_start = $&vcmi_op
-alterparam cmfb1i_start = $&cmfb1i_op
-alterparam cmfb1q_start = $&cmfb1q_op
-alterparam cmfb2i_start = $&cmfb2i_op
-alterparam cmfb2q_start = $&cmfb2q_op
-reset
 save v(douti0) v(douti1) v(douti2) v(doutq0) v(doutq1) v(doutq2) v(clk) v(vdd) i(vdd)
 + v(xdut.p1e) v(xdut.add1ip) v(xdut.add1in) v(xdut.add4ip) v(xdut.add4in) v(xdut.add7ip) v(xdut.add7in)
 + v(xdut.add1qp) v(xdut.add1qn) v(xdut.add4qp) v(xdut.add4qn) v(xdut.add7qp) v(xdut.add7qn)

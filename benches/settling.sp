@@ -1,9 +1,10 @@
 First integrator settling at the modulator's own edges
 
-* Supplies, references and the inputs from the outside world
-vsupply vdd 0 {vdd}
-vreference vref 0 {vref}
-venable en 0 {vdd}
+* Supply, reference and enable ramp up over 10 ns. No DC operating point of
+* the clock generator converges at ss, -40 C, while one at zero supply does.
+vsupply vdd 0 pwl(0 0 10n {vdd})
+vreference vref 0 pwl(0 0 10n {vref})
+venable en 0 pwl(0 0 10n {vdd})
 
 * bias block: OTA references, VCMI and VREFH
 xbias en vref ib1i ib1q ib2i ib2q vcmi vrefh vcmc vdd 0 bias
@@ -71,7 +72,7 @@ save v(u1ip) v(u1in) v(u1qp) v(u1qn) v(p2) v(s1ip) v(s1in) v(vdd)
 tran 0.05n 830n 0 0.1n
 
 let output = v(u1ip) - v(u1in)
-let half_supply = mean(v(vdd))/2
+let half_supply = v(vdd)[length(v(vdd)) - 1]/2
 
 * Measured transfer: the P2 pulse of the thirteenth clock
 let p2_rise = -1

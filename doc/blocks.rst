@@ -79,7 +79,9 @@ Subcircuits
    * - ``bootstrap_switch``
      - ``IN OUT CLK CLKB VDD VSS`` with parameters ``width`` (main switch) and ``side`` (boost capacitor)
    * - ``dac_unit``
-     - ``TOPP TOPN BOTP BOTN SEL P2D P2DB VREF VREFH VDD VSS``
+     - ``TOPP TOPN BOTP BOTN SEL RAILA RAILB VDD VSS``
+   * - ``dac_rails``
+     - ``RAILA RAILB P2D VREF VREFH VDD VSS``, defined in ``integrator_core.spice``
    * - ``trim``
      - ``TOPP TOPN B0P B1P B2P B3P B4P B5P B6P B0N B1N B2N B3N B4N B5N B6N T0 T1 T2 T3 T4 T5 P1 P1B VREFH VCMI VDD VSS``
    * - ``comparator``
@@ -117,9 +119,11 @@ Behaviour at the ports
    which carries no common-mode charge. ENB high discharges Cf.
 
 ``dac_unit``
-   One unit pair, Cu = 150 fF (10 um square cap_cmim) per side. With P2D low
-   both bottom plates rest at VREFH. With P2D high, SEL high drives BOTP to
-   VREF and BOTN to VSS, and SEL low the reverse.
+   One unit pair, Cu = 150 fF (10 um square cap_cmim) per side. SEL high
+   connects BOTP to RAILA and BOTN to RAILB, SEL low the reverse. The rails,
+   driven once for both DACs in ``integrator_core``, sit at VREFH while P2D is
+   low, and at VREF (RAILA) and VSS (RAILB) while it is high. SEL changes only
+   during P1, when both rails are at VREFH, so a select change moves no charge.
 
 ``integrator_core``
    The I-path stage-1 OTA with both 7-unit DAC arrays and the top-plate

@@ -134,3 +134,113 @@ Settling bench operating point at slow, 27 C
    0.12 mV is still well inside the 0.2% band (0.58 mV on a 0.29 V step). The
    ``ota`` and ``settling`` benches now take their references and OTA currents
    from the bias block itself instead of bench sources.
+
+P1E lead from a slow RC edge
+   The 7 ns lead of P1E came from a 24 kohm, 0.3 pF RC read by an inverter,
+   and every whole-modulator run with a step cap of 1 to 5 ns stopped with
+   "timestep too small" while that inverter was mid-switch. The delay is now
+   eleven stages, each an inverter into 21 kohm of rppd loaded by the next
+   gate alone, so no gate sees an edge slower than about 1.2 ns. Without a MIM
+   load per stage the lead spreads only 1.31 to 1 over the corners (5.9 to
+   7.7 ns), where a MIM-loaded stage spread about 2 to 1.
+
+Comparator clock pulse when P1 rises
+   NOR(P1E, P1B) opened for about 100 ps every time P1 rose, because P1B falls
+   one inverter after P1 while P1E needs a NAND and an inverter. The NOR
+   output reached 73% of VDD, but the buffered clock dipped only 12%, so a
+   check on the comparator clock alone hid it. The window now closes on P1DB,
+   three inverters behind P1, and the clock stays under 0.5% of VDD between
+   decisions. The ``clockgen`` bench probes the NOR output for that reason.
+
+Adder X plates distorting the stage-1 sample
+   At the slow corner the charge sampled on Cs read -62 dBc of third harmonic
+   with the adder's X plates on the same pins. Their 2 um and 4 um
+   transmission gates sit near threshold at 0.6 V, so the plates were still
+   charging, nonlinearly, when P1E fell, and that current through the 500 ohm
+   source moved the sample. The X plates now track through small
+   bootstrapped switches at the same P1ED timing (-101.7 dBc at slow in a
+   hand run). The -66 dBc that had been measured for the sampler alone was
+   not reproduced: with the adder on its own copy of the source the sampled
+   charge reads -105.8 dBc at slow. With the reworked clock generator the
+   worst corner is typical, at -84 dBc, and its cause is not yet known.
+
+Fast delay ramp as a diagnostic
+   With the clock generator's RC made fast to get past "timestep too small",
+   the lead of P1E shrank below a nanosecond and the comparators had no time
+   to decide before P1 fell. The loop then ran with stale codes, and the
+   stage-2 outputs swung to 0.9 V differential against the ideal loop's
+   0.09 V, although each integrator step matched its equation within 2%
+   (a fit of every transistor clock against the difference equations). Loop
+   behaviour is judged only with the real lead.
+
+Whole-modulator run cost and step control
+   With trapezoidal integration, ``xtrtol=7`` and a 5 ns cap, most time
+   points fall on the logic and clock edges, where the truncation error test
+   holds the charges of small devices to the default floor of 10 fC. Raising
+   that floor (``chgtol``) lets those edges take longer steps, while every
+   integrator, DAC and sampling capacitor keeps its own relative tolerance.
+   Over 16 clocks at slow from power-up the default floor took 1,355 Newton
+   iterations a clock and 20 fC took 1,121. A floor of 30 fC stopped with
+   "timestep too small" at slow during power-up, and 0.1 pC stopped at tt
+   after a 2 ns step landed mid-edge in the delay line, with trapezoidal and
+   with gear integration. Gear took more iterations at every floor (1,488 a
+   clock at slow with 30 fC), and extra trapezoidal damping (``xmu=0.4``)
+   stopped at once. Raising ``itl4`` or ``abstol`` changed nothing. Over 32
+   clocks with the diagnostic clock, the fit of every integrator step
+   against its equation moved by under 1% and 0.2 mV between the default
+   floor and 0.1 pC. The bench uses 20 fC.
+
+Operating point at the slow corner
+   The whole circuit has no DC operating point that ngspice can find at ss,
+   -40 C: gmin and source stepping both fail and the transient fallback took
+   over 6 CPU minutes without finishing. The clock generator alone converges
+   only by source stepping. The modulator bench therefore powers up from a
+   10 ns supply, reference and enable ramp, and the bias, the common-mode
+   feedback and the integrators reach this corner's own working point during
+   the warm-up clocks. The earlier start held every common-mode feedback node
+   at VDD - 0.49 V whatever the corner.
+
+Whole-modulator run over its time limit
+   The ``modulator_cost`` row (800 Newton iterations a clock) is unmet, and
+   the 272-clock run does not finish in its 60 minutes. On this machine an
+   iteration of the whole circuit costs 15 to 20 ms with three or more other
+   runs beside it, about 12 us for each MOSFET, so even 800 iterations a
+   clock would take 45 to 60 minutes. Three attempts are recorded.
+
+   1. Step control. The 7 ns RC edge was replaced by the delay line (see
+      above), and the bench moved from gear with a 0.1 ns cap (2,495
+      iterations a clock) to trapezoidal integration, ``xtrtol=7``, a 5 ns
+      cap and a 20 fC charge floor. Over 16 clocks from power-up this takes
+      about 1,000 iterations a clock at tt and 1,121 at slow.
+   2. Devices. The reference pair of every comparator and its own clock
+      inverter were removed (56 MOSFETs), the select buffers became single
+      inverters (42), and the DAC units were steered between two shared
+      bottom-plate rails, 8 MOSFETs a unit instead of 20. Against that the
+      X plates gained bootstrapped switches (28), the delay line 18 and the
+      comparators' split input pairs 84, which their offset needs. The deck
+      now has 1,223 MOSFETs (8-clock run at tt), against 1,349 before.
+   3. Solver. KLU took 12% off the time at the same iteration count. A
+      relative tolerance of 2e-3 stopped with "timestep too small" within
+      three clocks at tt and at slow, and gear integration took more
+      iterations at every charge floor.
+
+   What is left is the number of Newton iterations at each edge (about five
+   a time point). Fewer distinct edge instants a clock, for example register
+   outputs and selects that change together, are the next step.
+
+DAC rail too slow when slow and cold
+   With the DAC units steered between shared rails, the P plate first took
+   16.8 ns to settle to 0.1% at ss, 1.08 V, -40 C, with a 5 ns tail. With its
+   n-well at VDD the body effect left the PMOS about 0.1 V of overdrive at
+   0.6 V, and the drop on the shared rail cut that further. The unit PMOS now
+   have their wells on RAILA and the VREF switch its well on VREF, which took
+   a 16 um PMOS at 0.6 V from 4.9 kohm to 1.5 kohm. The plate settles in
+   8.7 ns with a 0.87 ns tail. The rail switch's gate feedthrough lifts
+   VREFH by about 3 mV, which moves no DAC charge but does move the
+   integrator's final value by up to 0.6%. A half-size dummy PMOS on RAILA
+   would cancel it.
+
+Subcircuit in another cell's file
+   signoff finds a subcircuit only in the file of the cell that uses it or
+   in a cell of that name. ``bootstrap_switch`` therefore has a file of its
+   own, and ``dac_rails`` is defined in ``integrator_core.spice``.

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and
 who got only the requirements and the plan. They worked concrete cases by hand
 and with short Python models of the difference equations. A second reading of
-the plan added cases S1 to S3. Every case below held for the plan as it stood,
-and each was fixed in the plan before the circuits were drawn up.
+the plan added cases S1 to S3. Every case R1 to S3 held for the plan as it
+stood, and each was fixed in the plan before the circuits were drawn up. Cases
+D1 to D5 were then shown by runs of the first landed circuits and benches, and
+each was fixed in the circuits.
 
 The last column names the bench or run that covers the case. Where that bench
 does not exist yet, or does not yet show the case, the entry says so, and the
@@ -156,3 +158,64 @@ matching row or part stands on the pending list (``signoff/pending``).
        factor and load, and reports the worse of the two stages in the
        stability rows.
      - ``ota``.
+   * - D1
+     - Slow corner, -6 dBFS at 4.5 MHz through 500 ohm. The adder's X plates
+       (2 um and 4 um transmission gates) share the input pins with the
+       stage-1 sampler and were still charging, nonlinearly, when P1E fell.
+       The charge sampled on Cs had -60.9 dBc of third harmonic, whose product
+       at fs - 3 fin lies in band and is not shaped.
+     - high
+     - The X plates track through small bootstrapped switches, so they have
+       settled long before P1E falls and load the pins as a fixed capacitor.
+       The sampler's own -66 dBc was not reproduced (-105.8 dBc at slow with
+       the adder on its own source).
+     - ``distortion`` at every corner with the real input network, clock
+       generator, loads and 500 ohm source, row ``distortion_hd3`` (-75 dBc
+       or below).
+   * - D2
+     - Slow corner, comparator at its real common mode of 0.351 V. Nine
+       samples gave an offset sigma of about 3.1 mV against 1.5 mV (1/22 of
+       the level step at the comparator), mostly from the small latch
+       devices. The bench drove 0.30 V and a 1 mV overdrive, so the decision
+       time read 1000 on 5 of 9 samples.
+     - medium
+     - See the comparator entry in the design notes for the sizes. The
+       bench runs at VCMC from the bias block and measures the decision 1 mV
+       beyond each sample's own offset.
+     - ``comparator`` in the configuration (``offset_mv``, ``decision_ns``).
+       The offset row with 30 samples is not built yet and stands on the
+       pending list.
+   * - D3
+     - Every corner. The comparator clock NOR(P1E, P1B) opened for about
+       100 ps every time P1 rose, reaching 0.83 to 0.96 V of 1.2 V at tt,
+       while the adder's sum nodes floated.
+     - medium
+     - The window closes on P1DB, three inverters behind P1, so it cannot open
+       when P1 rises (0.3 to 0.5% of VDD between decisions).
+     - ``clockgen`` at every corner and at -40, 27 and 85 C, row
+       ``clockgen_runt`` (10% of VDD at most), which reads the NOR output
+       itself because the buffered clock hides most of the pulse.
+   * - D4
+     - tt, whole modulator. Every run with a step cap of 1 to 5 ns stopped with
+       "timestep too small" while the clock generator's sensing inverter was
+       mid-switch on a 7 ns RC ramp, so the bench ran with a 0.1 ns cap at 776
+       points and 2,495 Newton iterations a clock.
+     - high
+     - The P1E lead is an eleven-stage delay line whose gates see edges of
+       1.2 ns at most. The bench uses trapezoidal integration, ``xtrtol=7``, a
+       5 ns cap and a 20 fC charge floor in the truncation error test, and
+       prints its Newton iterations, time points and MOSFETs.
+     - ``modulator`` at every corner, row ``modulator_cost`` on
+       ``iterations_per_clock`` (800 at most); ``clockgen`` rows
+       ``clockgen_lead`` and the two gap rows.
+   * - D5
+     - Fast corner. The bench started every common-mode feedback node at
+       VDD - 0.49 V whatever the corner, and the first decisions saw 1.1 to
+       2.0 V at the quantizer against 0.6 V full scale.
+     - medium
+     - The bench powers up from a 10 ns supply, reference and enable ramp, so
+       every node reaches its own corner's working point during the 16
+       warm-up clocks. No DC operating point of the whole circuit converges at
+       slow, so none is imposed.
+     - ``modulator`` at slow and fast, printing ``quantizer_peak`` beside
+       ``overload_count``.

@@ -1,6 +1,6 @@
-* DAC unit pair with its bottom-plate switches
+* DAC unit pair, steered between the shared bottom-plate rails
 
-.subckt dac_unit TOPP TOPN BOTP BOTN SEL P2D P2DB VREF VREFH VDD VSS
+.subckt dac_unit TOPP TOPN BOTP BOTN SEL RAILA RAILB VDD VSS
 
 * unit capacitors, top plate (PLUS) toward the summing node
 xcp TOPP BOTP cap_cmim w=10u l=10u
@@ -12,40 +12,28 @@ cwbn BOTN VSS 3f
 cwtp TOPP VSS 1f
 cwtn TOPN VSS 1f
 
-* drive decode: selp = P2D and SEL, seln = P2D and not SEL
-xna1 selpb P2D na VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xna2 na SEL VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpa1 selpb P2D VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpa2 selpb SEL VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xni1 selp selpb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpi1 selp selpb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* select complement
+xnsel selb SEL VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpsel selb SEL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* the NOR pull-up is a two-PMOS stack, so it is drawn wide to match the NAND edge
-xno1 seln P2DB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xno2 seln SEL VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpo1 nb P2DB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpo2 seln SEL nb VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* RAILA gates
+* RAILA carries VREF in P2, which an NMOS cannot pass at ss, 1.08 V, -40 C.
+* The PMOS sit in their own n-well tied to RAILA: with the well at VDD the
+* body effect leaves them 0.1 V of overdrive there and 16 um gave 4.9 kohm,
+* with the well on the rail 8 um gives 3 kohm. Keep the fingers narrow: a
+* single PMOS finger wider than about 12 um gets a higher Ron from the model.
+xanp BOTP SEL RAILA VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xapp BOTP selb RAILA RAILA sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xann BOTN selb RAILA VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xapn BOTN SEL RAILA RAILA sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* drives the 16 um PMOS of the BOTN gate, so it is a notch above minimum
-xni2 selnb seln VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpi2 selnb seln VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* estimated n-well of the two PMOS, to substrate
+cwell RAILA VSS 5f
 
-* VREF transmission gates
-* At ss, 1.08 V, -40 C the NMOS is off at 0.6 V, so the PMOS alone sets Ron.
-* 16 um in four fingers gives 4.3 kohm there, and Ron Cu about 0.7 ns with the
-* wcs MIM. Keep the fingers narrow: a single PMOS finger wider than about 12 um
-* gets a higher Ron from the model, 145 kohm at 24 um.
-xtnp BOTP selp VREF VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtpp BOTP selpb VREF VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xtnn BOTN seln VREF VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtpn BOTN selnb VREF VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-
-* ground switches, 1.7 kohm at slow
-xgp BOTP seln VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xgn BOTN selp VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* VREFH rest switches, 3.2 kohm at slow against a 29 ns phase
-xhp BOTP P2DB VREFH VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhn BOTN P2DB VREFH VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* RAILB gates
+* RAILB only ever carries ground and VREF/2, so an NMOS alone passes it:
+* 0.9 kohm at ground and 3.4 kohm at VREF/2 when slow.
+xbnp BOTP selb RAILB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbnn BOTN SEL RAILB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends dac_unit

@@ -1,4 +1,4 @@
-* I-path first integrator core: OTA, both DAC arrays and their top-plate switches
+* I-path first integrator core: OTA, both DAC arrays with their bottom-plate rails, and the top-plate switches
 
 .subckt integrator_core SUMP SUMN OUTP OUTN SUMQP SUMQN IBIAS D2TP D2TN
 + D2B0P D2B1P D2B2P D2B3P D2B4P D2B5P D2B6P D2B0N D2B1N D2B2N D2B3N D2B4N D2B5N D2B6N
@@ -7,23 +7,26 @@
 
 xota SUMP SUMN OUTP OUTN IBIAS P1 P1B P2 P2B VREF VDD VSS ota stage=1
 
+* bottom-plate rails, shared by DAC1 and DAC2
+xrails raila railb P2D VREF VREFH VDD VSS dac_rails
+
 * DAC1
-xdac1_0 d1tp d1tn d1b0p d1b0n SEL1_0 P2D P2DB VREF VREFH VDD VSS dac_unit
-xdac1_1 d1tp d1tn d1b1p d1b1n SEL1_1 P2D P2DB VREF VREFH VDD VSS dac_unit
-xdac1_2 d1tp d1tn d1b2p d1b2n SEL1_2 P2D P2DB VREF VREFH VDD VSS dac_unit
-xdac1_3 d1tp d1tn d1b3p d1b3n SEL1_3 P2D P2DB VREF VREFH VDD VSS dac_unit
-xdac1_4 d1tp d1tn d1b4p d1b4n SEL1_4 P2D P2DB VREF VREFH VDD VSS dac_unit
-xdac1_5 d1tp d1tn d1b5p d1b5n SEL1_5 P2D P2DB VREF VREFH VDD VSS dac_unit
-xdac1_6 d1tp d1tn d1b6p d1b6n SEL1_6 P2D P2DB VREF VREFH VDD VSS dac_unit
+xdac1_0 d1tp d1tn d1b0p d1b0n SEL1_0 raila railb VDD VSS dac_unit
+xdac1_1 d1tp d1tn d1b1p d1b1n SEL1_1 raila railb VDD VSS dac_unit
+xdac1_2 d1tp d1tn d1b2p d1b2n SEL1_2 raila railb VDD VSS dac_unit
+xdac1_3 d1tp d1tn d1b3p d1b3n SEL1_3 raila railb VDD VSS dac_unit
+xdac1_4 d1tp d1tn d1b4p d1b4n SEL1_4 raila railb VDD VSS dac_unit
+xdac1_5 d1tp d1tn d1b5p d1b5n SEL1_5 raila railb VDD VSS dac_unit
+xdac1_6 d1tp d1tn d1b6p d1b6n SEL1_6 raila railb VDD VSS dac_unit
 
 * DAC2, plates brought out for the trim
-xdac2_0 D2TP D2TN D2B0P D2B0N SEL2_0 P2D P2DB VREF VREFH VDD VSS dac_unit
-xdac2_1 D2TP D2TN D2B1P D2B1N SEL2_1 P2D P2DB VREF VREFH VDD VSS dac_unit
-xdac2_2 D2TP D2TN D2B2P D2B2N SEL2_2 P2D P2DB VREF VREFH VDD VSS dac_unit
-xdac2_3 D2TP D2TN D2B3P D2B3N SEL2_3 P2D P2DB VREF VREFH VDD VSS dac_unit
-xdac2_4 D2TP D2TN D2B4P D2B4N SEL2_4 P2D P2DB VREF VREFH VDD VSS dac_unit
-xdac2_5 D2TP D2TN D2B5P D2B5N SEL2_5 P2D P2DB VREF VREFH VDD VSS dac_unit
-xdac2_6 D2TP D2TN D2B6P D2B6N SEL2_6 P2D P2DB VREF VREFH VDD VSS dac_unit
+xdac2_0 D2TP D2TN D2B0P D2B0N SEL2_0 raila railb VDD VSS dac_unit
+xdac2_1 D2TP D2TN D2B1P D2B1N SEL2_1 raila railb VDD VSS dac_unit
+xdac2_2 D2TP D2TN D2B2P D2B2N SEL2_2 raila railb VDD VSS dac_unit
+xdac2_3 D2TP D2TN D2B3P D2B3N SEL2_3 raila railb VDD VSS dac_unit
+xdac2_4 D2TP D2TN D2B4P D2B4N SEL2_4 raila railb VDD VSS dac_unit
+xdac2_5 D2TP D2TN D2B5P D2B5N SEL2_5 raila railb VDD VSS dac_unit
+xdac2_6 D2TP D2TN D2B6P D2B6N SEL2_6 raila railb VDD VSS dac_unit
 
 * Transfer selects: straight = P2 and not SWAP, crossed = P2 and SWAP
 xswapinvn swap_bar SWAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -60,3 +63,33 @@ xd2ip D2TP crossed SUMP VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u
 xd2in D2TN crossed SUMN VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 .ends integrator_core
+
+
+* Bottom-plate rails of both DAC arrays
+
+.subckt dac_rails RAILA RAILB P2D VREF VREFH VDD VSS
+
+* rail gate drive
+* The VREF PMOS and the VREF/2 NMOS of RAILA share one gate node, so they
+* cannot both conduct near the switching point.
+xnrest rest P2D VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xprest rest P2D VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xndrive drive rest VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdrive drive rest VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* RAILA: VREF in P2, VREF/2 otherwise
+* The VREF switch has its well on VREF, as the unit PMOS have theirs on the
+* rail. 160 um in 4 um fingers gives 150 ohm when slow against about 2.4 pF
+* of plates, trim coupling, wells and wiring.
+xavref RAILA rest VREF VREF sg13_lv_pmos w=160u l=0.13u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+xahalf RAILA rest VREFH VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* RAILB: ground in P2, VREF/2 otherwise
+xbgnd RAILB drive VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xbhalf RAILB rest VREFH VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* estimated wire loads: each rail runs past 14 unit pairs and the dummies
+cwa RAILA VSS 30f
+cwb RAILB VSS 30f
+
+.ends dac_rails

@@ -77,8 +77,8 @@ xdq2 bq2 DOUTQ2 VDD VSS rotation_driver
 
 * Output driver, one inverter as in the library's output cells. The wrapper
 * hands it the complement of each logic output. A select drives one dac_unit
-* decode and SWAP the two transfer gates of the core, each under 10 fF, and
-* the codes a 50 fF pad load.
+* inverter and four switch gates (about 20 fF), SWAP the two transfer gates of
+* the core (under 10 fF), and the codes a 50 fF pad load.
 .subckt rotation_driver A Y VDD VSS
 xn Y A VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp Y A VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
