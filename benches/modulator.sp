@@ -65,6 +65,8 @@ cdoutq2 doutq2 0 50f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 save v(douti0) v(douti1) v(douti2) v(doutq0) v(doutq1) v(doutq2) v(clk) v(vdd) i(vdd)
 + v(xdut.p1e) v(xdut.add1ip) v(xdut.add1in) v(xdut.add4ip) v(xdut.add4in) v(xdut.add7ip) v(xdut.add7in)

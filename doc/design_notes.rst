@@ -244,3 +244,21 @@ Subcircuit in another cell's file
    signoff finds a subcircuit only in the file of the cell that uses it or
    in a cell of that name. ``bootstrap_switch`` therefore has a file of its
    own, and ``dac_rails`` is defined in ``integrator_core.spice``.
+
+Whole-modulator run stopping at the fast corner
+   In the CI run the fast corner stopped with "timestep too small" after
+   59.6 clocks (3.72 us), with the 20 fC charge floor. The default floor had
+   run 32 clocks at every corner, but no setting has yet been shown over the
+   whole 272 clocks at all three corners. The stop is to be traced with the
+   time points around it before the floor is kept.
+
+Both input switches in every signoff run
+   The integrator picks its input switch with ``.if (stage == 1)``: a
+   bootstrapped switch in stage 1 and a transmission gate in stage 2. The
+   netlist that signoff writes for its runs keeps the ``.if``, ``.else`` and
+   ``.endif`` lines but places every device after them, so each integrator
+   has both switches in parallel. It was found by counting the MOSFETs of
+   the CI run's modulator deck (1,267) against a hand run of the same files
+   (1,223). It likely explains why the distortion bench read -78.8 dBc at
+   slow in signoff and -101.7 dBc in a hand run. The integrator is to be
+   split so that no cell needs ``.if``, and the affected figures run again.

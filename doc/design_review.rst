@@ -53,11 +53,14 @@ matching row or part stands on the pending list (``signoff/pending``).
        faults would exceed its time on a 2-core machine.
      - high
      - Iterations a clock and CPU time are measured as soon as the circuit
-       exists, and the budget is set from them. The run starts from a
-       converged operating point with the bias running. Every other CI run
-       stays under 60 CPU minutes in all.
-     - Cost figures of partial runs in the README. No 32-clock or 272-clock
-       run has finished yet, so the modulator rows stay pending.
+       exists, and the budget is set from them. The run starts from power-up
+       with the bias starting by itself (see D5). Every other CI run stays
+       under 60 CPU minutes in all.
+     - ``modulator`` prints ``iterations_per_clock``, ``points_per_clock``
+       and ``mosfets``, held by the row ``modulator_cost``. The 272-clock run
+       does not finish in its 60 minutes in CI, so the modulator rows stay
+       pending; the README records the 16- and 32-clock figures and a
+       272-clock run outside CI.
    * - R4
      - A bias stuck at zero is within 5% of its own final value from t = 0,
        and a failed crossing keeps an old value, so the start-up row could not

@@ -34,52 +34,91 @@ Block ports and phases are in [doc/blocks.rst](doc/blocks.rst).
 ## Results
 
 Figures from `signoff run signoff/fogquadsdm.toml` in a clean clone's
-`.ci/run` on this machine, on the schematic: no block is drawn yet, so the rows that the
-specification judges extracted are met on the schematic only.
+`.ci/run` on this machine (commit 08527cf, 61 minutes), on the schematic: no block is drawn yet,
+so the rows that the specification judges extracted are met on the schematic
+only.
 
 | figure | value | limit | from | where |
 |---|---|---|---|---|
 | loaded OTA DC gain, worse of stage 1 and stage 2 | 52.1 to 55.7 dB | at least 50 dB | schematic | worst at slow, 85 C |
 | differential phase margin with integrator feedback and CMFB | 71.0 to 88.4 degrees | at least 60 | schematic | worst at fast, 85 C |
 | common-mode loop phase margin | 96.3 to 98.6 degrees | at least 45 | schematic | worst at slow, 85 C |
-| first integrator settling to 0.2% | 12.0 to 22.5 ns | at most 28 ns | schematic | every corner, -40 to 85 C |
-| DAC1/DAC2 gain mismatch after trim, 30 samples | 0.0009 to 0.018% | at most 0.1% | schematic | tt |
+| first integrator settling to 0.2% | 12.2 to 22.3 ns | at most 28 ns | schematic | every corner, -40 to 85 C |
+| DAC1/DAC2 gain mismatch after trim, 30 samples | 0.0001 to 0.017% | at most 0.1% | schematic | tt |
 | trim step, sweep of every code | 0.0353 to 0.0354% | under 0.04% (own row) | schematic | every corner |
 | trim reach, shorter side | 1.094 to 1.098% | at least 1% (own row) | schematic | every corner |
 | bias start-up | 0.10 to 0.15 us | at most 5 us | schematic | every corner, -40 to 85 C |
+| P1E lead over P1 | 5.86 to 7.66 ns | 5 to 9 ns (own row) | schematic | every corner, -40 to 85 C |
+| non-overlap gaps, P1 to P2 and P2 to P1 | 0.60 to 1.33 ns | 0.5 to 1.5 ns (own rows) | schematic | every corner, -40 to 85 C |
+| comparator clock between decisions | 0.30 to 0.47% of VDD | at most 10% (own row) | schematic | every corner, -40 to 85 C |
+| third harmonic of the sampled input, -6 dBFS through 500 ohm | -91.2 to -78.8 dBc | at most -75 dBc (own row) | schematic | worst at slow |
+| comparator decision, 1 mV beyond its own offset | 0.61 to 1.63 ns | at most 2 ns (own row) | schematic | every corner, -40 to 85 C |
 | rotation logic against the integer model | 0 failures in 20,000 clocks | 0 | RTL | Icarus |
 | unknown output bits after reset | 0 | 0 | RTL | Icarus |
-| whole modulator: SNDR, overload, power | not measured | see the specification table | transistors | the run does not finish (pending) |
+| whole modulator: SNDR, overload, power, iterations a clock | not measured in CI | see the specification table, 800 (own row) | transistors | tt and slow stop at the 60-minute limit after at least 215 and 205 clocks, fast stopped with "timestep too small" after 59.6 clocks (pending) |
 | SNDR and image rejection after trim | not measured | 57 dB and 55 dB | model | the model is not built (pending) |
 
 Every unmet row and every part not built yet is listed with its reason in
-`signoff/pending`, so the verdict is SIGNOFF OPEN.
+`signoff/pending`, so the verdict is SIGNOFF OPEN. Note that the netlist that
+signoff simulates gives every integrator both of its input switches, the
+bootstrapped one and the plain transmission gate, because its copy of the cell
+does not keep the `.if` that chooses between them (pending row
+`integrator_branches`). The settling and distortion figures above, and every
+whole-modulator figure, come from that netlist.
+
+## The whole modulator on transistors
+
+The whole modulator converts on transistors. This run is the modulator
+bench's own deck at the typical corner (tt, 1.2 V, 27 C), as `signoff sim`
+writes it from commit 08527cf, run by hand in ngspice without the bench's
+60-minute limit, and measured by the bench's own post script. Its wrdata
+lacked the vector names and a single time column, which the committed bench
+now sets, so its columns were relabelled in the wrdata order before the post
+script read them. It is not a CI figure.
+
+| figure | value | limit | from |
+|---|---|---|---|
+| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 54.9 dB | at least 50 dB (`function_typical`) | transistors |
+| tone level | -6.1 dBFS | | transistors |
+| quantizer overloads, largest quantizer input | 0, 0.93 of full scale | 0 (`overload`) | transistors |
+| average supply power over the 256 clocks | 2.36 mW | at most 7 mW (`power`) | transistors |
+| summing-node common mode from VCMI in the transfer phase, largest | 76 mV | | transistors |
+| Newton iterations a clock, time points a clock, MOSFETs | 985, 201, 1,267 | 800 (`modulator_cost`) | transistors |
+| CPU time of the transient | 77 minutes | 60 (the bench's limit) | |
+
+![output spectrum at tt](doc/spectrum_tt.png)
+
+The notch of the noise transfer function sits at +4 MHz and none at -4 MHz,
+and the shaped noise rises toward the band edges. The SNDR lies at the bottom
+of the 54.7 to 64 dB that an ideal loop gives over tone phases at this record
+length. The slow and fast corners have not yet run for 272 clocks.
 
 ## Simulation cost
 
-The whole modulator has about 1,400 MOSFETs and 4,700 circuit equations in
-ngspice. Its cost was measured on this machine at the typical corner, one
-thread a run, before any tuning, and the rows that need the whole run stay on
-the pending list until it fits.
+The whole-modulator run is budgeted in Newton iterations a clock, a count that
+machine load cannot move, and the bench prints it with the time points a clock
+and the MOSFET count. The bench uses trapezoidal integration, `xtrtol=7` (so
+that the XSPICE logic does not cut the truncation error factor to 1), a 5 ns
+step cap, a 20 fC charge floor in the truncation error test and the KLU
+solver, and it starts from a 10 ns supply ramp. The design notes give the
+attempts behind each setting.
 
-| run | figure |
-|---|---|
-| first run: 1 ns step, gear, XSPICE trtol cut to 1, stand-in adder and bias | 6.7 clocks in 328 s, then "timestep too small"; about 6,000 Newton iterations and 49 s a clock |
-| the same with `.option xtrtol=7` | about 30 s a clock, stopped after 3.7 clocks |
-| trapezoidal with `xtrtol=7`, logic replaced by fixed selects | about 15 s a clock over 4 clocks |
-| gear with `xtrtol=7`, final adder and bias, with the logic | 23 to 36 s a clock, stops within 10 clocks |
-| the modulator bench in CI: 0.1 ns step, gear, `xtrtol=7` | at least 26 to 35 clocks in its 30 minutes on 8 loaded cores, about 50 to 68 s a clock, no stop |
-| gear with reltol 1e-4, abstol 1e-13, vntol 1e-7 | 62 CPU seconds a clock, ran 4.8 clocks without stopping |
-| matrix load (PSP evaluation) share of the time | 85%, about 7 ms an iteration |
+| run (tt unless stated, one thread a run) | iterations a clock | time points a clock | MOSFETs | CPU time |
+|---|---|---|---|---|
+| first landing: gear, 0.1 ns cap, 7 ns RC delay (10 clocks, from the review of the first landing) | 2,495 | 776 | 1,349 | 33 s a clock |
+| new delay line, trapezoidal, 5 ns cap, default charge floor, 32 clocks | 1,106 (slow 1,257, fast 1,077) | 250 | about 1,310 | 23 s a clock |
+| the same with a 20 fC charge floor, 16 clocks from power-up, slow | 1,121 | 195 | about 1,300 | 20 s a clock |
+| bench as it is: 20 fC, KLU, shared DAC rails, 8 clocks from power-up, hand run of the files | 1,029 | 214 | 1,223 | 18.6 s a clock |
+| CI run above, fast: stopped with "timestep too small" at 3.72 us | 956 | 198 | 1,267 | 39 s a clock with seven other runs |
+| the 272-clock run at tt above, outside CI | 985 | 201 | 1,267 | 17 s a clock |
 
-No 272-clock run has finished yet, so the cost of a whole run is a projection
-from these partial runs: 68 to 280 CPU minutes a corner, against the 50 minutes
-that the plan allows. The stops with a 1 ns step are traced to the clock
-generator's slow RC edge (see the design notes), and the cost will be cut by
-edges and device count before anything is added. CI bounds the modulator bench
-at 30 minutes a corner, so its rows fail on time and stay pending. The whole
-`.ci/run` in a clean clone took 30.5 minutes of wall time and 172 CPU minutes
-on this machine's 8 cores.
+An iteration of the whole circuit costs 15 to 20 ms on this machine with
+other runs beside it, about 12 us a MOSFET, which is two to three times the
+figure that the plan was budgeted with. At about 1,000 iterations a clock a
+272-clock corner therefore takes 70 to 110 minutes, and the bench stops at its
+60-minute limit in CI (at least 215 clocks at tt and 205 at slow in the run above, with one more whole-modulator run beside it). The modulator rows, `modulator_cost`
+among them, stay on the pending list. The whole `.ci/run` in a clean clone
+took 61 minutes of wall time on this machine's 8 cores.
 
 ## Tools
 
@@ -99,8 +138,10 @@ spectrum figures and write the spectrum plot to `doc/spectrum_tt.png`:
 
     make modulator
 
-At present this run takes hours and does not finish in the bench's own time
-limit (see the simulation cost below), so it writes no plot yet.
+The bench stops at its own 60-minute limit before the 272 clocks are done on
+this machine (see the simulation cost below), so this target writes no plot
+yet. The 272-clock run above was made by running ngspice without a time limit
+on the deck that `signoff sim` writes, and then the bench's own post script.
 
 Run the tests (pytest, then `signoff run` on every configuration in
 `signoff/`), which is what CI runs:
@@ -109,7 +150,7 @@ Run the tests (pytest, then `signoff run` on every configuration in
 
 `.ci/run` installs the Python packages, checks that the tools are present,
 prints the open items, builds the Verilator model of the rotation logic and
-runs `make test`, which takes about 31 minutes on 8 cores.
+runs `make test`, which takes about 61 minutes on 8 cores, most of it the three whole-modulator runs.
 
 ## Layout of the repository
 
@@ -118,7 +159,7 @@ runs `make test`, which takes about 31 minutes on 8 cores.
 | `spice/` | one hand-written subcircuit a block, and the top level `fogquadsdm` |
 | `rtl/` | the rotation and swap logic in SystemVerilog, and its d_cosim wrapper |
 | `benches/` | ngspice benches that `signoff` runs, and their measurement scripts |
-| `fogquadsdm/` | the spectrum measurement |
+| `fogquadsdm/` | the spectrum, distortion, start-up and run-cost measurements |
 | `scripts/` | gm/ID table generator and spectrum plot |
 | `gmid/` | gm/ID tables, generated by `scripts/gmid_tables.py` |
 | `tests/` | pytest tests, the logic benches, and test inputs in `tests/cases/` |
