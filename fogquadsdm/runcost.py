@@ -4,10 +4,12 @@ import re
 
 from fogquadsdm.spectrum import RecordError
 
+WHOLE = r"([0-9]+)"
+REAL = r"([0-9.eE+-]+)"
 RUSAGE = {
-    "newton_iterations": r"^Total iterations\s*=\s*([0-9]+)\s*$",
-    "time_points": r"^Transient timepoints\s*=\s*([0-9]+)\s*$",
-    "transient_cpu_s": r"^Transient analysis time\s*=\s*([0-9.eE+-]+)\s*$",
+    "newton_iterations": ("Total iterations", WHOLE),
+    "time_points": ("Transient timepoints", WHOLE),
+    "transient_cpu_s": ("Transient analysis time", REAL),
 }
 
 # The kit wraps each PSP device in a subcircuit, so every MOSFET of the
@@ -19,10 +21,10 @@ MOSFET_LINE = re.compile(r"^\s*(?:\d+\s*:\s*)?n\.\S*\.nsg13_(?:lv|hv)_[np]mos\s"
 def rusage_figures(log_text):
     """Iterations, time points and CPU time of the last transient from ngspice's rusage lines."""
     figures = {}
-    for name, pattern in RUSAGE.items():
-        matches = re.findall(pattern, log_text, re.MULTILINE)
+    for name, (label, number) in RUSAGE.items():
+        matches = re.findall(rf"^{label}\s*=\s*{number}\s*$", log_text, re.MULTILINE)
         if not matches:
-            raise RecordError(f"the run log has no '{pattern.split(chr(92))[0].lstrip('^')}' line")
+            raise RecordError(f"the run log has no '{label}' line")
         value = matches[-1]
         figures[name] = float(value) if name.endswith("_s") else int(value)
     return figures
