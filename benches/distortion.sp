@@ -46,7 +46,9 @@ rxn xn_source xin {rsource}
 * reset switches, so the charge fixed when P1E falls does not depend on what
 * holds the summing nodes.
 venb enb 0 {vdd}
-xint1i xip xin vref vref u1ip u1in s1ip s1in p1e p1eb p1ed p1edb p1 p1b p1d p1db
+xin1ip xip b1ip p1ed p1edb vdd 0 bootstrap_switch
+xin1in xin b1in p1ed p1edb vdd 0 bootstrap_switch
+xint1i b1ip b1in vref vref u1ip u1in s1ip s1in p1e p1 p1b p1d p1db
 + p2 p2b p2d p2db enb vcmi vdd 0 integrator stage=1
 xholdp u1ip vref 0 rppd w=1u l=10u
 xholdn u1in vref 0 rppd w=1u l=10u
@@ -78,13 +80,13 @@ xgate7n vdd add7n vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=5.46p ad=5.46p ps=31
 
 .control
 set num_threads=1
-save v(p1e) v(vdd) v(xint1i.bottom_sp) v(xint1i.top_sp) v(xint1i.bottom_sn) v(xint1i.top_sn)
+save v(p1e) v(vdd) v(b1ip) v(xint1i.top_sp) v(b1in) v(xint1i.top_sn)
 tran 0.5n 2.27u 0 0.5n
 
 * Sampled charge as bottom minus top plate voltage, taken as P1E passes 20%
 * of VDD on its way down. The top switches are off by then, and the bottom
 * switches open only after P1ED falls.
-let held = v(xint1i.bottom_sp) - v(xint1i.top_sp) - v(xint1i.bottom_sn) + v(xint1i.top_sn)
+let held = v(b1ip) - v(xint1i.top_sp) - v(b1in) + v(xint1i.top_sn)
 let level = 0.2*v(vdd)[length(v(vdd)) - 1]
 let warmup = 4
 let count = 32

@@ -42,13 +42,19 @@ xcore1 sum1p_amp sum1n_amp u1p u1n vcmi vcmi ib1 d2tp d2tn
 + d2b0p d2b1p d2b2p d2b3p d2b4p d2b5p d2b6p d2b0n d2b1n d2b2n d2b3n d2b4n d2b5n d2b6n
 + selhigh selhigh selhigh selhigh 0 0 0 selhigh selhigh selhigh 0 0 0 0
 + swap p1 p1b p2 p2b p2d p2db vref vrefh vcmi vdd 0 integrator_core
-xint1 inp inn crossn crossp u1p u1n sum1p_net sum1n_net p1e p1eb p1ed p1edb p1 p1b p1d p1db
+xin1p inp b1p p1ed p1edb vdd 0 bootstrap_switch
+xin1n inn b1n p1ed p1edb vdd 0 bootstrap_switch
+xint1 b1p b1n crossn crossp u1p u1n sum1p_net sum1n_net p1e p1 p1b p1d p1db
 + p2 p2b p2d p2db enb vcmi vdd 0 integrator stage=1
 
 * Stage-1 output loads: Q-path cross branch, stage-2 input branch
-xload1q inp inn u1p u1n load1qp load1qn vcmi vcmi p1e p1eb p1ed p1edb p1 p1b p1d p1db
+xinl1qp inp bl1qp p1ed p1edb vdd 0 bootstrap_switch
+xinl1qn inn bl1qn p1ed p1edb vdd 0 bootstrap_switch
+xload1q bl1qp bl1qn u1p u1n load1qp load1qn vcmi vcmi p1e p1 p1b p1d p1db
 + p2 p2b p2d p2db enb vcmi vdd 0 integrator stage=1
-xload2 u1p u1n crossp crossn load2p load2n vcmi vcmi p1 p1b p1d p1db p1 p1b p1d p1db
+xinl2p u1p bl2p p1d p1db vdd 0 input_gate
+xinl2n u1n bl2n p1d p1db vdd 0 input_gate
+xload2 bl2p bl2n crossp crossn load2p load2n vcmi vcmi p1 p1 p1b p1d p1db
 + p2 p2b p2d p2db enb vcmi vdd 0 integrator stage=2
 vload1qp load1qp 0 {vref}
 vload1qn load1qn 0 {vref}
@@ -57,7 +63,9 @@ vload2n load2n 0 {vref}
 
 * Stage 2: OTA and the I-path second integrator, cut at the summing nodes
 xota2 sum2p_amp sum2n_amp u2p u2n ib2 p1 p1b p2 p2b vref vdd 0 ota stage=2
-xint2 u1p u1n crossn crossp u2p u2n sum2p_net sum2n_net p1 p1b p1d p1db p1 p1b p1d p1db
+xin2p u1p b2p p1d p1db vdd 0 input_gate
+xin2n u1n b2n p1d p1db vdd 0 input_gate
+xint2 b2p b2n crossn crossp u2p u2n sum2p_net sum2n_net p1 p1 p1b p1d p1db
 + p2 p2b p2d p2db enb vcmi vdd 0 integrator stage=2
 
 * Stage 1 again, held in P1 (hold) with its own phases
@@ -72,11 +80,17 @@ xcoreh sumhp_amp sumhn_amp uhp uhn vcmi vcmi ib3 dh2tp dh2tn
 + dh2b0p dh2b1p dh2b2p dh2b3p dh2b4p dh2b5p dh2b6p dh2b0n dh2b1n dh2b2n dh2b3n dh2b4n dh2b5n dh2b6n
 + selhigh selhigh selhigh selhigh 0 0 0 selhigh selhigh selhigh 0 0 0 0
 + swap h1 h1b h2 h2b h2 h2b vref vrefh vcmi vdd 0 integrator_core
-xinth inp inn crossn crossp uhp uhn sumhp_net sumhn_net h1 h1b h1 h1b h1 h1b h1 h1b
+xininthp inp bot_inthp h1 h1b vdd 0 bootstrap_switch
+xininthn inn bot_inthn h1 h1b vdd 0 bootstrap_switch
+xinth bot_inthp bot_inthn crossn crossp uhp uhn sumhp_net sumhn_net h1 h1 h1b h1 h1b
 + h2 h2b h2 h2b enb vcmi vdd 0 integrator stage=1
-xloadhq inp inn uhp uhn loadhqp loadhqn vcmi vcmi h1 h1b h1 h1b h1 h1b h1 h1b
+xinloadhqp inp bot_loadhqp h1 h1b vdd 0 bootstrap_switch
+xinloadhqn inn bot_loadhqn h1 h1b vdd 0 bootstrap_switch
+xloadhq bot_loadhqp bot_loadhqn uhp uhn loadhqp loadhqn vcmi vcmi h1 h1 h1b h1 h1b
 + h2 h2b h2 h2b enb vcmi vdd 0 integrator stage=1
-xloadh2 uhp uhn crossp crossn loadh2p loadh2n vcmi vcmi h1 h1b h1 h1b h1 h1b h1 h1b
+xinloadh2p uhp bot_loadh2p h1 h1b vdd 0 input_gate
+xinloadh2n uhn bot_loadh2n h1 h1b vdd 0 input_gate
+xloadh2 bot_loadh2p bot_loadh2n crossp crossn loadh2p loadh2n vcmi vcmi h1 h1 h1b h1 h1b
 + h2 h2b h2 h2b enb vcmi vdd 0 integrator stage=2
 vloadhqp loadhqp 0 {vref}
 vloadhqn loadhqn 0 {vref}
@@ -118,16 +132,16 @@ rhold2p sum2p_amp vcmi 1g
 rhold2n sum2n_amp vcmi 1g
 rholdhp sumhp_amp vcmi 1g
 rholdhn sumhn_amp vcmi 1g
-rbottom1s xint1.bottom_sp vref 1g
+rbottom1s b1p vref 1g
 rbottom1c xint1.bottom_cp vref 1g
 rbottom1d xint1.bottom_dp vref 1g
-rbottom2s xint2.bottom_sp vref 1g
+rbottom2s b2p vref 1g
 rbottom2c xint2.bottom_cp vref 1g
 rbottom2d xint2.bottom_dp vref 1g
-rbottomq1s xload1q.bottom_sp vref 1g
+rbottomq1s bl1qp vref 1g
 rbottomq1c xload1q.bottom_cp vref 1g
 rbottomq1d xload1q.bottom_dp vref 1g
-rbottomq2s xload2.bottom_sp vref 1g
+rbottomq2s bl2p vref 1g
 rbottomq2c xload2.bottom_cp vref 1g
 rbottomq2d xload2.bottom_dp vref 1g
 bservo1 servo1 0 v = v(xcore1.xota.bias_cm) + (v(u1p) + v(u1n))/2 - v(vref)

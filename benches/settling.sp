@@ -47,7 +47,9 @@ vsel2_6 sel2_6 0 pwl(0 0)
 vswap swap 0 pwl(0 0 71.5n 0 71.6n {vdd} 134n {vdd} 134.1n 0 196.5n 0 196.6n {vdd} 259n {vdd} 259.1n 0 321.5n 0 321.6n {vdd} 384n {vdd} 384.1n 0 446.5n 0 446.6n {vdd} 509n {vdd} 509.1n 0 571.5n 0 571.6n {vdd} 634n {vdd} 634.1n 0 696.5n 0 696.6n {vdd} 759n {vdd} 759.1n 0 821.5n 0 821.6n {vdd})
 
 * First stage, I path: the integrator and its core
-xint1i xip xin u1qn u1qp u1ip u1in s1ip s1in p1e p1eb p1ed p1edb p1 p1b p1d p1db
+xinint1ip xip bot_int1ip p1ed p1edb vdd 0 bootstrap_switch
+xinint1in xin bot_int1in p1ed p1edb vdd 0 bootstrap_switch
+xint1i bot_int1ip bot_int1in u1qn u1qp u1ip u1in s1ip s1in p1e p1 p1b p1d p1db
 + p2 p2b p2d p2db enb vcmi vdd 0 integrator stage=1
 xcore s1ip s1in u1ip u1in s1qp s1qn ib1i d2tp d2tn
 + d2b0p d2b1p d2b2p d2b3p d2b4p d2b5p d2b6p d2b0n d2b1n d2b2n d2b3n d2b4n d2b5n d2b6n
@@ -55,12 +57,16 @@ xcore s1ip s1in u1ip u1in s1qp s1qn ib1i d2tp d2tn
 + swap p1 p1b p2 p2b p2d p2db vref vrefh vcmi vdd 0 integrator_core
 
 * First stage, Q path: supplies the cross charge and takes DAC2 when not swapped
-xint1q xqp xqn u1ip u1in u1qp u1qn s1qp s1qn p1e p1eb p1ed p1edb p1 p1b p1d p1db
+xinint1qp xqp bot_int1qp p1ed p1edb vdd 0 bootstrap_switch
+xinint1qn xqn bot_int1qn p1ed p1edb vdd 0 bootstrap_switch
+xint1q bot_int1qp bot_int1qn u1ip u1in u1qp u1qn s1qp s1qn p1e p1 p1b p1d p1db
 + p2 p2b p2d p2db enb vcmi vdd 0 integrator stage=1
 xota1q s1qp s1qn u1qp u1qn ib1q p1 p1b p2 p2b vref vdd 0 ota stage=1
 
 * Second stage, I path, as the load on the first stage's output
-xint2i u1ip u1in vref vref u2ip u2in s2ip s2in p1 p1b p1d p1db p1 p1b p1d p1db
+xinint2ip u1ip bot_int2ip p1d p1db vdd 0 input_gate
+xinint2in u1in bot_int2in p1d p1db vdd 0 input_gate
+xint2i bot_int2ip bot_int2in vref vref u2ip u2in s2ip s2in p1 p1 p1b p1d p1db
 + p2 p2b p2d p2db enb vcmi vdd 0 integrator stage=2
 xota2i s2ip s2in u2ip u2in ib2i p1 p1b p2 p2b vref vdd 0 ota stage=2
 

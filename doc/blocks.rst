@@ -73,11 +73,13 @@ Subcircuits
    * - ``ota``
      - ``INP INN OUTP OUTN IBIAS P1 P1B P2 P2B VCMO VDD VSS`` with parameter ``stage`` (1 or 2)
    * - ``integrator``
-     - ``XP XN CP CN OUTP OUTN SUMP SUMN PS PSB PSD PSDB P1 P1B P1D P1DB P2 P2B P2D P2DB ENB VCMI VDD VSS`` with parameters for the capacitor sizes
+     - ``BP BN CP CN OUTP OUTN SUMP SUMN PS P1 P1B P1D P1DB P2 P2B P2D P2DB ENB VCMI VDD VSS`` with parameters for the capacitor sizes
    * - ``integrator_core``
      - ``SUMP SUMN OUTP OUTN SUMQP SUMQN IBIAS D2TP D2TN D2B0P D2B1P D2B2P D2B3P D2B4P D2B5P D2B6P D2B0N D2B1N D2B2N D2B3N D2B4N D2B5N D2B6N SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SWAP P1 P1B P2 P2B P2D P2DB VREF VREFH VCMI VDD VSS``
    * - ``bootstrap_switch``
      - ``IN OUT CLK CLKB VDD VSS`` with parameters ``width`` (main switch) and ``side`` (boost capacitor)
+   * - ``input_gate``
+     - ``IN OUT CLK CLKB VDD VSS`` with parameter ``width``
    * - ``dac_unit``
      - ``TOPP TOPN BOTP BOTN SEL RAILA RAILB VDD VSS``
    * - ``dac_rails``
@@ -109,8 +111,10 @@ Behaviour at the ports
 
 ``integrator``
    Capacitors and switches of one SC integrator, without its OTA. SUMP and
-   SUMN go to the OTA inputs and Cf joins SUMP to OUTP. The input branch
-   samples X on PS/PSD (P1E/P1ED in stage 1, P1/P1D in stage 2), the cross
+   SUMN go to the OTA inputs and Cf joins SUMP to OUTP. BP and BN are the
+   input capacitors' bottom plates: the parent drives them from X through a
+   ``bootstrap_switch`` on P1ED (stage 1) or an ``input_gate`` on P1D
+   (stage 2), while PS (P1E or P1) holds the top plates at VCMI. The cross
    branch samples C on P1/P1D, and the damping branch samples its own output
    with P and N crossed, so that
    OUT(n+1) = (Cc/Cf) C(n) + (Cs/Cf) X(n) - Q(n)/Cf, where Q is the

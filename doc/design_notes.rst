@@ -260,5 +260,11 @@ Both input switches in every signoff run
    has both switches in parallel. It was found by counting the MOSFETs of
    the CI run's modulator deck (1,267) against a hand run of the same files
    (1,223). It likely explains why the distortion bench read -78.8 dBc at
-   slow in signoff and -101.7 dBc in a hand run. The integrator is to be
-   split so that no cell needs ``.if``, and the affected figures run again.
+   slow in signoff and -101.7 dBc in a hand run.
+
+   Fix: the integrator no longer holds its input switch. Its first two
+   ports are now the input capacitors' bottom plates, and the parent places
+   a ``bootstrap_switch`` (stage 1) or the new ``input_gate`` cell (stage 2)
+   in front of them, so no cell uses ``.if``. The top level, the ota,
+   settling and distortion benches follow; the modulator deck has 1,223
+   MOSFETs in signoff as in a hand run.

@@ -3,6 +3,7 @@
 .include clockgen.spice
 .include integrator.spice
 .include bootstrap_switch.spice
+.include input_gate.spice
 .include integrator_core.spice
 .include ota.spice
 .include adder.spice
@@ -24,22 +25,30 @@ xenbn enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 xenbp enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * stage 1, I path: C = -U1Q, the core holds its OTA and both DACs
-xint1i INIP ININ u1qn u1qp u1ip u1in s1ip s1in p1e p1eb p1ed p1edb p1 p1b p1d p1db p2 p2b p2d p2db enb vcmi VDD VSS integrator stage=1
+xin1ip INIP b1ip p1ed p1edb VDD VSS bootstrap_switch
+xin1in ININ b1in p1ed p1edb VDD VSS bootstrap_switch
+xint1i b1ip b1in u1qn u1qp u1ip u1in s1ip s1in p1e p1 p1b p1d p1db p2 p2b p2d p2db enb vcmi VDD VSS integrator stage=1
 xcore s1ip s1in u1ip u1in s1qp s1qn ib1i d2tp d2tn
 + d2b0p d2b1p d2b2p d2b3p d2b4p d2b5p d2b6p d2b0n d2b1n d2b2n d2b3n d2b4n d2b5n d2b6n
 + sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel2_0 sel2_1 sel2_2 sel2_3 sel2_4 sel2_5 sel2_6
 + swap p1 p1b p2 p2b p2d p2db VREF vrefh vcmi VDD VSS integrator_core
 
 * stage 1, Q path: C = U1I
-xint1q INQP INQN u1ip u1in u1qp u1qn s1qp s1qn p1e p1eb p1ed p1edb p1 p1b p1d p1db p2 p2b p2d p2db enb vcmi VDD VSS integrator stage=1
+xin1qp INQP b1qp p1ed p1edb VDD VSS bootstrap_switch
+xin1qn INQN b1qn p1ed p1edb VDD VSS bootstrap_switch
+xint1q b1qp b1qn u1ip u1in u1qp u1qn s1qp s1qn p1e p1 p1b p1d p1db p2 p2b p2d p2db enb vcmi VDD VSS integrator stage=1
 xota1q s1qp s1qn u1qp u1qn ib1q p1 p1b p2 p2b VREF VDD VSS ota stage=1
 
 * stage 2, I path: X = U1I, C = -U2Q
-xint2i u1ip u1in u2qn u2qp u2ip u2in s2ip s2in p1 p1b p1d p1db p1 p1b p1d p1db p2 p2b p2d p2db enb vcmi VDD VSS integrator stage=2
+xin2ip u1ip b2ip p1d p1db VDD VSS input_gate
+xin2in u1in b2in p1d p1db VDD VSS input_gate
+xint2i b2ip b2in u2qn u2qp u2ip u2in s2ip s2in p1 p1 p1b p1d p1db p2 p2b p2d p2db enb vcmi VDD VSS integrator stage=2
 xota2i s2ip s2in u2ip u2in ib2i p1 p1b p2 p2b VREF VDD VSS ota stage=2
 
 * stage 2, Q path: X = U1Q, C = U2I
-xint2q u1qp u1qn u2ip u2in u2qp u2qn s2qp s2qn p1 p1b p1d p1db p1 p1b p1d p1db p2 p2b p2d p2db enb vcmi VDD VSS integrator stage=2
+xin2qp u1qp b2qp p1d p1db VDD VSS input_gate
+xin2qn u1qn b2qn p1d p1db VDD VSS input_gate
+xint2q b2qp b2qn u2ip u2in u2qp u2qn s2qp s2qn p1 p1 p1b p1d p1db p2 p2b p2d p2db enb vcmi VDD VSS integrator stage=2
 xota2q s2qp s2qn u2qp u2qn ib2q p1 p1b p2 p2b VREF VDD VSS ota stage=2
 
 * DAC2 gain trim

@@ -1,7 +1,12 @@
 * Switched-capacitor integrator, capacitors and switches without the OTA
 
-.subckt integrator XP XN CP CN OUTP OUTN SUMP SUMN PS PSB PSD PSDB P1 P1B P1D P1DB
+.subckt integrator BP BN CP CN OUTP OUTN SUMP SUMN PS P1 P1B P1D P1DB
 + P2 P2B P2D P2DB ENB VCMI VDD VSS stage=1 cs=0 cc=0 cd=0 cf=0
+
+* BP and BN are the input capacitors' bottom plates. The switch that drives
+* them from the input belongs to the parent, on the delayed copy of the phase
+* whose copy PS resets the top plates: a bootstrap_switch on the first stage,
+* an input_gate on the second.
 
 * Capacitors default to the stage's unit (1.05 pF or 250 fF), and a nonzero
 * cs, cc, cd or cf overrides its own
@@ -42,31 +47,17 @@ coutwirep OUTP VSS 20f
 coutwiren OUTN VSS 20f
 
 * Input branch
-xsamplep top_sp bottom_sp cap_cmim w={side_s} l={side_s}
-xsamplen top_sn bottom_sn cap_cmim w={side_s} l={side_s}
+xsamplep top_sp BP cap_cmim w={side_s} l={side_s}
+xsamplen top_sn BN cap_cmim w={side_s} l={side_s}
 
 xinresetp top_sp PS VCMI VSS sg13_lv_nmos w={wtop} l=0.13u as={wtop*0.34u} ad={wtop*0.34u} ps={2*(wtop + 0.34u)} pd={2*(wtop + 0.34u)}
 xinresetn top_sn PS VCMI VSS sg13_lv_nmos w={wtop} l=0.13u as={wtop*0.34u} ad={wtop*0.34u} ps={2*(wtop + 0.34u)} pd={2*(wtop + 0.34u)}
 xintransp top_sp P2 SUMP VSS sg13_lv_nmos w={wtop} l=0.13u as={wtop*0.34u} ad={wtop*0.34u} ps={2*(wtop + 0.34u)} pd={2*(wtop + 0.34u)}
 xintransn top_sn P2 SUMN VSS sg13_lv_nmos w={wtop} l=0.13u as={wtop*0.34u} ad={wtop*0.34u} ps={2*(wtop + 0.34u)} pd={2*(wtop + 0.34u)}
 
-* A transmission gate at 0.6 V is near threshold on both sides when slow, and
-* its resistance then moves by kilohms over the input swing, far beyond the
-* few ohms that -75 dB allows with 1.05 pF at 4 MHz. The first stage
-* therefore samples through bootstrapped switches. The second stage is fed by
-* the first stage's outputs and uses plain gates.
-.if (stage == 1)
-xinputp XP bottom_sp PSD PSDB VDD VSS bootstrap_switch
-xinputn XN bottom_sn PSD PSDB VDD VSS bootstrap_switch
-.else
-xinputpn XP PSD bottom_sp VSS sg13_lv_nmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
-xinputpp XP PSDB bottom_sp VDD sg13_lv_pmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
-xinputnn XN PSD bottom_sn VSS sg13_lv_nmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
-xinputnp XN PSDB bottom_sn VDD sg13_lv_pmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
-.endif
 
-xinshortn bottom_sp P2D bottom_sn VSS sg13_lv_nmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
-xinshortp bottom_sp P2DB bottom_sn VDD sg13_lv_pmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xinshortn BP P2D BN VSS sg13_lv_nmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
+xinshortp BP P2DB BN VDD sg13_lv_pmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
 
 * Cross and damping branches, sharing their top plates and top switches
 * Damping samples its own output with P and N crossed.
