@@ -228,6 +228,51 @@ Whole-modulator run over its time limit
    a time point). Fewer distinct edge instants a clock, for example register
    outputs and selects that change together, are the next step.
 
+Where the whole-modulator iterations go
+   Measured on 16-clock runs at tt from power-up (4 warm-up and 12 measured
+   clocks, the modulator bench with a short record, run by hand). Over those
+   runs ngspice took 18,180 Newton iterations, 3,012 accepted and 783
+   rejected time points, about 4.8 iterations an attempt.
+
+   * The accepted time points of one clock bunch at the events: the CLK
+     source's four breakpoints (each restarts the step at a few ps and it
+     then doubles back over 8 to 10 points), the delay-line ripple after
+     each CLK edge (0.3 to 0.5 ns steps for about 6 ns), P2 falling and P1
+     rising, the comparator decisions and the select changes after them,
+     and P1 falling with P2 rising. Between events the step reaches 2 to
+     2.8 ns at about two iterations a point. A stop-and-resume profile
+     (which itself adds points) put about a third of a clock's iterations
+     at the decisions and select changes, a quarter at P2 falling and P1
+     rising, a fifth at P1 falling and P2 rising and an eighth in the delay
+     line.
+   * No time point of these runs failed Newton: ngspice raises any
+     ``itl4`` below 100 to 100, and runs with ``itl4`` at 200 and 400 gave
+     the same 18,180 iterations, so every rejected point is a truncation
+     error rejection or an event backup, at a few iterations each.
+   * A larger truncation tolerance (``xtrtol`` 10, 15 and 25) stopped with
+     "timestep too small" at 573 ns, 827 ns and 100 ns: 11.1 ns into a clock
+     with the delay line mid-ripple, 14.1 ns (P1 rising) and 37.2 ns (the
+     decisions). A second run at ``xtrtol=10`` that saved every node stopped
+     at 136 ns, again 11.1 ns into a clock in the delay line, and the same
+     deck with ideal resistors in the delay line
+     (a diagnostic only) ran through, with 20% fewer time
+     points but only 2% fewer iterations, because the longer steps each
+     took more iterations.
+   * A bench clock with smooth tanh edges of the same 0.16 ns and no
+     breakpoints stopped at its first falling edge, with 100 iterations at
+     every step cut.
+   * A five-stage delay line (rppd 0.5 um by 95 um a stage, 6.97 ns lead at
+     tt) stopped with "timestep too small" in the clockgen bench at slow,
+     27 C, at a CLK edge with every node at rest (trouble with the supply's
+     branch current); the same line with ideal resistors, or with rppd
+     1 um by 190 um, ran. With rhigh in its place the lead moved from
+     6.66 ns at 85 C to 8.84 ns at -40 C at tt alone. The eleven-stage line
+     stays.
+   * The same 16-clock deck took 17.2 ms an iteration in one run and
+     11.3 ms in another on this machine (matrix load time over iterations),
+     so one 272-clock corner at about 1,000 iterations a clock takes
+     between 50 and 80 minutes here.
+
 DAC rail too slow when slow and cold
    With the DAC units steered between shared rails, the P plate first took
    16.8 ns to settle to 0.1% at ss, 1.08 V, -40 C, with a 5 ns tail. With its
@@ -268,3 +313,35 @@ Both input switches in every signoff run
    in front of them, so no cell uses ``.if``. The top level, the ota,
    settling and distortion benches follow; the modulator deck has 1,223
    MOSFETs in signoff as in a hand run.
+
+Comparator outputs flipping in reset at the slow corner
+   The first 272-clock run at slow (ss, 1.08 V, -40 C, hand run of the bench
+   deck on commit b178174) gave 38.9 dB against 54.2 dB at tt and 50.5 dB at
+   fast, with no overload. The spectrum shows no notch: the in-band floor is
+   flat near -55 dBFS. A fit of every clock against the loop's difference
+   equations (integrator outputs at each decision, codes from DOUT) kept the
+   I path and both second stages within 1% and 0.002 of full scale, but the
+   Q-path first stage missed by -2/7 and +6/7 of full scale at clocks 49 and
+   59, one and three DAC elements. A 62-clock rerun of the same deck that
+   also saved the comparator outputs, the selects and the phases reproduced
+   both clocks. The DAC had used the right code; the comparator outputs then
+   changed about 2 ns before P1 rose, as P2 fell, while the comparators were in
+   reset: three Q-path outputs rose together at clock 59 and one fell at
+   clock 49, and the logic registered the changed code at P1. The loop kept
+   converting, but DOUT disagreed with the fed-back code in those two
+   clocks, and the resonators rang with the error.
+
+   The likely path: in reset the input-pair drains are not reset and sit
+   near one PMOS threshold, the latch PMOS are on (both latch nodes low)
+   and only 0.5 um reset NMOS hold the latch nodes. When the sum nodes
+   move as their reset switches open, the floating tail can push charge
+   through the input pair and the latch PMOS into the latch nodes; if both
+   rise past the buffer threshold the SR latch is driven into its
+   forbidden state and resolves by a race. A hand-made variant of the
+   comparator bench that steps the plates by 0.3 and 0.6 V after a low
+   decision held the output within 4 mV at slow, so it does not yet
+   reproduce the case. The mend (drain reset
+   switches, stronger latch-node resets, or buffers that switch higher)
+   and a short bench that holds a decision through the modulator's own
+   reset edges are the next step; the case is on the pending list.
+

@@ -59,39 +59,39 @@ only.
 | SNDR and image rejection after trim | not measured | 57 dB and 55 dB | model | the model is not built (pending) |
 
 Every unmet row and every part not built yet is listed with its reason in
-`signoff/pending`, so the verdict is SIGNOFF OPEN. Note that the netlist that
-signoff simulates gives every integrator both of its input switches, the
-bootstrapped one and the plain transmission gate, because its copy of the cell
-does not keep the `.if` that chooses between them (pending row
-`integrator_branches`). The settling and distortion figures above, and every
-whole-modulator figure, come from that netlist.
+`signoff/pending`, so the verdict is SIGNOFF OPEN.
 
 ## The whole modulator on transistors
 
-The whole modulator converts on transistors. This run is the modulator
-bench's own deck at the typical corner (tt, 1.2 V, 27 C), as `signoff sim`
-writes it from commit 08527cf, run by hand in ngspice without the bench's
-60-minute limit, and measured by the bench's own post script. Its wrdata
-lacked the vector names and a single time column, which the committed bench
-now sets, so its columns were relabelled in the wrdata order before the post
-script read them. It is not a CI figure.
+The whole modulator converts on transistors at every corner, but a 272-clock
+corner takes 62 to 68 minutes on this machine and the bench stops at its
+60-minute limit in CI. These runs are the modulator bench's own deck on
+commit b178174 (the files of this tree's circuits), with the corner's models,
+supply and temperature as `signoff` sets them, run by hand in ngspice without
+the limit, three at a time, and measured by the bench's own post script. They
+are not CI figures.
 
-| figure | value | limit | from |
-|---|---|---|---|
-| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 54.9 dB | at least 50 dB (`function_typical`) | transistors |
-| tone level | -6.1 dBFS | | transistors |
-| quantizer overloads, largest quantizer input | 0, 0.93 of full scale | 0 (`overload`) | transistors |
-| average supply power over the 256 clocks | 2.36 mW | at most 7 mW (`power`) | transistors |
-| summing-node common mode from VCMI in the transfer phase, largest | 76 mV | | transistors |
-| Newton iterations a clock, time points a clock, MOSFETs | 985, 201, 1,267 | 800 (`modulator_cost`) | transistors |
-| CPU time of the transient | 77 minutes | 60 (the bench's limit) | |
+| figure | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -40 C) | fast (ff, 1.32 V, 85 C) | limit | from |
+|---|---|---|---|---|---|
+| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 54.2 dB | 38.9 dB | 50.5 dB | 50 dB at tt (`function_typical`), 46 dB at every corner (`function`) | transistors |
+| tone level | -6.2 dBFS | -6.1 dBFS | -6.5 dBFS | | transistors |
+| quantizer overloads, largest quantizer input | 0, 0.96 | 0, 1.05 | 0, 1.00 | 0 (`overload`) | transistors |
+| average supply power over the 256 clocks | 2.33 mW | 1.87 mW | 2.84 mW | 7 mW at tt (`power`) | transistors |
+| summing-node common mode from VCMI in the transfer phase, largest | 76 mV | 76 mV | 64 mV | | transistors |
+| Newton iterations a clock, time points a clock | 969, 201 | 1,014, 201 | 938, 199 | 800 (`modulator_cost`) | transistors |
+| MOSFETs | 1,223 | 1,223 | 1,223 | | |
+| CPU time of the transient | 65 minutes | 68 minutes | 62 minutes | 60 (the bench's limit) | |
 
 ![output spectrum at tt](doc/spectrum_tt.png)
 
 The notch of the noise transfer function sits at +4 MHz and none at -4 MHz,
-and the shaped noise rises toward the band edges. The SNDR lies at the bottom
-of the 54.7 to 64 dB that an ideal loop gives over tone phases at this record
-length. The slow and fast corners have not yet run for 272 clocks.
+and the shaped noise rises toward the band edges. The typical SNDR lies at the
+bottom of the 54.7 to 64 dB that an ideal loop gives over tone phases at this
+record length. The slow corner misses `function`: in two clocks of the Q path
+the comparator outputs flip while the comparators are in reset, as P2 falls,
+so the registered output code disagrees with the code that the DAC fed back
+(design notes, "Comparator outputs flipping in reset at the slow corner"). The
+comparator is not mended yet, and the case is on the pending list.
 
 ## Simulation cost
 
@@ -109,16 +109,19 @@ attempts behind each setting.
 | new delay line, trapezoidal, 5 ns cap, default charge floor, 32 clocks | 1,106 (slow 1,257, fast 1,077) | 250 | about 1,310 | 23 s a clock |
 | the same with a 20 fC charge floor, 16 clocks from power-up, slow | 1,121 | 195 | about 1,300 | 20 s a clock |
 | bench as it is: 20 fC, KLU, shared DAC rails, 8 clocks from power-up, hand run of the files | 1,029 | 214 | 1,223 | 18.6 s a clock |
-| CI run above, fast: stopped with "timestep too small" at 3.72 us | 956 | 198 | 1,267 | 39 s a clock with seven other runs |
-| the 272-clock run at tt above, outside CI | 985 | 201 | 1,267 | 17 s a clock |
+| CI run on commit 08527cf, fast: stopped with "timestep too small" at 3.72 us (before the integrator split, with both input switches) | 956 | 198 | 1,267 | 39 s a clock with seven other runs |
+| 272-clock run at tt on commit 08527cf, outside CI (both input switches) | 985 | 201 | 1,267 | 17 s a clock |
+| 272-clock runs on commit b178174, outside CI, tt / slow / fast | 969 / 1,014 / 938 | 201 / 201 / 199 | 1,223 | 14 to 15 s a clock, three runs at a time |
+| 16-clock runs from power-up on commit b178174, tt / slow / fast | 1,014 / 1,021 / 975 | 212 / 205 / 207 | 1,223 | 12 to 14 s a clock |
 
-An iteration of the whole circuit costs 15 to 20 ms on this machine with
-other runs beside it, about 12 us a MOSFET, which is two to three times the
-figure that the plan was budgeted with. At about 1,000 iterations a clock a
-272-clock corner therefore takes 70 to 110 minutes, and the bench stops at its
-60-minute limit in CI (at least 215 clocks at tt and 205 at slow in the run above, with one more whole-modulator run beside it). The modulator rows, `modulator_cost`
-among them, stay on the pending list. The whole `.ci/run` in a clean clone
-took 61 minutes of wall time on this machine's 8 cores.
+An iteration of the whole circuit costs 11 to 17 ms on this machine (the same
+16-clock deck took 11.3 ms an iteration in one run and 17.2 ms in another), 9
+to 14 us a MOSFET, two to three times the figure that the plan was budgeted
+with. At about 1,000 iterations a clock a 272-clock corner therefore takes 62
+to 68 minutes here at best, and the bench stops at its 60-minute limit in CI.
+The modulator rows, `modulator_cost` among them, stay on the pending list.
+Where the iterations go, and the settings and circuit changes tried against
+them, is in the design notes ("Where the whole-modulator iterations go").
 
 ## Tools
 
