@@ -331,17 +331,23 @@ Comparator outputs flipping in reset at the slow corner
    converting, but DOUT disagreed with the fed-back code in those two
    clocks, and the resonators rang with the error.
 
-   The likely path: in reset the input-pair drains are not reset and sit
-   near one PMOS threshold, the latch PMOS are on (both latch nodes low)
-   and only 0.5 um reset NMOS hold the latch nodes. When the sum nodes
-   move as their reset switches open, the floating tail can push charge
-   through the input pair and the latch PMOS into the latch nodes; if both
-   rise past the buffer threshold the SR latch is driven into its
-   forbidden state and resolves by a race. A hand-made variant of the
-   comparator bench that steps the plates by 0.3 and 0.6 V after a low
-   decision held the output within 4 mV at slow, so it does not yet
-   reproduce the case. The mend (drain reset
-   switches, stronger latch-node resets, or buffers that switch higher)
-   and a short bench that holds a decision through the modulator's own
-   reset edges are the next step; the case is on the pending list.
-
+   Two candidate causes were looked at. In the circuit: in reset the
+   input-pair drains are not reset and sit near one PMOS threshold, the
+   latch PMOS are on and only 0.5 um NMOS hold the latch nodes, so charge
+   from the floating tail could reach a latch node when the sum nodes move.
+   A hand-made variant of the comparator bench that steps the plates by 0.3
+   and 0.6 V differentially, or by -0.6 to +0.6 V in common mode, after a
+   low decision held the output within 4 mV at slow, and a deck with the
+   adder, the clock generator, the bias and seven real comparators at slow
+   made 81 decisions over 2.2 us with none in reset. In the simulation: the
+   flipped outputs overshoot to 1.12 V and ring (1.04, 1.09 V), the mark of
+   trapezoidal ringing. The same 62-clock deck under gear integration gave
+   151 comparator transitions after the first microsecond with none in
+   reset and no clock off its equation, where trapezoidal integration gave
+   four in reset; gear took 94,588 iterations against 62,372. The flips
+   therefore look like ringing of the integration method rather than a
+   fault of the comparator, but the two runs follow different trajectories,
+   so this is not shown. Settling the bench's integration method (gear
+   costs half as much again), and a short bench that holds a decision
+   through the modulator's own reset edges, are the next step; the case is
+   on the pending list as ``modulator_integration``.

@@ -210,7 +210,10 @@ matching row or part stands on the pending list (``signoff/pending``).
        prints its Newton iterations, time points and MOSFETs.
      - ``modulator`` at every corner, row ``modulator_cost`` on
        ``iterations_per_clock`` (800 at most); ``clockgen`` rows
-       ``clockgen_lead`` and the two gap rows.
+       ``clockgen_lead`` and the two gap rows. The 272-clock runs of the
+       bench deck outside CI (commit b178174) ran through at all three
+       corners with 938 to 1,014 iterations a clock, so the row is unmet
+       and pending; in CI the run stops at its 60-minute limit.
    * - D5
      - Fast corner. The bench started every common-mode feedback node at
        VDD - 0.49 V whatever the corner, and the first decisions saw 1.1 to
@@ -221,4 +224,6 @@ matching row or part stands on the pending list (``signoff/pending``).
        warm-up clocks. No DC operating point of the whole circuit converges at
        slow, so none is imposed.
      - ``modulator`` at slow and fast, printing ``quantizer_peak`` beside
-       ``overload_count``.
+       ``overload_count``. Outside CI (commit b178174) every corner had no
+       overload, with largest quantizer inputs of 0.96 (tt), 1.05 (slow) and
+       1.00 (fast) of full scale.

@@ -34,16 +34,16 @@ Block ports and phases are in [doc/blocks.rst](doc/blocks.rst).
 ## Results
 
 Figures from `signoff run signoff/fogquadsdm.toml` in a clean clone's
-`.ci/run` on this machine (commit 08527cf, 61 minutes), on the schematic: no block is drawn yet,
+`.ci/run` on this machine (commit f9e76f9, 63 minutes), on the schematic: no block is drawn yet,
 so the rows that the specification judges extracted are met on the schematic
 only.
 
 | figure | value | limit | from | where |
 |---|---|---|---|---|
 | loaded OTA DC gain, worse of stage 1 and stage 2 | 52.1 to 55.7 dB | at least 50 dB | schematic | worst at slow, 85 C |
-| differential phase margin with integrator feedback and CMFB | 71.0 to 88.4 degrees | at least 60 | schematic | worst at fast, 85 C |
-| common-mode loop phase margin | 96.3 to 98.6 degrees | at least 45 | schematic | worst at slow, 85 C |
-| first integrator settling to 0.2% | 12.2 to 22.3 ns | at most 28 ns | schematic | every corner, -40 to 85 C |
+| differential phase margin with integrator feedback and CMFB | 71.0 to 88.9 degrees | at least 60 | schematic | worst at fast, 85 C |
+| common-mode loop phase margin | 96.7 to 99.1 degrees | at least 45 | schematic | worst at slow, 85 C |
+| first integrator settling to 0.2% | 11.8 to 21.7 ns | at most 28 ns | schematic | every corner, -40 to 85 C |
 | DAC1/DAC2 gain mismatch after trim, 30 samples | 0.0001 to 0.017% | at most 0.1% | schematic | tt |
 | trim step, sweep of every code | 0.0353 to 0.0354% | under 0.04% (own row) | schematic | every corner |
 | trim reach, shorter side | 1.094 to 1.098% | at least 1% (own row) | schematic | every corner |
@@ -51,11 +51,11 @@ only.
 | P1E lead over P1 | 5.86 to 7.66 ns | 5 to 9 ns (own row) | schematic | every corner, -40 to 85 C |
 | non-overlap gaps, P1 to P2 and P2 to P1 | 0.60 to 1.33 ns | 0.5 to 1.5 ns (own rows) | schematic | every corner, -40 to 85 C |
 | comparator clock between decisions | 0.30 to 0.47% of VDD | at most 10% (own row) | schematic | every corner, -40 to 85 C |
-| third harmonic of the sampled input, -6 dBFS through 500 ohm | -91.2 to -78.8 dBc | at most -75 dBc (own row) | schematic | worst at slow |
+| third harmonic of the sampled input, -6 dBFS through 500 ohm | -91.3 to -82.0 dBc | at most -75 dBc (own row) | schematic | worst at slow |
 | comparator decision, 1 mV beyond its own offset | 0.61 to 1.63 ns | at most 2 ns (own row) | schematic | every corner, -40 to 85 C |
 | rotation logic against the integer model | 0 failures in 20,000 clocks | 0 | RTL | Icarus |
 | unknown output bits after reset | 0 | 0 | RTL | Icarus |
-| whole modulator: SNDR, overload, power, iterations a clock | not measured in CI | see the specification table, 800 (own row) | transistors | tt and slow stop at the 60-minute limit after at least 215 and 205 clocks, fast stopped with "timestep too small" after 59.6 clocks (pending) |
+| whole modulator: SNDR, overload, power, iterations a clock | not measured in CI | see the specification table, 800 (own row) | transistors | every corner stops at the 60-minute limit, after about 236 (tt), 224 (slow) and 243 (fast) of 272 clocks (pending); the runs outside CI are below |
 | SNDR and image rejection after trim | not measured | 57 dB and 55 dB | model | the model is not built (pending) |
 
 Every unmet row and every part not built yet is listed with its reason in
@@ -89,9 +89,11 @@ and the shaped noise rises toward the band edges. The typical SNDR lies at the
 bottom of the 54.7 to 64 dB that an ideal loop gives over tone phases at this
 record length. The slow corner misses `function`: in two clocks of the Q path
 the comparator outputs flip while the comparators are in reset, as P2 falls,
-so the registered output code disagrees with the code that the DAC fed back
-(design notes, "Comparator outputs flipping in reset at the slow corner"). The
-comparator is not mended yet, and the case is on the pending list.
+so the registered output code disagrees with the code that the DAC fed back.
+A 62-clock rerun of the same deck under gear integration showed no such flip,
+so the flips look like trapezoidal ringing in the simulation rather than a
+fault of the comparator; this is not settled (design notes, "Comparator
+outputs flipping in reset at the slow corner", and the pending list).
 
 ## Simulation cost
 
