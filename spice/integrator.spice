@@ -6,7 +6,11 @@
 * BP and BN are the input capacitors' bottom plates. The switch that drives
 * them from the input belongs to the parent, on the delayed copy of the phase
 * whose copy PS resets the top plates: a bootstrap_switch on the first stage,
-* an input_gate on the second.
+* an input_gate on the second. A transmission gate at 0.6 V is near threshold
+* on both sides when slow, and its resistance then moves by kilohms over the
+* input swing, far beyond the few ohms that -75 dB allows with 1.05 pF at
+* 4 MHz, so the first stage samples through bootstrapped switches. The second
+* stage is fed by the first stage's outputs and uses plain gates.
 
 * Capacitors default to the stage's unit (1.05 pF or 250 fF), and a nonzero
 * cs, cc, cd or cf overrides its own
@@ -54,7 +58,6 @@ xinresetp top_sp PS VCMI VSS sg13_lv_nmos w={wtop} l=0.13u as={wtop*0.34u} ad={w
 xinresetn top_sn PS VCMI VSS sg13_lv_nmos w={wtop} l=0.13u as={wtop*0.34u} ad={wtop*0.34u} ps={2*(wtop + 0.34u)} pd={2*(wtop + 0.34u)}
 xintransp top_sp P2 SUMP VSS sg13_lv_nmos w={wtop} l=0.13u as={wtop*0.34u} ad={wtop*0.34u} ps={2*(wtop + 0.34u)} pd={2*(wtop + 0.34u)}
 xintransn top_sn P2 SUMN VSS sg13_lv_nmos w={wtop} l=0.13u as={wtop*0.34u} ad={wtop*0.34u} ps={2*(wtop + 0.34u)} pd={2*(wtop + 0.34u)}
-
 
 xinshortn BP P2D BN VSS sg13_lv_nmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
 xinshortp BP P2DB BN VDD sg13_lv_pmos w={wgate} l=0.13u ng={fingers} as={gate_area} ad={gate_area} ps={gate_perimeter} pd={gate_perimeter}
