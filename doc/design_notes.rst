@@ -351,3 +351,87 @@ Comparator outputs flipping in reset at the slow corner
    costs half as much again), and a short bench that holds a decision
    through the modulator's own reset edges, are the next step; the case is
    on the pending list as ``modulator_integration``.
+
+Whole-modulator run cost, fourth attempt: fewer MOSFETs in the adder
+   Nearly all of a whole-modulator iteration is the evaluation of the PSP
+   MOSFETs (84% of a 16-clock run at slow was matrix load, and a profile of
+   the running process put 80% in the PSP model and its maths calls), so the
+   run time follows the MOSFET count. The adder's comparator thresholds
+   took eight MOSFETs a comparator (a half unit switched between two taps of
+   a resistor ladder) and its X units two bootstrapped switches a path. On
+   the branch ``adder-threshold-plates`` (commit c328683) the threshold of
+   comparator j is a capacitor of \|4 - j\|/7 of a unit on each side, from
+   one of two plates that all comparators of the path share (one steps from
+   VSS to VREF at P1ED, the other steps down, so the common mode stays put),
+   and the X units hang on the stage-1 bottom plates with no switch of their
+   own. Plain gates in their place read -69.8 dBc of third harmonic at slow
+   in the ``distortion`` bench, no switch -82.4 dBc (schematic, hand runs
+   of ``signoff sim``). The deck drops from 1,223 to 1,079 MOSFETs, and an
+   iteration from 13.6 to 11.95 ms over the same 16 clocks at slow (runs side
+   by side, 19,625 and 19,636 iterations). Hand runs of the bench deck at
+   272 clocks on that commit (transistors):
+
+   * tt: 55.7 dB, 0 overloads (largest quantizer input 1.10), 1,000
+     iterations and 207 time points a clock, 58.3 CPU minutes;
+   * fast: 51.8 dB, 1 overload (1.20), 920 iterations and 198 points a
+     clock, 52.5 CPU minutes;
+   * slow: stopped with "timestep too small" at 5.35 us (clock 85), at a
+     comparator decision.
+
+   The typical corner then needs about 59 of the bench's 60 minutes at the
+   speed this machine showed in the last CI runs (5.0 million MOSFET
+   iterations a minute), so whether it finishes in CI would depend on the
+   machine's speed that day, and with it whether ``function_typical`` and
+   ``power`` are met or pending. The change therefore waits on the branch
+   until, with further savings, the run sits well inside the limit. Removing
+   the 42 MOSFETs of the logic's output drivers as well (bridges driving the
+   lines directly) made two of three 272-clock runs stop early (fast after
+   13 clocks, slow after 112).
+
+What stops a whole-modulator run
+   Findings from hand runs, which do not yet add up to a cure:
+
+   * The stops report "cause unrecorded": Newton fails at the first
+     attempted step and again at every step cut down to 6e-21 s, with no
+     node named, so one bad step ends the run. The clock generator alone,
+     driven by a smooth tanh clock with no breakpoints, stopped the same way
+     (trouble with a delay-line node) at its second edge under trapezoidal
+     and gear integration, with itl4 up to 5,000, reltol 1e-4, vntol 1e-4,
+     abstol 1e-9 or rshunt 1e9. The same smooth clock with a breakpoint
+     0.4 ns ahead of each edge stopped the whole modulator within two
+     clocks.
+   * With ``xtrtol=10`` a 16-clock run at tt stopped at 636 ns, 11.1 ns
+     into a clock; the same deck with the rotation logic replaced by fixed
+     selects, or with native XSPICE buffers in place of d_cosim, ran
+     through. d_cosim cannot step back when ngspice rejects a step: every
+     run logs "XSPICE time is behind vtime" (553 times in a 272-clock run at
+     fast), and in the two 272-clock runs that stopped d_cosim's message
+     header is the last line before the stop. Declaring the model irreversible (``irreversible=1``)
+     did not stop those warnings (30 in 40 clocks at slow). Switching off
+     XSPICE's input limiting on code models (``convabsstep=10``) changed
+     the iteration count by 0.1% and did not prevent a stop.
+   * The logic's input bridges read a level between 0.45 and 0.55 VDD as
+     unknown. With reltol 2e-3 a 16-clock run at slow stopped at 162.5 ns at
+     a decision with that band and ran through with both levels at VDD/2;
+     at the bench's own tolerances the two gave the same iteration count.
+   * The five-stage delay line that stopped in the clockgen bench at slow
+     (recorded above) stopped because the bench's 20 ps step cap lands the
+     time a hair short of a CLK breakpoint, which forces a step of about
+     1e-20 s; with a 19.7 ps or 21 ps cap the same deck ran. That stop says
+     nothing about the delay line.
+   * A charge floor of 100 fC stopped 16-clock runs at tt and slow within 6
+     clocks; 50 fC stopped at slow after 6 clocks and ran at tt with 4% fewer
+     iterations. A 1 ns CLK edge in place of 0.2 ns changed the iteration
+     count by 0.6%.
+
+Where the whole-modulator time points come from
+   The clock generator alone (trapezoidal, 5 ns cap, 48 clocks at tt, its
+   bench loads) takes 133 accepted time points and 731 Newton iterations a
+   clock, against about 200 points and 970 to 1,000 iterations for the whole
+   modulator, so the clock generator's own edges set most of the run's time
+   points: about 10 points after each CLK breakpoint (the step restarts at
+   1 to 2 ps and doubles back), about 15 for each delay-line ripple, and 25
+   to 35 for each of the three phase cascades (P2 falling and P1 rising, P1E
+   falling, P1 falling and P2 rising), resolved in 30 to 80 ps steps. The
+   rest of the circuit mostly rides on those points and sets the cost of
+   each iteration.

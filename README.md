@@ -115,6 +115,7 @@ attempts behind each setting.
 | 272-clock run at tt on commit 08527cf, outside CI (both input switches) | 985 | 201 | 1,267 | 17 s a clock |
 | 272-clock runs on commit b178174, outside CI, tt / slow / fast | 969 / 1,014 / 938 | 201 / 201 / 199 | 1,223 | 14 to 15 s a clock, three runs at a time |
 | 16-clock runs from power-up on commit b178174, tt / slow / fast | 1,014 / 1,021 / 975 | 212 / 205 / 207 | 1,223 | 12 to 14 s a clock |
+| 272-clock runs of the branch `adder-threshold-plates` (commit c328683), outside CI, tt / slow / fast | 1,000 / stopped at clock 85 / 920 | 207 / - / 198 | 1,079 | 12.9 s a clock (tt) |
 
 An iteration of the whole circuit costs 11 to 17 ms on this machine (the same
 16-clock deck took 11.3 ms an iteration in one run and 17.2 ms in another), 9
@@ -123,7 +124,10 @@ with. At about 1,000 iterations a clock a 272-clock corner therefore takes 62
 to 68 minutes here at best, and the bench stops at its 60-minute limit in CI.
 The modulator rows, `modulator_cost` among them, stay on the pending list.
 Where the iterations go, and the settings and circuit changes tried against
-them, is in the design notes ("Where the whole-modulator iterations go").
+them, is in the design notes ("Where the whole-modulator iterations go",
+"Whole-modulator run cost, fourth attempt: fewer MOSFETs in the adder",
+"What stops a whole-modulator run" and "Where the
+whole-modulator time points come from").
 
 ## Tools
 
