@@ -406,8 +406,9 @@ What stops a whole-modulator run
      through. d_cosim cannot step back when ngspice rejects a step: every
      run logs "XSPICE time is behind vtime" (553 times in a 272-clock run at
      fast), and in the two 272-clock runs that stopped d_cosim's message
-     header is the last line before the stop. Declaring the model irreversible (``irreversible=1``)
-     did not stop those warnings (30 in 40 clocks at slow). Switching off
+     header is the last line before the stop. Declaring the model
+     irreversible (``irreversible=1``) did not stop those warnings (30 in
+     40 clocks at slow). Switching off
      XSPICE's input limiting on code models (``convabsstep=10``) changed
      the iteration count by 0.1% and did not prevent a stop.
    * The logic's input bridges read a level between 0.45 and 0.55 VDD as

@@ -34,7 +34,8 @@ Block ports and phases are in [doc/blocks.rst](doc/blocks.rst).
 ## Results
 
 Figures from `signoff run signoff/fogquadsdm.toml` in a clean clone's
-`.ci/run` on this machine (commit f9e76f9, 63 minutes), on the schematic: no block is drawn yet,
+`.ci/run` on this machine (commit 820a117, 67 minutes; the same block figures as the
+run on commit f9e76f9, whose netlist is the same), on the schematic: no block is drawn yet,
 so the rows that the specification judges extracted are met on the schematic
 only.
 
@@ -55,7 +56,7 @@ only.
 | comparator decision, 1 mV beyond its own offset | 0.61 to 1.63 ns | at most 2 ns (own row) | schematic | every corner, -40 to 85 C |
 | rotation logic against the integer model | 0 failures in 20,000 clocks | 0 | RTL | Icarus |
 | unknown output bits after reset | 0 | 0 | RTL | Icarus |
-| whole modulator: SNDR, overload, power, iterations a clock | not measured in CI | see the specification table, 800 (own row) | transistors | every corner stops at the 60-minute limit, after about 236 (tt), 224 (slow) and 243 (fast) of 272 clocks (pending); the runs outside CI are below |
+| whole modulator: SNDR, overload, power, iterations a clock | not measured in CI | see the specification table, 800 (own row) | transistors | every corner stops at the 60-minute limit, after about 257 (tt), 240 (slow) and 261 (fast) of 272 clocks (pending), from the simulated time of the last logic message in each run's log; the iterations a clock come from the runs outside CI below |
 | SNDR and image rejection after trim | not measured | 57 dB and 55 dB | model | the model is not built (pending) |
 
 Every unmet row and every part not built yet is listed with its reason in
@@ -159,7 +160,7 @@ Run the tests (pytest, then `signoff run` on every configuration in
 
 `.ci/run` installs the Python packages, checks that the tools are present,
 prints the open items, builds the Verilator model of the rotation logic and
-runs `make test`, which takes about 61 minutes on 8 cores, most of it the three whole-modulator runs.
+runs `make test`, which took 63 to 67 minutes on 8 cores in the last three clean-clone runs, most of it the three whole-modulator runs.
 
 ## Layout of the repository
 
