@@ -39,6 +39,18 @@ xloadtoggle1i toggle_1i_load supply_steady ota_bias_input stage=1
 xloadtoggle1q toggle_1q_load supply_steady ota_bias_input stage=1
 xloadtoggle2i toggle_2i_load supply_steady ota_bias_input stage=2
 xloadtoggle2q toggle_2q_load supply_steady ota_bias_input stage=2
+* Power-up as in the modulator: supply, VREF through the bench driver's 5 ohm
+* and 10 nF, and EN ramp together in 10 ns, so the common-mode dividers start
+* from zero too
+vpowerup supply_powerup 0 pwl(0 0 1u 0 1.01u {vdd})
+vpowerupreference powerup_vref_source 0 pwl(0 0 1u 0 1.01u {vref})
+rpowerupreference powerup_vref_source powerup_vref 5
+cpowerupreference powerup_vref 0 10n
+xpowerup supply_powerup powerup_vref powerup_1i powerup_1q powerup_2i powerup_2q powerup_vcmi powerup_vrefh powerup_vcmc supply_powerup 0 bias
+xloadpowerup1i powerup_1i supply_powerup ota_bias_input stage=1
+xloadpowerup1q powerup_1q supply_powerup ota_bias_input stage=1
+xloadpowerup2i powerup_2i supply_powerup ota_bias_input stage=2
+xloadpowerup2q powerup_2q supply_powerup ota_bias_input stage=2
 xreference reference_supply vref reference_1i reference_1q reference_2i reference_2q  reference_vcmi reference_vrefh reference_vcmc reference_supply 0 bias
 iforce xreference.pmos_gate 0 pwl(0 20u 1u 20u 2u 0)
 vsensereference1i reference_1i_load reference_1i 0
@@ -51,7 +63,7 @@ xloadreference2i reference_2i_load supply_steady ota_bias_input stage=2
 xloadreference2q reference_2q_load supply_steady ota_bias_input stage=2
 .control
 set num_threads=1
-save v(supply_fast) v(supply_slow) v(enable) v(reference_vcmi) v(reference_vrefh) v(reference_vcmc)  i(vreferencesupply)  i(vsensefast1i) i(vsensefast1q) i(vsensefast2i) i(vsensefast2q)  i(vsenseslow1i) i(vsenseslow1q) i(vsenseslow2i) i(vsenseslow2q)  i(vsensetoggle1i) i(vsensetoggle1q) i(vsensetoggle2i) i(vsensetoggle2q)  i(vsensereference1i) i(vsensereference1q) i(vsensereference2i) i(vsensereference2q)
+save v(supply_fast) v(supply_slow) v(enable) v(supply_powerup) v(powerup_vcmi) v(powerup_vrefh) v(powerup_vcmc) v(reference_vcmi) v(reference_vrefh) v(reference_vcmc)  i(vreferencesupply)  i(vsensefast1i) i(vsensefast1q) i(vsensefast2i) i(vsensefast2q)  i(vsenseslow1i) i(vsenseslow1q) i(vsenseslow2i) i(vsenseslow2q)  i(vsensetoggle1i) i(vsensetoggle1q) i(vsensetoggle2i) i(vsensetoggle2q)  i(vsensereference1i) i(vsensereference1q) i(vsensereference2i) i(vsensereference2q)
 tran 20n 111u 0 50n
 let reference_supply_current = i(vreferencesupply)
 let fast_1i = i(vsensefast1i)
@@ -72,6 +84,6 @@ let reference_2i = i(vsensereference2i)
 let reference_2q = i(vsensereference2q)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt supply_fast supply_slow enable reference_vcmi reference_vrefh reference_vcmc  reference_supply_current fast_1i fast_1q fast_2i fast_2q slow_1i slow_1q slow_2i slow_2q  toggle_1i toggle_1q toggle_2i toggle_2q reference_1i reference_1q reference_2i reference_2q
+wrdata startup.txt supply_fast supply_slow enable supply_powerup powerup_vcmi powerup_vrefh powerup_vcmc reference_vcmi reference_vrefh reference_vcmc  reference_supply_current fast_1i fast_1q fast_2i fast_2q slow_1i slow_1q slow_2i slow_2q  toggle_1i toggle_1q toggle_2i toggle_2q reference_1i reference_1q reference_2i reference_2q
 .endc
 .end

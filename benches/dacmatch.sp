@@ -119,8 +119,10 @@ while $mode < 2
   alterparam tb5 = $&b5
   reset
 
-  * charge of each DAC over P2, code 0 then code 7
-  tran 0.5n 80n
+  * Charge of each DAC over P2, code 0 then code 7. The run starts from
+  * zero (uic), since no DC operating point of the rails and trim converges,
+  * and every node is set in the first P1, 17 ns before the first charge.
+  tran 0.5n 80n uic
   let charge_1 = v(q1p) - v(q1n)
   let charge_2 = v(q2p) - v(q2n)
   let start_10 = 1e30

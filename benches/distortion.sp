@@ -80,31 +80,54 @@ xgate7n vdd add7n vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=5.46p ad=5.46p ps=31
 
 .control
 set num_threads=1
-save v(p1e) v(vdd) v(b1ip) v(xint1i.top_sp) v(b1in) v(xint1i.top_sn)
-tran 0.5n 2.27u 0 0.5n
+save v(p1e) v(vdd) v(b1ip) v(xint1i.top_sp) v(b1in) v(xint1i.top_sn) v(vcmi) v(vcmc)
+tran 0.5n 3.02u 0 0.5n uic
 
 * Sampled charge as bottom minus top plate voltage, taken as P1E passes 20%
 * of VDD on its way down. The top switches are off by then, and the bottom
 * switches open only after P1ED falls.
 let held = v(b1ip) - v(xint1i.top_sp) - v(b1in) + v(xint1i.top_sn)
 let level = 0.2*v(vdd)[length(v(vdd)) - 1]
-let warmup = 4
+* Sixteen warm-up clocks, so that VCMI and VCMC have settled before the
+* first sample.
+let warmup = 16
 let count = 32
 let samples = vector(count)
 let instants = vector(count)
+let vcmi_samples = vector(count)
+let vcmc_samples = vector(count)
 let index = 0
 while index < count
   let edge = warmup + index + 1
   let falling = -1
   meas tran falling when v(p1e)=$&level fall=$&edge
   let value = 0
+  let vcmi_value = 0
+  let vcmc_value = 0
   if falling > 0
     meas tran value find held at=$&falling
+    meas tran vcmi_value find v(vcmi) at=$&falling
+    meas tran vcmc_value find v(vcmc) at=$&falling
   end
   let samples[index] = value
   let instants[index] = falling
+  let vcmi_samples[index] = vcmi_value
+  let vcmc_samples[index] = vcmc_value
   let index = index + 1
 end
+
+* References at the samples against their mean over the last eight
+let vcmi_final = mean(vcmi_samples[24,31])
+let vcmc_final = mean(vcmc_samples[24,31])
+let vcmi_error = vecmax(abs(vcmi_samples - vcmi_final))
+let vcmc_error = vecmax(abs(vcmc_samples - vcmc_final))
+let reference_error_mv = 1000
+if vcmi_error > vcmc_error
+  let reference_error_mv = vcmi_error*1e3
+else
+  let reference_error_mv = vcmc_error*1e3
+end
+echo reference_error_mv = $&reference_error_mv
 
 * Record for the measurement script; a missed edge leaves its instant at -1
 setplot new

@@ -5,22 +5,19 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from fogquadsdm import runcost, spectrum  # noqa: E402
+from fogquadsdm import runcost, spectrum, transient  # noqa: E402
 
-WARMUP = 16
+WARMUP = 24
 RECORD = 256
 TONE_BIN = 65
 PERIOD = 62.5e-9
 # DOUT is registered at the next P1 rising edge, about 34 ns after the decision,
 # so it is read just before the following decision.
 READ_DELAY = 55e-9
-
-
-def falling_edges(time, wave, level):
-    above = wave > level
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (wave[index] - level) / (wave[index] - wave[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
+# references settled: their final level is their mean over the last 64 clocks
+FINAL_CLOCKS = 64
+REFERENCES = ("vcmi", "vrefh", "vcmc")
+COMPARATORS = [f"c{path}{index}" for path in "iq" for index in range(7)]
 
 
 def sample(time, wave, at):
@@ -29,7 +26,8 @@ def sample(time, wave, at):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    columns = ["time", "v(clk)", "v(xdut.p1e)", "v(xdut.vcmi)"]
+    columns = ["time", "v(clk)", "v(xdut.p1e)", "v(xdut.cmpb)"]
+    columns += [f"v(xdut.{name})" for name in REFERENCES + tuple(COMPARATORS)]
     columns += [f"v(dout{path}{bit})" for path in "iq" for bit in range(3)]
     columns += [f"v(xdut.{node}{path}{side})" for node in ("add1", "add4", "add7", "s1") for path in "iq" for side in "pn"]
     record = spectrum.read_record(os.path.join(folder, "modulator.txt"), columns, minimum=1000)
@@ -37,7 +35,7 @@ def main():
     vdd = float(np.max(record["v(clk)"]))
     threshold = vdd / 2
 
-    decisions = falling_edges(time, record["v(xdut.p1e)"], threshold)
+    decisions = transient.falling_edges(time, record["v(xdut.p1e)"], threshold)
     decisions = decisions[WARMUP:WARMUP + RECORD]
     if len(decisions) < RECORD:
         raise SystemExit(f"only {len(decisions)} decisions after warm-up, {RECORD} needed")
@@ -70,7 +68,24 @@ def main():
                         - record["v(xdut.vcmi)"], transfer)
         shift = max(shift, float(np.max(np.abs(common))))
 
+    # comparator outputs that change while the comparators are in reset
+    rises, falls, flips = transient.reset_flips(
+        time, {name: record[f"v(xdut.{name})"] for name in COMPARATORS}, record["v(xdut.cmpb)"], threshold,
+        decisions[0] - 1e-9, read_times[-1])
+    for name, instant, direction in flips:
+        print(f"reset flip: {name} {direction} at {instant * 1e9:.2f} ns", file=sys.stderr)
+
+    # references at the decisions, against their own final levels
+    errors = transient.reference_error(time, {name: record[f"v(xdut.{name})"] for name in REFERENCES},
+                                       decisions, FINAL_CLOCKS)
+
     figures = spectrum.measure_codes(codes["i"], codes["q"], TONE_BIN)
+    figures["reset_flips"] = rises + falls
+    figures["reset_flips_rising"] = rises
+    figures["reset_flips_falling"] = falls
+    for name, error in errors.items():
+        figures[f"{name}_error_mv"] = error * 1e3
+    figures["reference_error_mv"] = max(errors.values()) * 1e3
     figures["summing_cm_shift_mv"] = shift * 1e3
     figures["overload_count"] = spectrum.overload_count(quantizer_input["i"]) + spectrum.overload_count(quantizer_input["q"])
     figures["quantizer_peak"] = float(max(np.max(np.abs(quantizer_input["i"])), np.max(np.abs(quantizer_input["q"]))))

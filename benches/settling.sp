@@ -13,13 +13,17 @@ xbias en vref ib1i ib1q ib2i ib2q vcmi vrefh vcmc vdd 0 bias
 vclock clk 0 pulse(0 {vdd} 0 0.1n 0.1n 31.15n 62.5n)
 xclock clk p1 p1b p1d p1db p1e p1eb p1ed p1edb p2 p2b p2d p2db cmpb vdd 0 clockgen
 
-* Integrators held discharged for ten clocks while the common-mode loops settle
+* Integrators held discharged for ten clocks, then running for eight more
+* before the test pattern, so that the references settle under the load of
+* running integrators (VCMI moves by about 3 mV at fast when they start).
+* Until the test pattern the input rests at zero and the I and Q paths take
+* codes 3 and 4 in turn, which keeps the integrators within 0.1 V.
 venb enb 0 pwl(0 {vdd} 634n {vdd} 634.1n 0)
 
 * I input through 500 ohm: -0.25 V, -0.1 V, then a step to +0.3 V differential
 * in the measured clock. The Q input rests at zero.
-vxp xp_source 0 pwl(0 {vref} 626n {vref} 626.1n {vref - 0.125} 688.5n {vref - 0.125} 688.6n {vref - 0.05} 751n {vref - 0.05} 751.1n {vref + 0.15})
-vxn xn_source 0 pwl(0 {vref} 626n {vref} 626.1n {vref + 0.125} 688.5n {vref + 0.125} 688.6n {vref + 0.05} 751n {vref + 0.05} 751.1n {vref - 0.15})
+vxp xp_source 0 pwl(0 {vref} 1126n {vref} 1126.1n {vref - 0.125} 1188.5n {vref - 0.125} 1188.6n {vref - 0.05} 1251n {vref - 0.05} 1251.1n {vref + 0.15})
+vxn xn_source 0 pwl(0 {vref} 1126n {vref} 1126.1n {vref + 0.125} 1188.5n {vref + 0.125} 1188.6n {vref + 0.05} 1251n {vref + 0.05} 1251.1n {vref - 0.15})
 rxp xp_source xip 500
 rxn xn_source xin 500
 vqp xq_source 0 {vref}
@@ -31,20 +35,20 @@ rqn xq_source xqn 500
 * measured transfer moves the I output by about 0.56 V with input, cross,
 * damping and DAC charges all present.
 vsel1_0 sel1_0 0 pwl(0 {vdd})
-vsel1_1 sel1_1 0 pwl(0 {vdd} 634n {vdd} 634.1n 0 696.5n 0 696.6n {vdd})
-vsel1_2 sel1_2 0 pwl(0 {vdd} 634n {vdd} 634.1n 0 696.5n 0 696.6n {vdd} 759n {vdd} 759.1n 0 821.5n 0 821.6n {vdd})
-vsel1_3 sel1_3 0 pwl(0 0 821.5n 0 821.6n {vdd})
-vsel1_4 sel1_4 0 pwl(0 0 821.5n 0 821.6n {vdd})
+vsel1_1 sel1_1 0 pwl(0 {vdd} 1134n {vdd} 1134.1n 0 1196.5n 0 1196.6n {vdd})
+vsel1_2 sel1_2 0 pwl(0 {vdd} 1134n {vdd} 1134.1n 0 1196.5n 0 1196.6n {vdd} 1259n {vdd} 1259.1n 0 1321.5n 0 1321.6n {vdd})
+vsel1_3 sel1_3 0 pwl(0 0 1321.5n 0 1321.6n {vdd})
+vsel1_4 sel1_4 0 pwl(0 0 1321.5n 0 1321.6n {vdd})
 vsel1_5 sel1_5 0 pwl(0 0)
 vsel1_6 sel1_6 0 pwl(0 0)
 vsel2_0 sel2_0 0 pwl(0 {vdd})
 vsel2_1 sel2_1 0 pwl(0 {vdd})
-vsel2_2 sel2_2 0 pwl(0 {vdd} 634n {vdd} 634.1n 0 696.5n 0 696.6n {vdd} 821.5n {vdd} 821.6n 0)
-vsel2_3 sel2_3 0 pwl(0 {vdd} 634n {vdd} 634.1n 0 759n 0 759.1n {vdd} 821.5n {vdd} 821.6n 0)
-vsel2_4 sel2_4 0 pwl(0 0 759n 0 759.1n {vdd} 821.5n {vdd} 821.6n 0)
+vsel2_2 sel2_2 0 pwl(0 {vdd} 1134n {vdd} 1134.1n 0 1196.5n 0 1196.6n {vdd} 1321.5n {vdd} 1321.6n 0)
+vsel2_3 sel2_3 0 pwl(0 {vdd} 1134n {vdd} 1134.1n 0 1259n 0 1259.1n {vdd} 1321.5n {vdd} 1321.6n 0)
+vsel2_4 sel2_4 0 pwl(0 0 1259n 0 1259.1n {vdd} 1321.5n {vdd} 1321.6n 0)
 vsel2_5 sel2_5 0 pwl(0 0)
 vsel2_6 sel2_6 0 pwl(0 0)
-vswap swap 0 pwl(0 0 71.5n 0 71.6n {vdd} 134n {vdd} 134.1n 0 196.5n 0 196.6n {vdd} 259n {vdd} 259.1n 0 321.5n 0 321.6n {vdd} 384n {vdd} 384.1n 0 446.5n 0 446.6n {vdd} 509n {vdd} 509.1n 0 571.5n 0 571.6n {vdd} 634n {vdd} 634.1n 0 696.5n 0 696.6n {vdd} 759n {vdd} 759.1n 0 821.5n 0 821.6n {vdd})
+vswap swap 0 pulse(0 {vdd} 71.5n 0.1n 0.1n 62.4n 125n)
 
 * First stage, I path: the integrator and its core
 xinint1ip xip bot_int1ip p1ed p1edb vdd 0 bootstrap_switch
@@ -74,17 +78,17 @@ xota2i s2ip s2in u2ip u2in ib2i p1 p1b p2 p2b vref vdd 0 ota stage=2
 
 .control
 set num_threads=1
-save v(u1ip) v(u1in) v(u1qp) v(u1qn) v(p2) v(s1ip) v(s1in) v(vdd)
-tran 0.05n 830n 0 0.1n
+save v(u1ip) v(u1in) v(u1qp) v(u1qn) v(p2) v(s1ip) v(s1in) v(vdd) v(vcmi) v(vrefh)
+tran 0.05n 1330n 0 0.1n uic
 
 let output = v(u1ip) - v(u1in)
 let half_supply = v(vdd)[length(v(vdd)) - 1]/2
 
-* Measured transfer: the P2 pulse of the thirteenth clock
+* Measured transfer: the P2 pulse of the twenty-first clock
 let p2_rise = -1
 let p2_fall = -1
-meas tran p2_rise when v(p2)=$&half_supply rise=1 from=770n
-meas tran p2_fall when v(p2)=$&half_supply fall=1 from=790n
+meas tran p2_rise when v(p2)=$&half_supply rise=1 from=1270n
+meas tran p2_fall when v(p2)=$&half_supply fall=1 from=1290n
 
 * Final value just before P2 falls, error band 0.2% of it
 let settle_ns = 1000
@@ -104,7 +108,35 @@ end
 let final_mv = final*1e3
 let step_mv = (final - start)*1e3
 
+* References just before the measured transfer and the one before it
+* (samples 5 and 4), against their level at the same phase over the four
+* clocks before the test pattern (samples 0 to 3)
+let reference_error_mv = 1000
+if p2_rise > 0
+  let sample = 0
+  let vcmi_samples = vector(6)
+  let vrefh_samples = vector(6)
+  let index = 0
+  while index < 6
+    let instant = p2_rise - 1e-9 + (index - 5)*62.5e-9
+    meas tran sample find v(vcmi) at=$&instant
+    let vcmi_samples[index] = sample
+    meas tran sample find v(vrefh) at=$&instant
+    let vrefh_samples[index] = sample
+    let index = index + 1
+  end
+  let vcmi_level = mean(vcmi_samples[0,3])
+  let vrefh_level = mean(vrefh_samples[0,3])
+  let errors = vector(4)
+  let errors[0] = abs(vcmi_samples[4] - vcmi_level)
+  let errors[1] = abs(vcmi_samples[5] - vcmi_level)
+  let errors[2] = abs(vrefh_samples[4] - vrefh_level)
+  let errors[3] = abs(vrefh_samples[5] - vrefh_level)
+  let reference_error_mv = vecmax(errors)*1e3
+end
+
 echo settle_ns = $&settle_ns
+echo reference_error_mv = $&reference_error_mv
 echo final_mv = $&final_mv
 echo step_mv = $&step_mv
 .endc

@@ -100,32 +100,202 @@ Threshold ladder against the real attenuation
    2.7 times too wide, which cut the quantizer gain to 0.37. The ladder now
    steps by 0.184 VREF / 7.
 
-Whole modulator stops with "timestep too small"
-   Every whole-modulator run with a 1 ns print step (which also caps the
-   internal step) stopped within the first ten clocks with "timestep too
-   small", at a P1E, P1 or P2 edge. With a 0.1 ns step the bench ran 26 to 32
-   clocks in 30 minutes without a stop, at several times the cost. With the rotation logic
-   replaced by fixed selects it still stopped, so d_cosim is not the cause.
-   In every stop that was traced, the last time points show the clock
-   generator's RC delay mid-edge: the sensing inverter sits half-way while its
-   input ramps with a 7 ns time constant, just as the non-overlap latch and the
-   phase drivers switch. With the delay capacitor cut from 0.3 pF to 14 fF or
-   75 fF (a faster ramp, a shorter delay), the same netlist ran 4.8 clocks with
-   gear integration, with and without the logic. Tight tolerances (reltol
-   1e-4, abstol 1e-13, vntol 1e-7) also got through, at 62 CPU seconds a clock.
-   The fix to carry forward is a delay line whose inverters never see a slow
-   ramp, which keeps the 7 ns that the comparators and the logic need.
+Whole-modulator run cost and step control
+   The ``modulator_cost`` row allows 800 Newton iterations a clock, and a
+   272-clock run took longer than the bench's first limit of 60 minutes, so
+   every corner stopped in CI for three landings. The bench now has 95
+   minutes. The first
+   budget was 11 CPU seconds a clock (50 CPU minutes over 272 clocks). Matrix
+   load, that is PSP evaluation, took 85% of the first runs (about 7 ms an
+   iteration) and 84% of a 16-clock run at slow, and a profile of the running
+   process put 80% in the PSP model and its maths calls, so the run time
+   follows the MOSFET count. An iteration costs 15 to 20 ms here with three or
+   more other runs beside it (about 12 us a MOSFET), so even 800 iterations a
+   clock would take 45 to 60 minutes. One 16-clock deck took 17.2 ms an
+   iteration in one run and 11.3 ms in another, which puts a 272-clock corner
+   at about 1,000 iterations a clock at 50 to 80 minutes.
 
-Cost of the whole-modulator run
-   One clock of the whole modulator (about 1,400 MOSFETs, 4,700 circuit
-   equations) costs 15 CPU seconds with trapezoidal integration and 23 to 36
-   with gear, against the 11 s (50 CPU minutes over 272 clocks) that the budget
-   allows. Matrix load, that is the PSP evaluation, takes 85% of it, about
-   7 ms an iteration, and a clock takes 1,700 to 3,000 Newton iterations. Two
-   settings made it worse at first. A 0.1 ns print step caps every internal
-   step at 0.1 ns, and XSPICE devices cut trtol to 1 unless ``.option xtrtol``
-   restores it. With a 1 ns step, ``xtrtol=7`` took a clock from 49 to about
-   30 seconds, and trapezoidal integration without the logic to 15.
+   The first landing (about 1,400 MOSFETs, 4,700 circuit equations) took 1,700
+   to 3,000 iterations and 15 CPU seconds a clock under trapezoidal
+   integration, 23 to 36 under gear. With a 1 ns print step, which also caps
+   the internal step, every run stopped with "timestep too small" within ten
+   clocks at a P1E, P1 or P2 edge. A 0.1 ns step ran 26 to 32 clocks in 30
+   minutes without a stop, at several times the cost. XSPICE devices also cut
+   ``trtol`` to 1 unless ``.option xtrtol`` restores it, and with a 1 ns step
+   ``xtrtol=7`` took a clock from 49 to about 30 seconds (15 under trapezoidal
+   integration without the logic). Every traced stop had the sensing inverter
+   of the clock generator's RC delay half-way on a 7 ns ramp, just as the
+   non-overlap latch and the phase drivers switched. Fixed selects in place of
+   the rotation logic still stopped, so d_cosim was not the cause. With the
+   delay capacitor cut from 0.3 pF to 14 fF or 75 fF the same netlist ran 4.8
+   clocks under gear, with and without the logic, and tight tolerances (reltol
+   1e-4, abstol 1e-13, vntol 1e-7) also got through, at 62 CPU seconds a clock.
+   The RC gave way to the delay line of "P1E lead from a slow RC edge", which
+   keeps the 7 ns lead without a slow ramp. The attempts since then:
+
+   =======  ========================  ===========  ========  =======  ====================
+   attempt  change                    iterations   time      MOSFETs  outcome
+                                      a clock      points a
+                                                   clock
+   =======  ========================  ===========  ========  =======  ====================
+   start    gear, 0.1 ns cap, 7 ns    2,495        776       1,349    33 s a clock
+            RC delay (10 clocks at
+            tt)
+
+   1        step control: delay       about 1,000  195 slow  about    kept, unmet
+            line, trapezoidal,        tt, 1,121              1,300
+            xtrtol=7, 5 ns cap and a  slow
+            20 fC charge floor (16
+            clocks)
+
+   2        devices: comparators,     1,029        214       1,223    kept, unmet
+            select buffers, DAC
+            rails (8 clocks at tt)
+
+   3        solver: KLU, reltol       same with              1,223    KLU kept (12% less
+            2e-3, gear                KLU                             time), the others
+                                                                      dropped
+
+   4        fewer MOSFETs in the      1,000 tt,    207 tt,   1,079    slow stopped at
+            adder, branch             920 fast     198 fast           clock 85, waits on
+            adder-threshold-plates                                    the branch
+            (commit c328683, 272
+            clocks)
+
+   bench    attempts 1 to 3 (commit   969 tt,      201,      1,223    unmet, 62 to 68
+            b178174, 272 clocks)      1,014 slow,  201, 199           minutes a corner
+                                      938 fast
+   =======  ========================  ===========  ========  =======  ====================
+
+   The bench still uses the step control of attempt 1. Most time points fall on
+   logic and clock edges, where the truncation error test holds the charges of
+   small devices to the default floor of 10 fC. Raising that floor (``chgtol``)
+   lets those edges take longer steps, while every integrator, DAC and sampling
+   capacitor keeps its own relative tolerance. Over 16 clocks at slow from
+   power-up the default floor took 1,355 iterations a clock and 20 fC took
+   1,121. A floor of 30 fC stopped with "timestep too small" at slow during
+   power-up, 50 fC stopped at slow after 6 clocks and ran at tt with 4% fewer
+   iterations, and 100 fC stopped at tt and slow within 6 clocks (at tt after a
+   2 ns step landed mid-edge in the delay line, under trapezoidal and gear
+   alike). Over 32 clocks with the diagnostic clock of "Fast delay ramp as a
+   diagnostic" the fit of every integrator step against its equation moved by
+   under 1% and 0.2 mV between the default floor and 100 fC. A CI run (commit
+   08527cf) stopped at fast after 59.6 clocks (3.72 us) with 20 fC, where the
+   default floor had run 32 clocks at every corner. No setting had then run 272
+   clocks at all three corners, and the stop was to be traced before the floor
+   was kept.
+
+   Attempt 2 removed the reference pair of every comparator and its own clock
+   inverter (56 MOSFETs), made the select buffers single inverters (42) and
+   steered the DAC units between two shared bottom-plate rails, 8 MOSFETs a
+   unit instead of 20. Against that the X plates gained bootstrapped switches
+   (28), the delay line 18 and the comparators' split input pairs 84, which
+   their offset needs. Its 8-clock figures include KLU. In attempt 3 KLU took
+   12% off the time at the same iteration count, a relative tolerance of 2e-3
+   stopped with "timestep too small" within three clocks at tt and at slow, and
+   gear took more iterations at every charge floor (1,488 a clock at slow with
+   30 fC). Extra trapezoidal damping (``xmu=0.4``) stopped at once, and a
+   higher ``itl4`` or ``abstol`` changed nothing.
+
+   Attempt 4 cuts the adder. Its thresholds took eight MOSFETs a comparator (a
+   half unit switched between two taps of a resistor ladder) and its X units
+   two bootstrapped switches a path. On the branch the threshold of comparator
+   j is a capacitor of \|4 - j\|/7 of a unit on each side, from one of two
+   plates shared by the comparators of a path. One plate steps from VSS to VREF
+   at P1ED and the other steps down, so the common mode stays put. The X units
+   hang on the stage-1 bottom plates with no switch (plain gates read -69.8 dBc
+   of third harmonic at slow in the ``distortion`` bench and no switch
+   -82.4 dBc, schematic, hand runs of ``signoff sim``). Over the same 16 clocks
+   at slow, side by side, an iteration fell from 13.6 to 11.95 ms (19,625 and
+   19,636 iterations). The 272-clock hand runs of the bench deck gave 55.7 dB
+   with no overload (largest quantizer input 1.10) in 58.3 CPU minutes at tt
+   and 51.8 dB with one overload (1.20) in 52.5 CPU minutes at fast, and
+   stopped at slow with "timestep too small" at 5.35 us (clock 85), at a
+   comparator decision. At the speed of the last CI runs (5.0 million MOSFET
+   iterations a minute) tt needs about 59 of the 60 minutes, so whether it
+   finishes in CI, and with it ``function_typical`` and ``power``, would depend
+   on the machine that day. The change waits on the branch until further
+   savings put the run well inside the limit. Removing the 42 MOSFETs of the
+   logic's output drivers as well (bridges driving the lines directly) made two
+   of three 272-clock runs stop early, fast after 13 clocks and slow after 112.
+
+   Hand runs of 16 clocks at tt from power-up (4 warm-up and 12 measured
+   clocks, short record) took 18,180 Newton iterations, 3,012 accepted and 783
+   rejected time points, about 4.8 iterations an attempt. No time point failed
+   Newton. ngspice raises any ``itl4`` below 100 to 100, and ``itl4`` at 200
+   and 400 gave the same 18,180 iterations, so every rejected point is a
+   truncation error rejection or an event backup, at a few iterations each.
+   Between events the step reaches 2 to 2.8 ns at about two iterations a point.
+   The clock generator alone (trapezoidal, 5 ns cap, 48 clocks at tt, its bench
+   loads) takes 133 accepted time points and 731 iterations a clock, against
+   about 200 points and 970 to 1,000 iterations for the whole modulator, so its
+   own edges set most of the run's time points:
+
+   * 8 to 10 after each of the CLK source's four breakpoints, where the step
+     restarts at 1 to 2 ps and doubles back,
+   * about 15 for each delay-line ripple, in 0.3 to 0.5 ns steps for about 6 ns
+     after each CLK edge,
+   * 25 to 35 for each of the three phase cascades (P2 falling and P1 rising,
+     P1E falling, P1 falling and P2 rising), in 30 to 80 ps steps.
+
+   The rest of the circuit mostly rides on those points and sets the cost of
+   each iteration. A stop-and-resume profile (which itself adds points) put
+   about a third of a clock's iterations at the comparator decisions and the
+   select changes after them, a quarter at P2 falling and P1 rising, a fifth at
+   P1 falling and P2 rising and an eighth in the delay line. An edge costs
+   about five iterations a time point, so fewer distinct edge instants a clock
+   (register outputs and selects that change together, for example) would be
+   the next step.
+
+   The stops report "cause unrecorded". Newton fails at the first attempted
+   step and again at every step cut down to 6e-21 s with no node named, so one
+   bad step ends the run. Findings from hand runs, which do not yet add up to a
+   cure:
+
+   * ``xtrtol`` 10, 15 and 25 stopped at 573 ns, 827 ns and 100 ns, that is
+     11.1 ns into a clock with the delay line mid-ripple, 14.1 ns (P1 rising)
+     and 37.2 ns (the decisions). Two more runs at ``xtrtol=10`` stopped
+     11.1 ns into a clock. One saved every node and stopped at 136 ns in the
+     delay line, and with ideal resistors there (a diagnostic only) it ran
+     through with 20% fewer time points but only 2% fewer iterations, because
+     the longer steps each took more iterations. The other, 16 clocks at tt,
+     stopped at 636 ns and ran through with fixed selects in place of the
+     rotation logic or with native XSPICE buffers in place of d_cosim.
+   * d_cosim cannot step back when ngspice rejects a step. Every run logs
+     "XSPICE time is behind vtime" (553 times in a 272-clock run at fast), and
+     in the two 272-clock runs that stopped, d_cosim's message header is the
+     last line before the stop. ``irreversible=1`` did not stop those warnings
+     (30 in 40 clocks at slow), and ``convabsstep=10``, which switches off
+     XSPICE's input limiting on code models, changed the iteration count by
+     0.1% and did not prevent a stop.
+   * The logic's input bridges read 0.45 to 0.55 VDD as unknown. With reltol
+     2e-3 a 16-clock run at slow stopped at 162.5 ns at a decision with that
+     band and ran through with both levels at VDD/2. At the bench's own
+     tolerances the two gave the same iteration count.
+   * A bench clock with smooth tanh edges of the same 0.16 ns and no
+     breakpoints stopped the whole modulator at its first falling edge, with
+     100 iterations at every step cut, and the clock generator alone at its
+     second edge (trouble with a delay-line node) under trapezoidal and gear
+     integration, with ``itl4`` up to 5,000, reltol 1e-4, vntol 1e-4, abstol
+     1e-9 or rshunt 1e9. With a breakpoint 0.4 ns ahead of each edge it stopped
+     the whole modulator within two clocks. A 1 ns CLK edge in place of 0.2 ns
+     changed the iteration count by 0.6%.
+   * A five-stage delay line (rppd 0.5 um by 95 um a stage, 6.97 ns lead at tt)
+     stopped in the ``clockgen`` bench at slow, 27 C, at a CLK edge with every
+     node at rest (trouble with the supply's branch current), and ran with
+     ideal resistors or rppd 1 um by 190 um. The cause was the bench's 20 ps
+     step cap, which lands the time a hair short of a CLK breakpoint and forces
+     a step of about 1e-20 s. With a 19.7 ps or 21 ps cap the same deck ran, so
+     that stop says nothing about the delay line. With rhigh in place of rppd
+     the lead moved from 6.66 ns at 85 C to 8.84 ns at -40 C at tt alone. The
+     eleven-stage line stays.
+
+   PSP evaluation is about 85% of an iteration and the clock generator's own
+   edges set most of the time points, so 800 iterations a clock is out of reach
+   with this circuit. The ``modulator_cost`` row stays printed as unmet with
+   its best figure, 969 (tt), 1,014 (slow) and 938 (fast) iterations a clock on
+   the 272-clock runs of commit b178174, and 1,000 (tt) and 920 (fast) on the
+   branch.
 
 Settling bench operating point at slow, 27 C
    With ``.option reltol=1e-4`` the operating point of the settling bench
@@ -173,23 +343,6 @@ Fast delay ramp as a diagnostic
    (a fit of every transistor clock against the difference equations). Loop
    behaviour is judged only with the real lead.
 
-Whole-modulator run cost and step control
-   With trapezoidal integration, ``xtrtol=7`` and a 5 ns cap, most time
-   points fall on the logic and clock edges, where the truncation error test
-   holds the charges of small devices to the default floor of 10 fC. Raising
-   that floor (``chgtol``) lets those edges take longer steps, while every
-   integrator, DAC and sampling capacitor keeps its own relative tolerance.
-   Over 16 clocks at slow from power-up the default floor took 1,355 Newton
-   iterations a clock and 20 fC took 1,121. A floor of 30 fC stopped with
-   "timestep too small" at slow during power-up, and 0.1 pC stopped at tt
-   after a 2 ns step landed mid-edge in the delay line, with trapezoidal and
-   with gear integration. Gear took more iterations at every floor (1,488 a
-   clock at slow with 30 fC), and extra trapezoidal damping (``xmu=0.4``)
-   stopped at once. Raising ``itl4`` or ``abstol`` changed nothing. Over 32
-   clocks with the diagnostic clock, the fit of every integrator step
-   against its equation moved by under 1% and 0.2 mV between the default
-   floor and 0.1 pC. The bench uses 20 fC.
-
 Operating point at the slow corner
    The whole circuit has no DC operating point that ngspice can find at ss,
    -40 C: gmin and source stepping both fail and the transient fallback took
@@ -199,79 +352,6 @@ Operating point at the slow corner
    feedback and the integrators reach this corner's own working point during
    the warm-up clocks. The earlier start held every common-mode feedback node
    at VDD - 0.49 V whatever the corner.
-
-Whole-modulator run over its time limit
-   The ``modulator_cost`` row (800 Newton iterations a clock) is unmet, and
-   the 272-clock run does not finish in its 60 minutes. On this machine an
-   iteration of the whole circuit costs 15 to 20 ms with three or more other
-   runs beside it, about 12 us for each MOSFET, so even 800 iterations a
-   clock would take 45 to 60 minutes. Three attempts are recorded.
-
-   1. Step control. The 7 ns RC edge was replaced by the delay line (see
-      above), and the bench moved from gear with a 0.1 ns cap (2,495
-      iterations a clock) to trapezoidal integration, ``xtrtol=7``, a 5 ns
-      cap and a 20 fC charge floor. Over 16 clocks from power-up this takes
-      about 1,000 iterations a clock at tt and 1,121 at slow.
-   2. Devices. The reference pair of every comparator and its own clock
-      inverter were removed (56 MOSFETs), the select buffers became single
-      inverters (42), and the DAC units were steered between two shared
-      bottom-plate rails, 8 MOSFETs a unit instead of 20. Against that the
-      X plates gained bootstrapped switches (28), the delay line 18 and the
-      comparators' split input pairs 84, which their offset needs. The deck
-      now has 1,223 MOSFETs (8-clock run at tt), against 1,349 before.
-   3. Solver. KLU took 12% off the time at the same iteration count. A
-      relative tolerance of 2e-3 stopped with "timestep too small" within
-      three clocks at tt and at slow, and gear integration took more
-      iterations at every charge floor.
-
-   What is left is the number of Newton iterations at each edge (about five
-   a time point). Fewer distinct edge instants a clock, for example register
-   outputs and selects that change together, are the next step.
-
-Where the whole-modulator iterations go
-   Measured on 16-clock runs at tt from power-up (4 warm-up and 12 measured
-   clocks, the modulator bench with a short record, run by hand). Over those
-   runs ngspice took 18,180 Newton iterations, 3,012 accepted and 783
-   rejected time points, about 4.8 iterations an attempt.
-
-   * The accepted time points of one clock bunch at the events: the CLK
-     source's four breakpoints (each restarts the step at a few ps and it
-     then doubles back over 8 to 10 points), the delay-line ripple after
-     each CLK edge (0.3 to 0.5 ns steps for about 6 ns), P2 falling and P1
-     rising, the comparator decisions and the select changes after them,
-     and P1 falling with P2 rising. Between events the step reaches 2 to
-     2.8 ns at about two iterations a point. A stop-and-resume profile
-     (which itself adds points) put about a third of a clock's iterations
-     at the decisions and select changes, a quarter at P2 falling and P1
-     rising, a fifth at P1 falling and P2 rising and an eighth in the delay
-     line.
-   * No time point of these runs failed Newton: ngspice raises any
-     ``itl4`` below 100 to 100, and runs with ``itl4`` at 200 and 400 gave
-     the same 18,180 iterations, so every rejected point is a truncation
-     error rejection or an event backup, at a few iterations each.
-   * A larger truncation tolerance (``xtrtol`` 10, 15 and 25) stopped with
-     "timestep too small" at 573 ns, 827 ns and 100 ns: 11.1 ns into a clock
-     with the delay line mid-ripple, 14.1 ns (P1 rising) and 37.2 ns (the
-     decisions). A second run at ``xtrtol=10`` that saved every node stopped
-     at 136 ns, again 11.1 ns into a clock in the delay line, and the same
-     deck with ideal resistors in the delay line
-     (a diagnostic only) ran through, with 20% fewer time
-     points but only 2% fewer iterations, because the longer steps each
-     took more iterations.
-   * A bench clock with smooth tanh edges of the same 0.16 ns and no
-     breakpoints stopped at its first falling edge, with 100 iterations at
-     every step cut.
-   * A five-stage delay line (rppd 0.5 um by 95 um a stage, 6.97 ns lead at
-     tt) stopped with "timestep too small" in the clockgen bench at slow,
-     27 C, at a CLK edge with every node at rest (trouble with the supply's
-     branch current); the same line with ideal resistors, or with rppd
-     1 um by 190 um, ran. With rhigh in its place the lead moved from
-     6.66 ns at 85 C to 8.84 ns at -40 C at tt alone. The eleven-stage line
-     stays.
-   * The same 16-clock deck took 17.2 ms an iteration in one run and
-     11.3 ms in another on this machine (matrix load time over iterations),
-     so one 272-clock corner at about 1,000 iterations a clock takes
-     between 50 and 80 minutes here.
 
 DAC rail too slow when slow and cold
    With the DAC units steered between shared rails, the P plate first took
@@ -289,13 +369,6 @@ Subcircuit in another cell's file
    signoff finds a subcircuit only in the file of the cell that uses it or
    in a cell of that name. ``bootstrap_switch`` therefore has a file of its
    own, and ``dac_rails`` is defined in ``integrator_core.spice``.
-
-Whole-modulator run stopping at the fast corner
-   In the CI run the fast corner stopped with "timestep too small" after
-   59.6 clocks (3.72 us), with the 20 fC charge floor. The default floor had
-   run 32 clocks at every corner, but no setting has yet been shown over the
-   whole 272 clocks at all three corners. The stop is to be traced with the
-   time points around it before the floor is kept.
 
 Both input switches in every signoff run
    The integrator picks its input switch with ``.if (stage == 1)``: a
@@ -347,92 +420,91 @@ Comparator outputs flipping in reset at the slow corner
    four in reset; gear took 94,588 iterations against 62,372. The flips
    therefore look like ringing of the integration method rather than a
    fault of the comparator, but the two runs follow different trajectories,
-   so this is not shown. Settling the bench's integration method (gear
-   costs half as much again), and a short bench that holds a decision
-   through the modulator's own reset edges, are the next step; the case is
-   on the pending list as ``modulator_integration``.
+   so this is not shown.
 
-Whole-modulator run cost, fourth attempt: fewer MOSFETs in the adder
-   Nearly all of a whole-modulator iteration is the evaluation of the PSP
-   MOSFETs (84% of a 16-clock run at slow was matrix load, and a profile of
-   the running process put 80% in the PSP model and its maths calls), so the
-   run time follows the MOSFET count. The adder's comparator thresholds
-   took eight MOSFETs a comparator (a half unit switched between two taps of
-   a resistor ladder) and its X units two bootstrapped switches a path. On
-   the branch ``adder-threshold-plates`` (commit c328683) the threshold of
-   comparator j is a capacitor of \|4 - j\|/7 of a unit on each side, from
-   one of two plates that all comparators of the path share (one steps from
-   VSS to VREF at P1ED, the other steps down, so the common mode stays put),
-   and the X units hang on the stage-1 bottom plates with no switch of their
-   own. Plain gates in their place read -69.8 dBc of third harmonic at slow
-   in the ``distortion`` bench, no switch -82.4 dBc (schematic, hand runs
-   of ``signoff sim``). The deck drops from 1,223 to 1,079 MOSFETs, and an
-   iteration from 13.6 to 11.95 ms over the same 16 clocks at slow (runs side
-   by side, 19,625 and 19,636 iterations). Hand runs of the bench deck at
-   272 clocks on that commit (transistors):
+   Both events fell while VCMC was still at 0.21 to 0.25 V on its way to
+   0.35 V (see "References still starting in the measured clocks"). With the
+   references settled before the record, the 280-clock run at slow under the
+   same trapezoidal integration (``signoff sim`` of the bench, hand run on
+   the files of the landing) had no comparator output change outside the
+   evaluation windows over the 256 measured clocks, nor in the 133 clocks of
+   an earlier run with 50 pF references, and read 56.8 dB. Its latch and
+   set nodes of all fourteen comparators were saved, and no event was
+   there to trace. The bench keeps trapezoidal integration and prints
+   ``reset_flips`` at every corner (row ``reset_flips``, 0).
 
-   * tt: 55.7 dB, 0 overloads (largest quantizer input 1.10), 1,000
-     iterations and 207 time points a clock, 58.3 CPU minutes;
-   * fast: 51.8 dB, 1 overload (1.20), 920 iterations and 198 points a
-     clock, 52.5 CPU minutes;
-   * slow: stopped with "timestep too small" at 5.35 us (clock 85), at a
-     comparator decision.
+References still starting in the measured clocks
+   VCMI and VREFH came from 15 kohm rppd dividers with 135 pF of MIM, and
+   VCMC from one with 454 pF, time constants of 1.1 us and 3.5 to 4 us. From
+   the modulator's 10 ns power-up at slow, VCMI reached 5% of its level at
+   3.6 us and VCMC 1% only at 18.9 us, while the modulator measured from
+   1 us and the settling bench at 0.79 us. Every transient figure up to then
+   was taken on references that were still starting (VCMI 0.18 V in the
+   settling bench, VCMC rising from 0.08 to 0.35 V over the modulator's
+   record at slow). The capacitors had been sized for guessed packets, and
+   ``bias_startup`` judged the bias currents alone, so nothing failed.
 
-   The typical corner then needs about 59 of the bench's 60 minutes at the
-   speed this machine showed in the last CI runs (5.0 million MOSFET
-   iterations a minute), so whether it finishes in CI would depend on the
-   machine's speed that day, and with it whether ``function_typical`` and
-   ``power`` are met or pending. The change therefore waits on the branch
-   until, with further savings, the run sits well inside the limit. Removing
-   the 42 MOSFETs of the logic's output drivers as well (bridges driving the
-   lines directly) made two of three 272-clock runs stop early (fast after
-   13 clocks, slow after 112).
+   A 32-clock modulator run at slow with the references saved gave the real
+   packets. VCMI shows 12 mV of ripple a clock and VREFH 4.5 mV (the top
+   plates and the DAC rails returning to them in P1), and VCMC 16 mV with
+   10 pF on it, almost all the comparators' kickback. With a 1.6 kohm
+   divider the loop's own start-up also pushed VCMI 14 mV above its level
+   at clock 6, and it took about 15 clocks to come back, because the
+   summing nodes sit some 12 to 33 mV above VCMI in P2 once the integrators
+   run and return that common-mode charge every P1.
 
-What stops a whole-modulator run
-   Findings from hand runs, which do not yet add up to a cure:
+   A first fix with 0.8 kohm dividers and 50 pF (time constant 40 ns)
+   settled in time but failed the reference error in the 280-clock runs at
+   tt and fast: with no drift left, the level at the decisions still
+   scattered from clock to clock by up to 1.27 mV on VCMI (tt) and 1.51 mV
+   on VREFH (fast), because the packets move with the code and the signal.
+   The fix sizes the capacitors from those packets and the resistors from
+   the time constant: about 0.55 kohm and 150 pF on VCMI and VREFH, 1.8 kohm
+   and 40 pF on VCMC, time constants near 80 ns, at about 0.37 mW drawn from
+   VREF. The decoupling area falls from 0.48 mm2 to 0.23 mm2. In the
+   ``bias`` bench the three references come within 0.1% 0.42 to 0.67 us
+   after a 10 ns power-up, at every corner and at -40, 27 and 85 C (row
+   ``reference_startup``, at most 1 us). The modulator's warm-up grew from
+   16 to 24 clocks, so that the loop's own start-up has also died away when
+   the record begins. Each transient bench prints its reference error over
+   its measured window: 0.49 (tt), 0.25 (slow) and 0.85 mV (fast) in the
+   280-clock modulator runs, 0.05 to 0.10 mV in the settling bench and
+   under 0.02 mV in the distortion bench.
 
-   * The stops report "cause unrecorded": Newton fails at the first
-     attempted step and again at every step cut down to 6e-21 s, with no
-     node named, so one bad step ends the run. The clock generator alone,
-     driven by a smooth tanh clock with no breakpoints, stopped the same way
-     (trouble with a delay-line node) at its second edge under trapezoidal
-     and gear integration, with itl4 up to 5,000, reltol 1e-4, vntol 1e-4,
-     abstol 1e-9 or rshunt 1e9. The same smooth clock with a breakpoint
-     0.4 ns ahead of each edge stopped the whole modulator within two
-     clocks.
-   * With ``xtrtol=10`` a 16-clock run at tt stopped at 636 ns, 11.1 ns
-     into a clock; the same deck with the rotation logic replaced by fixed
-     selects, or with native XSPICE buffers in place of d_cosim, ran
-     through. d_cosim cannot step back when ngspice rejects a step: every
-     run logs "XSPICE time is behind vtime" (553 times in a 272-clock run at
-     fast), and in the two 272-clock runs that stopped d_cosim's message
-     header is the last line before the stop. Declaring the model
-     irreversible (``irreversible=1``) did not stop those warnings (30 in
-     40 clocks at slow). Switching off
-     XSPICE's input limiting on code models (``convabsstep=10``) changed
-     the iteration count by 0.1% and did not prevent a stop.
-   * The logic's input bridges read a level between 0.45 and 0.55 VDD as
-     unknown. With reltol 2e-3 a 16-clock run at slow stopped at 162.5 ns at
-     a decision with that band and ran through with both levels at VDD/2;
-     at the bench's own tolerances the two gave the same iteration count.
-   * The five-stage delay line that stopped in the clockgen bench at slow
-     (recorded above) stopped because the bench's 20 ps step cap lands the
-     time a hair short of a CLK breakpoint, which forces a step of about
-     1e-20 s; with a 19.7 ps or 21 ps cap the same deck ran. That stop says
-     nothing about the delay line.
-   * A charge floor of 100 fC stopped 16-clock runs at tt and slow within 6
-     clocks; 50 fC stopped at slow after 6 clocks and ran at tt with 4% fewer
-     iterations. A 1 ns CLK edge in place of 0.2 ns changed the iteration
-     count by 0.6%.
+   Two figures moved once the references had settled. The stage-1 settling
+   at slow, -40 C reads 20.9 ns (18.4 ns before), and the third harmonic of
+   the sampled input reads -106 dBc at slow (-82.0 dBc before, schematic,
+   ``signoff sim`` of the ``distortion`` bench), because the sampling top
+   plates were being reset to a VCMI near 0.2 V.
 
-Where the whole-modulator time points come from
-   The clock generator alone (trapezoidal, 5 ns cap, 48 clocks at tt, its
-   bench loads) takes 133 accepted time points and 731 Newton iterations a
-   clock, against about 200 points and 970 to 1,000 iterations for the whole
-   modulator, so the clock generator's own edges set most of the run's time
-   points: about 10 points after each CLK breakpoint (the step restarts at
-   1 to 2 ps and doubles back), about 15 for each delay-line ripple, and 25
-   to 35 for each of the three phase cascades (P2 falling and P1 rising, P1E
-   falling, P1 falling and P2 rising), resolved in 30 to 80 ps steps. The
-   rest of the circuit mostly rides on those points and sets the cost of
-   each iteration.
+Benches through the transient fallback
+   signoff noted that the settling, distortion and DAC-matching benches
+   reached their operating points only through ngspice's transient
+   fallback, so a node might have floated at the start. All three now skip
+   the operating point (``uic``) and start from zero. The settling and
+   distortion benches ramp supply, VREF and EN in 10 ns and measure after
+   the references have settled (row ``settling_reference_error`` and
+   ``distortion_reference_error``). The DAC-matching bench has fixed
+   sources, and every node of its rails and trim is set in the first P1,
+   17 ns before the first charge is taken.
+
+Whole-modulator run stopping at slow after the reference change
+   With the 50 pF references, the 280-clock run at slow stopped with
+   "timestep too small" at 8.356 us (clock 133, as P1 fell), 3.4 ns after
+   d_cosim logged that ngspice had stepped back behind its time. Newton
+   failed at every step cut down to 6e-21 s, which points at a jump rather
+   than at the step size. d_cosim cannot step back, so a select change that
+   ngspice rejected may reach its dac_bridge late, and the bridge output
+   would then jump on the driver's gate. Each bridge now drives its output
+   inverter through 1 kohm, the logic cell's own output resistance. That is
+   not shown to cure the stops: the same netlist with the comparator codes
+   entering the logic at VDD/2 (no unknown band) stopped at slow at
+   9.788 us (clock 156, 1.6 ns after the decisions), while the netlist that
+   landed ran all 280 clocks at tt, slow and fast. A stop stays a property
+   of the exact netlist and settings, found only by running it.
+
+   With the 150 pF references, no operating point of the modulator bench
+   converged at slow even with every source at zero (gmin and source
+   stepping and the transient fallback all failed at the first time point).
+   The bench now starts from zero with ``uic``, as the settling and
+   distortion benches do, which is what the power-up ramp stands for.

@@ -7,7 +7,8 @@ and with short Python models of the difference equations. A second reading of
 the plan added cases S1 to S3. Every case R1 to S3 held for the plan as it
 stood, and each was fixed in the plan before the circuits were drawn up. Cases
 D1 to D5 were then shown by runs of the first landed circuits and benches, and
-each was fixed in the circuits.
+each was fixed in the circuits. D6 to D11 were shown by runs of the second
+landing, with the whole-modulator bench run to its end outside CI.
 
 The last column names the bench or run that covers the case. Where that bench
 does not exist yet, or does not yet show the case, the entry says so, and the
@@ -33,8 +34,7 @@ matching row or part stands on the pending list (``signoff/pending``).
        every stage-1 charge moves from the same P2 edge. The stage-1 OTA is
        sized for about 2 mS at slow.
      - ``settling`` at every corner and at -40, 27 and 85 C, with all branches
-       switched at the modulator's own edges. ``modulator`` at slow is
-       pending.
+       switched at the modulator's own edges, and ``modulator`` at slow.
    * - R2
      - Bottom plates that stepped from ground put 3.5 Cu VREF of
        common-mode charge on each summing node every P2, lifting the OTA input
@@ -45,8 +45,7 @@ matching row or part stands on the pending list (``signoff/pending``).
        directions. Every other branch transfers by shorting its P and N
        bottom plates, so no branch carries common-mode charge.
      - ``ota`` and ``settling`` biased as in the modulator. ``modulator``
-       prints ``summing_cm_shift_mv`` at every corner once its run finishes,
-       which it does not yet.
+       prints ``summing_cm_shift_mv`` at every corner (7 to 19 mV).
    * - R3
      - About 950 MOSFETs and some 45 switching instants a clock make one
        whole-modulator corner cost 49 to 112 CPU minutes, so CI with planted
@@ -57,10 +56,9 @@ matching row or part stands on the pending list (``signoff/pending``).
        with the bias starting by itself (see D5). Every other CI run stays
        under 60 CPU minutes in all.
      - ``modulator`` prints ``iterations_per_clock``, ``points_per_clock``
-       and ``mosfets``, held by the row ``modulator_cost``. The 272-clock run
-       does not finish in its 60 minutes in CI, so the modulator rows stay
-       pending; the README records the 16- and 32-clock figures and a
-       272-clock run outside CI.
+       and ``mosfets``, held by the row ``modulator_cost`` (out of reach, see
+       D6). The README records the short-run and whole-run figures and the
+       CI time.
    * - R4
      - A bias stuck at zero is within 5% of its own final value from t = 0,
        and a failed crossing keeps an old value, so the start-up row could not
@@ -210,20 +208,87 @@ matching row or part stands on the pending list (``signoff/pending``).
        prints its Newton iterations, time points and MOSFETs.
      - ``modulator`` at every corner, row ``modulator_cost`` on
        ``iterations_per_clock`` (800 at most); ``clockgen`` rows
-       ``clockgen_lead`` and the two gap rows. The 272-clock runs of the
-       bench deck outside CI (commit b178174) ran through at all three
-       corners with 938 to 1,014 iterations a clock, so the row is unmet
-       and pending; in CI the run stops at its 60-minute limit.
+       ``clockgen_lead`` and the two gap rows. The row is unmet at 938 to
+       1,009 iterations a clock and recorded as out of reach (D6).
    * - D5
      - Fast corner. The bench started every common-mode feedback node at
        VDD - 0.49 V whatever the corner, and the first decisions saw 1.1 to
        2.0 V at the quantizer against 0.6 V full scale.
      - medium
      - The bench powers up from a 10 ns supply, reference and enable ramp, so
-       every node reaches its own corner's working point during the 16
+       every node reaches its own corner's working point during the 24
        warm-up clocks. No DC operating point of the whole circuit converges at
-       slow, so none is imposed.
+       slow, so the run starts from zero (``uic``).
      - ``modulator`` at slow and fast, printing ``quantizer_peak`` beside
-       ``overload_count``. Outside CI (commit b178174) every corner had no
-       overload, with largest quantizer inputs of 0.96 (tt), 1.05 (slow) and
-       1.00 (fast) of full scale.
+       ``overload_count``: no overload at any corner, with largest quantizer
+       inputs of 0.95 (tt), 1.09 (slow) and 0.98 (fast) of full scale.
+   * - D6
+     - Every corner, CI. An iteration of the whole modulator costs 11 to 17 ms
+       here (9 to 14 us a MOSFET, PSP evaluation about 85% of it), not the
+       7 ms of the plan, so a 272-clock corner at about 1,000 Newton
+       iterations a clock took 62 to 68 CPU minutes and every corner stopped
+       at the bench's 60-minute limit in CI.
+     - high
+     - The bench gets 95 minutes, and CI must stay under 110 minutes on
+       8 cores. The 800-iteration row keeps its limit and is recorded as out
+       of reach after four attempts (design notes, "Whole-modulator run cost
+       and step control").
+     - ``modulator`` at tt, slow and fast in CI, printing
+       ``iterations_per_clock`` (row ``modulator_cost``, unmet and out of
+       reach). The 280-clock runs of this
+       landing's files read 968 (tt), 1,009 (slow) and 938 (fast) iterations
+       a clock in 43 to 46 CPU minutes.
+   * - D7
+     - Slow corner, 272 clocks, trapezoidal integration. Q-path comparator
+       outputs changed while the comparators were in reset (clocks 49 and 59),
+       so DOUT differed from the code that the DAC had used: 38.9 dB against
+       46. Both events fell while VCMC was still near 0.21 to 0.25 V.
+     - high
+     - The references settle before the record (D9). Every comparator output
+       change outside the evaluation windows is counted.
+     - ``modulator`` at every corner printing ``reset_flips`` (row
+       ``reset_flips``, 0), with tests of its measurement on records with a
+       known count in each direction and on cut or garbled records. With settled references the slow
+       corner reads 0 changes and 56.8 dB over 256 measured clocks, and tt and
+       fast read 0.
+   * - D8
+     - A new user's ``make modulator`` stopped at the bench's limit before
+       the 272 clocks and wrote no spectrum.
+     - medium
+     - The bench's 95 minutes let the run finish. The README gives the time
+       that it takes here.
+     - ``make modulator`` on a fresh clone. The typical corner's run takes 44 CPU
+       minutes of its 95 here.
+   * - D9
+     - Power-up at slow. VCMI, VREFH and VCMC came from dividers behind 135
+       to 454 pF (time constants 1.1 to 4 us) and reached their levels 4 to
+       19 us after power-up, while the modulator measured from 1 us and the
+       settling bench at 0.79 us. Every transient figure so far had been taken
+       on references that were still starting.
+     - high
+     - Stiff dividers, 0.55 kohm behind 150 pF on VCMI and VREFH and 1.8 kohm
+       behind 40 pF on VCMC, sized from the packets measured in the modulator;
+       a warm-up of 24 clocks. The settling and distortion figures were taken
+       again on settled references.
+     - ``bias`` row ``reference_startup`` (within 0.1% in at most 1 us from a
+       10 ns power-up, 0.42 to 0.67 us at every corner and temperature).
+       Reference error over the measured window, 1 mV at most:
+       ``modulator_reference_error``, ``settling_reference_error`` and
+       ``distortion_reference_error``.
+   * - D10
+     - Any corner. ``bias_startup`` judged the four bias currents only, so an
+       open divider or a decoupling capacitor ten times too large passed.
+     - medium
+     - The references are judged in their own start-up figure, and the
+       capacitors are sized from measured packets (see the design notes,
+       "References still starting in the measured clocks").
+     - ``bias`` row ``reference_startup``, with tests of its measurement on an
+       open divider and on a reference still rising at the end of the trace.
+   * - D11
+     - tt. ``power_mw`` counted VDD alone and left out the current that the
+       dividers, DAC rails and plates draw from VREF.
+     - low
+     - The modulator bench counts every pin that the IP draws from (VDD,
+       VREF, CLK and the four inputs) and prints each share.
+     - ``modulator`` rows ``power`` and the printed ``vref_power_mw``. At tt, 2.77 mW in all, 0.43 mW of it
+       from VREF.

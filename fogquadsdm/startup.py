@@ -24,7 +24,15 @@ FAILED_US = 1000.0
 RUNS = {"fast": "supply_fast", "slow": "supply_slow", "toggle": "enable"}
 OUTPUTS = ("1i", "1q", "2i", "2q")
 VOLTAGES = {"vcmi_v": "reference_vcmi", "vrefh_v": "reference_vrefh", "vcmc_v": "reference_vcmc"}
-COLUMNS = (["time", *RUNS.values(), *VOLTAGES.values(), "reference_supply_current"]
+
+# The common-mode references count as started once all three stay within
+# 0.1% of their final levels, from a power-up in which supply, VREF and EN
+# ramp together.
+POWERUP = "supply_powerup"
+REFERENCES = ("vcmi", "vrefh", "vcmc")
+REFERENCE_BAND = 0.001
+COLUMNS = (["time", *RUNS.values(), POWERUP, *(f"powerup_{name}" for name in REFERENCES),
+            *VOLTAGES.values(), "reference_supply_current"]
            + [f"{run}_{output}" for run in (*RUNS, "reference") for output in OUTPUTS])
 
 
@@ -60,23 +68,23 @@ def final_value(time, trace, hold=HOLD):
 
 
 def settle_time(time, current, start, final, band=BAND, hold=HOLD):
-    """Seconds from start until the current last enters the band around final.
+    """Seconds from start until a current or voltage last enters the band around final.
 
-    A current that leaves the band inside the hold window, or moves there by
+    A trace that leaves the band inside the hold window, or moves there by
     more than 1% of final, has not settled.
     """
     if not final > 0:
-        raise StartupError(f"final current {final:.3g} A is not positive")
+        raise StartupError(f"final level {final:.3g} is not positive")
     window = time >= time[-1] - hold
     if np.max(np.abs(current[window] - final)) > STEADY * final:
-        raise StartupError("the current still moves at the end of the trace")
+        raise StartupError("the trace still moves at the end")
     edge = band * final
     outside = np.flatnonzero((np.abs(current - final) > edge) & (time >= start))
     if not outside.size:
         return 0.0
     index = outside[-1]
     if index + 1 >= time.size or time[index + 1] > time[-1] - hold:
-        raise StartupError("the current does not settle before the end of the trace")
+        raise StartupError("the trace does not settle before its end")
 
     # interpolate to the band edge on the side the current comes from
     level = final + edge if current[index] > final else final - edge
@@ -135,6 +143,17 @@ def measure(record):
             problems.append(f"{run}: {error}")
 
     figures["start_us"] = max(figures[f"start_{run}_us"] for run in RUNS)
+    try:
+        start = enable_instant(time, record[POWERUP])
+        times = {name: settle_time(time, record[f"powerup_{name}"], start,
+                                   final_value(time, record[f"powerup_{name}"]), band=REFERENCE_BAND)
+                 for name in REFERENCES}
+        for name, seconds in times.items():
+            figures[f"reference_start_{name}_us"] = seconds * 1e6
+        figures["reference_start_us"] = max(times.values()) * 1e6
+    except StartupError as error:
+        figures["reference_start_us"] = FAILED_US
+        problems.append(f"power-up: {error}")
     figures["final_error_pct"] = worst_error * 100
     figures["reference_ua"] = float(np.mean(list(references.values()))) * 1e6
     figures["supply_ua"] = final_value(time, record["reference_supply_current"]) * 1e6
@@ -155,6 +174,7 @@ def main():
         figures, problems = measure(record)
     except (RecordError, StartupError) as error:
         print(f"start_us = {FAILED_US:g}")
+        print(f"reference_start_us = {FAILED_US:g}")
         print(f"startup: {error}", file=sys.stderr)
         return 1
     for problem in problems:

@@ -74,22 +74,25 @@ xcascode2i IB2I cascode_gate tap2i VSS sg13_lv_nmos w=40u l=1u ng=8 as=7.6p ad=7
 xsink2q tap2q mirror_gate VSS VSS sg13_lv_nmos w=40u l=2u ng=8 as=7.6p ad=7.6p ps=43.04u pd=43.04u
 xcascode2q IB2Q cascode_gate tap2q VSS sg13_lv_nmos w=40u l=1u ng=8 as=7.6p ad=7.6p ps=43.04u pd=43.04u
 
-* Common-mode dividers from VREF, 20 uA each
-* They run whatever EN is. Each node takes a charge packet every clock, so
-* the MIM capacitor keeps it under 1 mV per packet down to the bcs corner:
-* 135 pF against 1 pF x 0.1 V on VCMI and VREFH, 454 pF against
-* 2 pF x 0.2 V on VCMC.
-xcmitop VREF VCMI VSS rppd w=1u l=58u b=0
-xcmibottom VCMI VSS VSS rppd w=1u l=58u b=0
-xcmidecoupling VCMI VSS cap_cmim w=300u l=300u
+* Common-mode dividers from VREF
+* They run whatever EN is. Each node takes a charge packet every clock, and
+* its size moves with the code and the signal: with 50 pF the levels at the
+* decisions scattered by up to 1.5 mV at fast. The loop's start-up also moves
+* the load currents by several uA over the first 20 clocks. So the dividers
+* are stiff, about 0.55 kohm on VCMI and VREFH and 1.8 kohm on VCMC, behind
+* 150, 150 and 40 pF, and the time constants stay near 80 ns.
+* VCMI and VREFH: about 1.1 kohm each side, 270 uA
+xcmitop VREF VCMI VSS rppd w=2u l=8u b=0
+xcmibottom VCMI VSS VSS rppd w=2u l=8u b=0
+xcmidecoupling VCMI VSS cap_cmim w=316u l=316u
 
-xhalftop VREF VREFH VSS rppd w=1u l=58u b=0
-xhalfbottom VREFH VSS VSS rppd w=1u l=58u b=0
-xhalfdecoupling VREFH VSS cap_cmim w=300u l=300u
+xhalftop VREF VREFH VSS rppd w=2u l=8u b=0
+xhalfbottom VREFH VSS VSS rppd w=2u l=8u b=0
+xhalfdecoupling VREFH VSS cap_cmim w=316u l=316u
 
-* 0.35 V
-xcomparetop VREF VCMC VSS rppd w=1u l=48u b=0
-xcomparebottom VCMC VSS VSS rppd w=1u l=67.5u b=0
-xcomparedecoupling VCMC VSS cap_cmim w=550u l=550u
+* VCMC, 0.35 V: 80 uA, kickback only
+xcomparetop VREF VCMC VSS rppd w=2u l=24u b=0
+xcomparebottom VCMC VSS VSS rppd w=2u l=33.75u b=0
+xcomparedecoupling VCMC VSS cap_cmim w=163u l=163u
 
 .ends bias

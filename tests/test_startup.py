@@ -24,6 +24,9 @@ LN20 = np.log(20)
 FAST_START = 1e-6 + 0.99 * 1e-6
 SLOW_START = 1e-6 + 0.99 * 10e-6
 TOGGLE_START = 6e-6 + 0.99 * 0.1e-6
+POWERUP_START = 1e-6 + 0.99 * 10e-9
+LN1000 = np.log(1000)
+REFERENCE_LEVELS = {"vcmi": 0.3, "vrefh": 0.3, "vcmc": 0.35}
 
 
 def ramp(time, begin, length, high=VDD):
@@ -35,7 +38,7 @@ def approach(time, start, tau, final=FINAL):
     return np.where(time > start, final * (1 - np.exp(-(time - start) / tau)), 0.0)
 
 
-def record(fast_tau=TAU, slow_tau=TAU, toggle_tau=TAU, **replace):
+def record(fast_tau=TAU, slow_tau=TAU, toggle_tau=TAU, reference_tau=80e-9, **replace):
     time = np.arange(0, END + STEP / 2, STEP)
     enable = VDD - ramp(time, 1e-6, 0.1e-6) + ramp(time, 6e-6, 0.1e-6)
     columns = {
@@ -47,7 +50,10 @@ def record(fast_tau=TAU, slow_tau=TAU, toggle_tau=TAU, **replace):
         "reference_vrefh": np.full_like(time, 0.3),
         "reference_vcmc": np.full_like(time, 0.35),
         "reference_supply_current": np.full_like(time, 24e-6),
+        "supply_powerup": ramp(time, 1e-6, 10e-9),
     }
+    for name, level in REFERENCE_LEVELS.items():
+        columns[f"powerup_{name}"] = approach(time, POWERUP_START, reference_tau, final=level)
     for output in startup.OUTPUTS:
         columns[f"fast_{output}"] = approach(time, FAST_START, fast_tau)
         columns[f"slow_{output}"] = approach(time, SLOW_START, slow_tau)
@@ -126,6 +132,36 @@ def test_known_start_times():
     assert result["vcmc_v"] == pytest.approx(0.35)
 
 
+def test_known_reference_start():
+    result, problems = startup.measure(record(reference_tau=0.1e-6))
+    assert not problems
+    assert result["reference_start_us"] == pytest.approx(0.1 * LN1000, rel=1e-3)
+    assert result["reference_start_vcmc_us"] == pytest.approx(0.1 * LN1000, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.05e-6, 0.5e-6), (0.5e-6, 0.05e-6)])
+def test_slowest_reference_is_taken_in_either_order(first, second):
+    time = record()["time"]
+    columns = record(powerup_vcmi=approach(time, POWERUP_START, first, final=0.3),
+                     powerup_vcmc=approach(time, POWERUP_START, second, final=0.35))
+    result, _ = startup.measure(columns)
+    assert result["reference_start_us"] == pytest.approx(0.5 * LN1000, rel=1e-3)
+
+
+def test_open_divider_fails_the_reference_start():
+    time = record()["time"]
+    result, problems = startup.measure(record(powerup_vrefh=np.zeros_like(time)))
+    assert result["reference_start_us"] == startup.FAILED_US
+    assert problems
+
+
+def test_reference_still_rising_at_the_end_fails():
+    # ten times the decoupling: a time constant of 8 us in a 20 us trace
+    time = record()["time"]
+    result, _ = startup.measure(record(powerup_vcmi=approach(time, POWERUP_START, 8e-6, final=0.3)))
+    assert result["reference_start_us"] == startup.FAILED_US
+
+
 @pytest.mark.parametrize("fast_tau, toggle_tau", [(0.2e-6, 0.6e-6), (0.6e-6, 0.2e-6)])
 def test_worst_run_is_taken_in_either_order(fast_tau, toggle_tau):
     result, _ = startup.measure(record(fast_tau=fast_tau, toggle_tau=toggle_tau))
@@ -194,6 +230,9 @@ def test_dead_reference_fails():
 
 # the post script on files
 
+FAILED_FIGURES = {"start_us": startup.FAILED_US, "reference_start_us": startup.FAILED_US}
+
+
 def test_post_script_prints_the_figures(tmp_path):
     write(tmp_path / startup.TRACES, record(toggle_tau=0.5e-6))
     result = run(tmp_path)
@@ -204,7 +243,7 @@ def test_post_script_prints_the_figures(tmp_path):
 def test_missing_file_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0
-    assert figures(result.stdout) == {"start_us": startup.FAILED_US}
+    assert figures(result.stdout) == FAILED_FIGURES
 
 
 def test_garbled_file_fails(tmp_path):
@@ -215,7 +254,7 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     result = run(tmp_path)
     assert result.returncode != 0
-    assert figures(result.stdout) == {"start_us": startup.FAILED_US}
+    assert figures(result.stdout) == FAILED_FIGURES
 
 
 def test_file_without_a_run_fails(tmp_path):
@@ -223,4 +262,4 @@ def test_file_without_a_run_fails(tmp_path):
     del columns["toggle_2q"]
     write(tmp_path / startup.TRACES, columns)
     result = run(tmp_path)
-    assert figures(result.stdout) == {"start_us": startup.FAILED_US}
+    assert figures(result.stdout) == FAILED_FIGURES

@@ -33,30 +33,40 @@ Block ports and phases are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-Figures from `signoff run signoff/fogquadsdm.toml` in a clean clone's
-`.ci/run` on this machine (commit 820a117, 67 minutes; the same block figures as the
-run on commit f9e76f9, whose netlist is the same), on the schematic: no block is drawn yet,
-so the rows that the specification judges extracted are met on the schematic
-only.
+Figures from `signoff sim` runs on this machine, on the schematic: no block is
+drawn yet, so the rows that the specification judges extracted are met on the
+schematic only. The whole-modulator, settling, distortion and bias figures come
+from the files of this commit. The OTA, comparator, DAC-matching, clock
+generator and logic rows are those of the clean-clone CI run of commit 820a117;
+the OTA and comparator benches, rerun here with an intermediate version of the
+reference dividers, gave the same figures. The whole modulator is transistors throughout, with
+the rotation logic in Verilator through d_cosim.
 
 | figure | value | limit | from | where |
 |---|---|---|---|---|
 | loaded OTA DC gain, worse of stage 1 and stage 2 | 52.1 to 55.7 dB | at least 50 dB | schematic | worst at slow, 85 C |
 | differential phase margin with integrator feedback and CMFB | 71.0 to 88.9 degrees | at least 60 | schematic | worst at fast, 85 C |
-| common-mode loop phase margin | 96.7 to 99.1 degrees | at least 45 | schematic | worst at slow, 85 C |
-| first integrator settling to 0.2% | 11.8 to 21.7 ns | at most 28 ns | schematic | every corner, -40 to 85 C |
+| common-mode loop phase margin | 96.7 to 99.0 degrees | at least 45 | schematic | worst at slow, 85 C |
+| first integrator settling to 0.2%, references settled | 11.7 to 22.0 ns | at most 28 ns | schematic | every corner, -40 to 85 C |
 | DAC1/DAC2 gain mismatch after trim, 30 samples | 0.0001 to 0.017% | at most 0.1% | schematic | tt |
 | trim step, sweep of every code | 0.0353 to 0.0354% | under 0.04% (own row) | schematic | every corner |
 | trim reach, shorter side | 1.094 to 1.098% | at least 1% (own row) | schematic | every corner |
 | bias start-up | 0.10 to 0.15 us | at most 5 us | schematic | every corner, -40 to 85 C |
+| VCMI, VREFH and VCMC within 0.1% after a 10 ns power-up | 0.42 to 0.67 us | at most 1 us (own row) | schematic | every corner, -40 to 85 C |
 | P1E lead over P1 | 5.86 to 7.66 ns | 5 to 9 ns (own row) | schematic | every corner, -40 to 85 C |
 | non-overlap gaps, P1 to P2 and P2 to P1 | 0.60 to 1.33 ns | 0.5 to 1.5 ns (own rows) | schematic | every corner, -40 to 85 C |
 | comparator clock between decisions | 0.30 to 0.47% of VDD | at most 10% (own row) | schematic | every corner, -40 to 85 C |
-| third harmonic of the sampled input, -6 dBFS through 500 ohm | -91.3 to -82.0 dBc | at most -75 dBc (own row) | schematic | worst at slow |
+| third harmonic of the sampled input, -6 dBFS through 500 ohm | -113.3 to -104.7 dBc | at most -75 dBc (own row) | schematic | worst at slow |
 | comparator decision, 1 mV beyond its own offset | 0.61 to 1.63 ns | at most 2 ns (own row) | schematic | every corner, -40 to 85 C |
+| reference error over the measured window: settling, distortion | 0.05 to 0.10 mV, under 0.02 mV | at most 1 mV (own rows) | schematic | every corner |
 | rotation logic against the integer model | 0 failures in 20,000 clocks | 0 | RTL | Icarus |
 | unknown output bits after reset | 0 | 0 | RTL | Icarus |
-| whole modulator: SNDR, overload, power, iterations a clock | not measured in CI | see the specification table, 800 (own row) | transistors | every corner stops at the 60-minute limit, after about 257 (tt), 240 (slow) and 261 (fast) of 272 clocks (pending), from the simulated time of the last logic message in each run's log; the iterations a clock come from the runs outside CI below |
+| whole modulator: SNDR, -6 dBFS, 256 clocks | 54.2 (tt), 56.8 (slow), 52.5 (fast) dB | 50 dB at tt, 46 dB at every corner | transistors | see below |
+| whole modulator: quantizer overloads | 0 at every corner | 0 | transistors | every corner |
+| whole modulator: power from every pin | 2.77 mW, 0.43 mW of it from VREF | at most 7 mW at tt | transistors | tt |
+| whole modulator: comparator output changes in reset | 0 at every corner | 0 (own row) | transistors | every corner |
+| whole modulator: reference error over the record | 0.25 to 0.85 mV | at most 1 mV (own row) | transistors | every corner |
+| whole modulator: Newton iterations a clock | 968 (tt), 1,009 (slow), 938 (fast), unmet | 800 (own row, out of reach) | transistors | every corner |
 | SNDR and image rejection after trim | not measured | 57 dB and 55 dB | model | the model is not built (pending) |
 
 Every unmet row and every part not built yet is listed with its reason in
@@ -64,37 +74,36 @@ Every unmet row and every part not built yet is listed with its reason in
 
 ## The whole modulator on transistors
 
-The whole modulator converts on transistors at every corner, but a 272-clock
-corner takes 62 to 68 minutes on this machine and the bench stops at its
-60-minute limit in CI. These runs are the modulator bench's own deck on
-commit b178174 (the files of this tree's circuits), with the corner's models,
-supply and temperature as `signoff` sets them, run by hand in ngspice without
-the limit, three at a time, and measured by the bench's own post script. They
-are not CI figures.
+The whole modulator runs 24 warm-up clocks from a 10 ns power-up and then
+256 measured clocks with a -6 dBFS complex tone on bin 65, at every corner.
+The figures below are from `signoff sim` runs of the bench on the files of this
+commit, the three corners side by side, each with the corner's models, supply
+and temperature.
 
 | figure | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -40 C) | fast (ff, 1.32 V, 85 C) | limit | from |
 |---|---|---|---|---|---|
-| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 54.2 dB | 38.9 dB | 50.5 dB | 50 dB at tt (`function_typical`), 46 dB at every corner (`function`) | transistors |
-| tone level | -6.2 dBFS | -6.1 dBFS | -6.5 dBFS | | transistors |
-| quantizer overloads, largest quantizer input | 0, 0.96 | 0, 1.05 | 0, 1.00 | 0 (`overload`) | transistors |
-| average supply power over the 256 clocks | 2.33 mW | 1.87 mW | 2.84 mW | 7 mW at tt (`power`) | transistors |
-| summing-node common mode from VCMI in the transfer phase, largest | 76 mV | 76 mV | 64 mV | | transistors |
-| Newton iterations a clock, time points a clock | 969, 201 | 1,014, 201 | 938, 199 | 800 (`modulator_cost`) | transistors |
+| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 54.2 dB | 56.8 dB | 52.5 dB | 50 dB at tt (`function_typical`), 46 dB at every corner (`function`) | transistors |
+| tone level | -6.1 dBFS | -6.0 dBFS | -6.5 dBFS | | transistors |
+| quantizer overloads, largest quantizer input | 0, 0.95 | 0, 1.09 | 0, 0.98 | 0 (`overload`) | transistors |
+| comparator output changes in reset | 0 | 0 | 0 | 0 (`reset_flips`) | transistors |
+| power from every pin over the 256 clocks | 2.77 mW | 2.27 mW | 3.32 mW | 7 mW at tt (`power`) | transistors |
+| of it from VREF | 0.43 mW | 0.40 mW | 0.48 mW | | transistors |
+| largest reference error at the decisions (VCMI, VREFH, VCMC) | 0.49, 0.40, 0.08 mV | 0.25, 0.11, 0.08 mV | 0.85, 0.74, 0.03 mV | 1 mV (`modulator_reference_error`) | transistors |
+| summing-node common mode from VCMI in the transfer phase, largest | 17 mV | 7 mV | 19 mV | | transistors |
+| Newton iterations a clock, time points a clock | 968, 201 | 1,009, 203 | 938, 200 | 800 (`modulator_cost`, out of reach) | transistors |
 | MOSFETs | 1,223 | 1,223 | 1,223 | | |
-| CPU time of the transient | 65 minutes | 68 minutes | 62 minutes | 60 (the bench's limit) | |
+| CPU time of the transient | 44 minutes | 46 minutes | 43 minutes | 95 (the bench's limit) | |
 
 ![output spectrum at tt](doc/spectrum_tt.png)
 
 The notch of the noise transfer function sits at +4 MHz and none at -4 MHz,
-and the shaped noise rises toward the band edges. The typical SNDR lies at the
-bottom of the 54.7 to 64 dB that an ideal loop gives over tone phases at this
-record length. The slow corner misses `function`: in two clocks of the Q path
-the comparator outputs flip while the comparators are in reset, as P2 falls,
-so the registered output code disagrees with the code that the DAC fed back.
-A 62-clock rerun of the same deck under gear integration showed no such flip,
-so the flips look like trapezoidal ringing in the simulation rather than a
-fault of the comparator; this is not settled (design notes, "Comparator
-outputs flipping in reset at the slow corner", and the pending list).
+and the shaped noise rises toward the band edges. The SNDR reads 52.5 to
+56.8 dB, against the 54.7 to 64 dB that an ideal loop gives over tone phases
+at this record length. The slow corner, which read 38.9 dB when its comparator
+outputs changed in reset while VCMC was still rising, now reads 56.8 dB with
+no such change (design notes, "Comparator outputs flipping in reset at the
+slow corner"). The input pins draw about 5 uW and the clock pin 0.1 to 0.2 uW,
+both counted in the power.
 
 ## Simulation cost
 
@@ -103,8 +112,8 @@ machine load cannot move, and the bench prints it with the time points a clock
 and the MOSFET count. The bench uses trapezoidal integration, `xtrtol=7` (so
 that the XSPICE logic does not cut the truncation error factor to 1), a 5 ns
 step cap, a 20 fC charge floor in the truncation error test and the KLU
-solver, and it starts from a 10 ns supply ramp. The design notes give the
-attempts behind each setting.
+solver, and it starts from zero (`uic`) with a 10 ns supply ramp. The design
+notes give the attempts behind each setting.
 
 | run (tt unless stated, one thread a run) | iterations a clock | time points a clock | MOSFETs | CPU time |
 |---|---|---|---|---|
@@ -117,18 +126,16 @@ attempts behind each setting.
 | 272-clock runs on commit b178174, outside CI, tt / slow / fast | 969 / 1,014 / 938 | 201 / 201 / 199 | 1,223 | 14 to 15 s a clock, three runs at a time |
 | 16-clock runs from power-up on commit b178174, tt / slow / fast | 1,014 / 1,021 / 975 | 212 / 205 / 207 | 1,223 | 12 to 14 s a clock |
 | 272-clock runs of the branch `adder-threshold-plates` (commit c328683), outside CI, tt / slow / fast | 1,000 / stopped at clock 85 / 920 | 207 / - / 198 | 1,079 | 12.9 s a clock (tt) |
+| 280-clock runs with 50 pF references, before the bridge resistors, outside CI, tt / slow / fast | 961 / stopped at clock 133 / 938 | 201 / - / 200 | 1,223 | 10.6 s a clock (tt) |
+| 280-clock runs of this commit's files (24 warm-up clocks, `uic`), outside CI, tt / slow / fast | 968 / 1,009 / 938 | 201 / 203 / 200 | 1,223 | 9.3 to 9.8 s a clock, six runs at a time |
 
-An iteration of the whole circuit costs 11 to 17 ms on this machine (the same
-16-clock deck took 11.3 ms an iteration in one run and 17.2 ms in another), 9
-to 14 us a MOSFET, two to three times the figure that the plan was budgeted
-with. At about 1,000 iterations a clock a 272-clock corner therefore takes 62
-to 68 minutes here at best, and the bench stops at its 60-minute limit in CI.
-The modulator rows, `modulator_cost` among them, stay on the pending list.
-Where the iterations go, and the settings and circuit changes tried against
-them, is in the design notes ("Where the whole-modulator iterations go",
-"Whole-modulator run cost, fourth attempt: fewer MOSFETs in the adder",
-"What stops a whole-modulator run" and "Where the
-whole-modulator time points come from").
+An iteration of the whole circuit costs 11 to 17 ms on this machine, 9 to 14 us
+a MOSFET, two to three times the figure that the plan was budgeted with, so a
+corner takes about an hour here. The bench therefore has 95 minutes, and the
+800-iteration row is recorded as out of reach after four attempts with its
+best figure (design notes, "Whole-modulator run cost and step control"). No
+later change may raise the iterations a clock by more than 10% over this
+landing's CI figures without a design note.
 
 ## Tools
 
@@ -148,10 +155,8 @@ spectrum figures and write the spectrum plot to `doc/spectrum_tt.png`:
 
     make modulator
 
-The bench stops at its own 60-minute limit before the 272 clocks are done on
-this machine (see the simulation cost below), so this target writes no plot
-yet. The 272-clock run above was made by running ngspice without a time limit
-on the deck that `signoff sim` writes, and then the bench's own post script.
+It takes about 45 to 60 minutes on this machine, one core, and prints every
+figure of the bench.
 
 Run the tests (pytest, then `signoff run` on every configuration in
 `signoff/`), which is what CI runs:
@@ -160,7 +165,8 @@ Run the tests (pytest, then `signoff run` on every configuration in
 
 `.ci/run` installs the Python packages, checks that the tools are present,
 prints the open items, builds the Verilator model of the rotation logic and
-runs `make test`, which took 63 to 67 minutes on 8 cores in the last three clean-clone runs, most of it the three whole-modulator runs.
+runs `make test`, most of whose time is the three whole-modulator runs (43 to
+46 CPU minutes each here).
 
 ## Layout of the repository
 
