@@ -110,7 +110,8 @@ let step_mv = (final - start)*1e3
 
 * References just before the measured transfer and the one before it
 * (samples 5 and 4), against their level at the same phase over the four
-* clocks before the test pattern (samples 0 to 3)
+* clocks before that, up to the first transfer of the test pattern (samples
+* 0 to 3)
 let reference_error_mv = 1000
 if p2_rise > 0
   let sample = 0

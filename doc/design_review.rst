@@ -235,9 +235,10 @@ matching row or part stands on the pending list (``signoff/pending``).
        and step control").
      - ``modulator`` at tt, slow and fast in CI, printing
        ``iterations_per_clock`` (row ``modulator_cost``, unmet and out of
-       reach). The 280-clock runs of this
-       landing's files read 968 (tt), 1,009 (slow) and 938 (fast) iterations
-       a clock in 43 to 46 CPU minutes.
+       reach). In the clean-clone CI run of commit
+       94de66d the 280-clock runs read 968 (tt), 1,009 (slow) and 938 (fast)
+       iterations a clock in 43 to 46 CPU minutes, and the whole CI took 46
+       minutes.
    * - D7
      - Slow corner, 272 clocks, trapezoidal integration. Q-path comparator
        outputs changed while the comparators were in reset (clocks 49 and 59),

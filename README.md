@@ -33,14 +33,11 @@ Block ports and phases are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-Figures from `signoff sim` runs on this machine, on the schematic: no block is
-drawn yet, so the rows that the specification judges extracted are met on the
-schematic only. The whole-modulator, settling, distortion and bias figures come
-from the files of this commit. The OTA, comparator, DAC-matching, clock
-generator and logic rows are those of the clean-clone CI run of commit 820a117;
-the OTA and comparator benches, rerun here with an intermediate version of the
-reference dividers, gave the same figures. The whole modulator is transistors throughout, with
-the rotation logic in Verilator through d_cosim.
+Figures from `signoff run signoff/fogquadsdm.toml` in a clean clone's
+`.ci/run` on this machine (commit 94de66d, 46 minutes, SIGNOFF OPEN), on the
+schematic: no block is drawn yet, so the rows that the specification judges
+extracted are met on the schematic only. The whole modulator is transistors
+throughout, with the rotation logic in Verilator through d_cosim.
 
 | figure | value | limit | from | where |
 |---|---|---|---|---|
@@ -49,7 +46,7 @@ the rotation logic in Verilator through d_cosim.
 | common-mode loop phase margin | 96.7 to 99.0 degrees | at least 45 | schematic | worst at slow, 85 C |
 | first integrator settling to 0.2%, references settled | 11.7 to 22.0 ns | at most 28 ns | schematic | every corner, -40 to 85 C |
 | DAC1/DAC2 gain mismatch after trim, 30 samples | 0.0001 to 0.017% | at most 0.1% | schematic | tt |
-| trim step, sweep of every code | 0.0353 to 0.0354% | under 0.04% (own row) | schematic | every corner |
+| trim step, sweep of every code | 0.0353 to 0.0355% | under 0.04% (own row) | schematic | every corner |
 | trim reach, shorter side | 1.094 to 1.098% | at least 1% (own row) | schematic | every corner |
 | bias start-up | 0.10 to 0.15 us | at most 5 us | schematic | every corner, -40 to 85 C |
 | VCMI, VREFH and VCMC within 0.1% after a 10 ns power-up | 0.42 to 0.67 us | at most 1 us (own row) | schematic | every corner, -40 to 85 C |
@@ -76,9 +73,9 @@ Every unmet row and every part not built yet is listed with its reason in
 
 The whole modulator runs 24 warm-up clocks from a 10 ns power-up and then
 256 measured clocks with a -6 dBFS complex tone on bin 65, at every corner.
-The figures below are from `signoff sim` runs of the bench on the files of this
-commit, the three corners side by side, each with the corner's models, supply
-and temperature.
+The figures below are from the CI run above (commit 94de66d), each corner one
+run of the bench with the corner's models, supply and temperature. Hand runs of
+`signoff sim` on the same files gave the same codes bit for bit.
 
 | figure | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -40 C) | fast (ff, 1.32 V, 85 C) | limit | from |
 |---|---|---|---|---|---|
@@ -127,7 +124,7 @@ notes give the attempts behind each setting.
 | 16-clock runs from power-up on commit b178174, tt / slow / fast | 1,014 / 1,021 / 975 | 212 / 205 / 207 | 1,223 | 12 to 14 s a clock |
 | 272-clock runs of the branch `adder-threshold-plates` (commit c328683), outside CI, tt / slow / fast | 1,000 / stopped at clock 85 / 920 | 207 / - / 198 | 1,079 | 12.9 s a clock (tt) |
 | 280-clock runs with 50 pF references, before the bridge resistors, outside CI, tt / slow / fast | 961 / stopped at clock 133 / 938 | 201 / - / 200 | 1,223 | 10.6 s a clock (tt) |
-| 280-clock runs of this commit's files (24 warm-up clocks, `uic`), outside CI, tt / slow / fast | 968 / 1,009 / 938 | 201 / 203 / 200 | 1,223 | 9.3 to 9.8 s a clock, six runs at a time |
+| 280-clock runs (24 warm-up clocks, `uic`), CI run on commit 94de66d, tt / slow / fast | 968 / 1,009 / 938 | 201 / 203 / 200 | 1,223 | 44, 46 and 43 CPU minutes, 9.3 to 9.8 s a clock |
 
 An iteration of the whole circuit costs 11 to 17 ms on this machine, 9 to 14 us
 a MOSFET, two to three times the figure that the plan was budgeted with, so a
@@ -165,8 +162,8 @@ Run the tests (pytest, then `signoff run` on every configuration in
 
 `.ci/run` installs the Python packages, checks that the tools are present,
 prints the open items, builds the Verilator model of the rotation logic and
-runs `make test`, most of whose time is the three whole-modulator runs (43 to
-46 CPU minutes each here).
+runs `make test`, which took 46 minutes on 8 cores in the clean-clone run of
+commit 94de66d, most of it the three whole-modulator runs.
 
 ## Layout of the repository
 
