@@ -67,7 +67,7 @@ def final_value(time, trace, hold=HOLD):
     return float(np.mean(trace[window]))
 
 
-def settle_time(time, current, start, final, band=BAND, hold=HOLD):
+def settle_time(time, trace, start, final, band=BAND, hold=HOLD):
     """Seconds from start until a current or voltage last enters the band around final.
 
     A trace that leaves the band inside the hold window, or moves there by
@@ -76,19 +76,19 @@ def settle_time(time, current, start, final, band=BAND, hold=HOLD):
     if not final > 0:
         raise StartupError(f"final level {final:.3g} is not positive")
     window = time >= time[-1] - hold
-    if np.max(np.abs(current[window] - final)) > STEADY * final:
+    if np.max(np.abs(trace[window] - final)) > STEADY * final:
         raise StartupError("the trace still moves at the end")
     edge = band * final
-    outside = np.flatnonzero((np.abs(current - final) > edge) & (time >= start))
+    outside = np.flatnonzero((np.abs(trace - final) > edge) & (time >= start))
     if not outside.size:
         return 0.0
     index = outside[-1]
     if index + 1 >= time.size or time[index + 1] > time[-1] - hold:
         raise StartupError("the trace does not settle before its end")
 
-    # interpolate to the band edge on the side the current comes from
-    level = final + edge if current[index] > final else final - edge
-    fraction = (current[index] - level) / (current[index] - current[index + 1])
+    # interpolate to the band edge on the side the trace comes from
+    level = final + edge if trace[index] > final else final - edge
+    fraction = (trace[index] - level) / (trace[index] - trace[index + 1])
     settled = time[index] + fraction * (time[index + 1] - time[index])
     return float(max(settled - start, 0.0))
 
