@@ -6,9 +6,16 @@ MODULATOR_RUN := build/signoff/fogquadsdm.sim.modulator/spec/modulator/tt
 
 include rtl/rtl.mk
 
-.PHONY: all gmid test pytest signoff modulator clean
+.PHONY: all gmid layout layout-png test pytest signoff modulator modulator-mismatch crossed clean
 
-all: cosim
+all: cosim layout
+
+layout:
+	$(PYTHON_EXE) layout/integrator_core.py build/layout/integrator_core.gds
+
+# layout plot for the README and the datasheet (committed)
+layout-png: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/integrator_core.gds --png doc/integrator_core.png
 
 gmid:
 	$(PYTHON) scripts/gmid_tables.py
@@ -30,6 +37,21 @@ modulator: all
 	signoff sim signoff/fogquadsdm.toml modulator --corner tt
 	$(PYTHON) scripts/plot_spectrum.py $(MODULATOR_RUN)/codes.txt --png doc/spectrum_tt.png \
 	  --title "fogquadsdm, transistors, typical corner, 256 clocks"
+
+# whole modulator at typical with two fixed mismatch samples, outside CI
+modulator-mismatch: all
+	signoff sim benches/mismatch.toml modulator --corner tt --out build/mismatch
+
+# short benches at the crossed corners of benches/crossed.toml, outside CI
+CROSSED := slow_hot:85 fast_low:85 slow_passives_fast:-40 fast_passives_slow:85
+CROSSED_BENCHES := ota settling dacmatch bias clockgen distortion comparator
+
+crossed: all
+	@for pair in $(CROSSED); do \
+	  corner=$${pair%%:*}; temp=$${pair##*:}; \
+	  signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $$corner --at temp=$$temp \
+	    --samples 0 --out build/crossed/$$corner || exit 1; \
+	done
 
 clean: clean-cosim
 	rm -rf build/signoff

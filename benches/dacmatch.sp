@@ -1,7 +1,9 @@
 dacmatch: DAC1 and DAC2 gain with the trim on DAC2
 
 .include ../spice/dac_unit.spice
+.include ../spice/dac_switches.spice
 .include ../spice/integrator_core.spice
+.include ../spice/ota.spice
 .include ../spice/trim.spice
 
 .param vref=0.6 sweep=0
@@ -37,6 +39,7 @@ cq2n q2n 0 1p
 vp1 p1 0 pulse({vdd} 0 17n 0.1n 0.1n 23.8n 40n)
 vp1b p1b 0 pulse(0 {vdd} 17n 0.1n 0.1n 23.8n 40n)
 vp2d p2d 0 pulse(0 {vdd} 19n 0.1n 0.1n 17.8n 40n)
+vp2db p2db 0 pulse({vdd} 0 19n 0.1n 0.1n 17.8n 40n)
 
 * code 0 in the first cycle, code 7 in the second
 vsel sel 0 pwl(0 0 40n 0 40.1n {vdd})
@@ -49,26 +52,32 @@ vtrim3 trim3 0 {tb3*vdd}
 vtrim4 trim4 0 {tb4*vdd}
 vtrim5 trim5 0 {tb5*vdd}
 
+* The core's OTA runs idle, its summing nodes held at VCMI.
+xcore vcmi vcmi outp outn ibias p1 p1b p2d p2db vref vdd 0 top1p top1n top2p top2n
++ b1p0 b1p1 b1p2 b1p3 b1p4 b1p5 b1p6 b1n0 b1n1 b1n2 b1n3 b1n4 b1n5 b1n6
++ b2p0 b2p1 b2p2 b2p3 b2p4 b2p5 b2p6 b2n0 b2n1 b2n2 b2n3 b2n4 b2n5 b2n6 integrator_core
+iota_sink ibias 0 10u
+
 * bottom-plate rails, shared by both DACs
 xrails raila railb p2d vref vrefh vdd 0 dac_rails
 
 * DAC1
-xd1_0 top1p top1n b1p0 b1n0 sel raila railb vdd 0 dac_unit
-xd1_1 top1p top1n b1p1 b1n1 sel raila railb vdd 0 dac_unit
-xd1_2 top1p top1n b1p2 b1n2 sel raila railb vdd 0 dac_unit
-xd1_3 top1p top1n b1p3 b1n3 sel raila railb vdd 0 dac_unit
-xd1_4 top1p top1n b1p4 b1n4 sel raila railb vdd 0 dac_unit
-xd1_5 top1p top1n b1p5 b1n5 sel raila railb vdd 0 dac_unit
-xd1_6 top1p top1n b1p6 b1n6 sel raila railb vdd 0 dac_unit
+xd1_0 b1p0 b1n0 sel raila railb vdd 0 dac_unit
+xd1_1 b1p1 b1n1 sel raila railb vdd 0 dac_unit
+xd1_2 b1p2 b1n2 sel raila railb vdd 0 dac_unit
+xd1_3 b1p3 b1n3 sel raila railb vdd 0 dac_unit
+xd1_4 b1p4 b1n4 sel raila railb vdd 0 dac_unit
+xd1_5 b1p5 b1n5 sel raila railb vdd 0 dac_unit
+xd1_6 b1p6 b1n6 sel raila railb vdd 0 dac_unit
 
 * DAC2 with its trim
-xd2_0 top2p top2n b2p0 b2n0 sel raila railb vdd 0 dac_unit
-xd2_1 top2p top2n b2p1 b2n1 sel raila railb vdd 0 dac_unit
-xd2_2 top2p top2n b2p2 b2n2 sel raila railb vdd 0 dac_unit
-xd2_3 top2p top2n b2p3 b2n3 sel raila railb vdd 0 dac_unit
-xd2_4 top2p top2n b2p4 b2n4 sel raila railb vdd 0 dac_unit
-xd2_5 top2p top2n b2p5 b2n5 sel raila railb vdd 0 dac_unit
-xd2_6 top2p top2n b2p6 b2n6 sel raila railb vdd 0 dac_unit
+xd2_0 b2p0 b2n0 sel raila railb vdd 0 dac_unit
+xd2_1 b2p1 b2n1 sel raila railb vdd 0 dac_unit
+xd2_2 b2p2 b2n2 sel raila railb vdd 0 dac_unit
+xd2_3 b2p3 b2n3 sel raila railb vdd 0 dac_unit
+xd2_4 b2p4 b2n4 sel raila railb vdd 0 dac_unit
+xd2_5 b2p5 b2n5 sel raila railb vdd 0 dac_unit
+xd2_6 b2p6 b2n6 sel raila railb vdd 0 dac_unit
 xtrim top2p top2n b2p0 b2p1 b2p2 b2p3 b2p4 b2p5 b2p6 b2n0 b2n1 b2n2 b2n3 b2n4 b2n5 b2n6
 + trim0 trim1 trim2 trim3 trim4 trim5 p1 p1b vrefh vcmi vdd 0 trim
 

@@ -38,10 +38,14 @@ vcrossn crossn 0 {vref}
 
 * Stage 1: integrator_core and the I-path integrator, cut at the summing nodes
 * DAC1 holds code 4 (units 0 to 3 selected).
-xcore1 sum1p_amp sum1n_amp u1p u1n vcmi vcmi ib1 d2tp d2tn
+xcore1 sum1p_amp sum1n_amp u1p u1n ib1 p1 p1b p2 p2b vref vdd 0 d1tp d1tn d2tp d2tn
++ d1b0p d1b1p d1b2p d1b3p d1b4p d1b5p d1b6p d1b0n d1b1n d1b2n d1b3n d1b4n d1b5n d1b6n
++ d2b0p d2b1p d2b2p d2b3p d2b4p d2b5p d2b6p d2b0n d2b1n d2b2n d2b3n d2b4n d2b5n d2b6n integrator_core
+xdacsw1 d1tp d1tn d2tp d2tn
++ d1b0p d1b1p d1b2p d1b3p d1b4p d1b5p d1b6p d1b0n d1b1n d1b2n d1b3n d1b4n d1b5n d1b6n
 + d2b0p d2b1p d2b2p d2b3p d2b4p d2b5p d2b6p d2b0n d2b1n d2b2n d2b3n d2b4n d2b5n d2b6n
 + selhigh selhigh selhigh selhigh 0 0 0 selhigh selhigh selhigh 0 0 0 0
-+ swap p1 p1b p2 p2b p2d p2db vref vrefh vcmi vdd 0 integrator_core
++ sum1p_amp sum1n_amp vcmi vcmi swap p1 p2 p2d vref vrefh vcmi vdd 0 dac_switches
 xin1p inp b1p p1ed p1edb vdd 0 bootstrap_switch
 xin1n inn b1n p1ed p1edb vdd 0 bootstrap_switch
 xint1 b1p b1n crossn crossp u1p u1n sum1p_net sum1n_net p1e p1 p1b p1d p1db
@@ -76,10 +80,14 @@ vh1 h1 0 {vdd}
 vh1b h1b 0 0
 vh2 h2 0 0
 vh2b h2b 0 {vdd}
-xcoreh sumhp_amp sumhn_amp uhp uhn vcmi vcmi ib3 dh2tp dh2tn
+xcoreh sumhp_amp sumhn_amp uhp uhn ib3 h1 h1b h2 h2b vref vdd 0 dh1tp dh1tn dh2tp dh2tn
++ dh1b0p dh1b1p dh1b2p dh1b3p dh1b4p dh1b5p dh1b6p dh1b0n dh1b1n dh1b2n dh1b3n dh1b4n dh1b5n dh1b6n
++ dh2b0p dh2b1p dh2b2p dh2b3p dh2b4p dh2b5p dh2b6p dh2b0n dh2b1n dh2b2n dh2b3n dh2b4n dh2b5n dh2b6n integrator_core
+xdacswh dh1tp dh1tn dh2tp dh2tn
++ dh1b0p dh1b1p dh1b2p dh1b3p dh1b4p dh1b5p dh1b6p dh1b0n dh1b1n dh1b2n dh1b3n dh1b4n dh1b5n dh1b6n
 + dh2b0p dh2b1p dh2b2p dh2b3p dh2b4p dh2b5p dh2b6p dh2b0n dh2b1n dh2b2n dh2b3n dh2b4n dh2b5n dh2b6n
 + selhigh selhigh selhigh selhigh 0 0 0 selhigh selhigh selhigh 0 0 0 0
-+ swap h1 h1b h2 h2b h2 h2b vref vrefh vcmi vdd 0 integrator_core
++ sumhp_amp sumhn_amp vcmi vcmi swap h1 h2 h2 vref vrefh vcmi vdd 0 dac_switches
 xininthp inp bot_inthp h1 h1b vdd 0 bootstrap_switch
 xininthn inn bot_inthn h1 h1b vdd 0 bootstrap_switch
 xinth bot_inthp bot_inthn crossn crossp uhp uhn sumhp_net sumhn_net h1 h1 h1b h1 h1b

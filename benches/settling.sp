@@ -55,10 +55,14 @@ xinint1ip xip bot_int1ip p1ed p1edb vdd 0 bootstrap_switch
 xinint1in xin bot_int1in p1ed p1edb vdd 0 bootstrap_switch
 xint1i bot_int1ip bot_int1in u1qn u1qp u1ip u1in s1ip s1in p1e p1 p1b p1d p1db
 + p2 p2b p2d p2db enb vcmi vdd 0 integrator stage=1
-xcore s1ip s1in u1ip u1in s1qp s1qn ib1i d2tp d2tn
+xcore s1ip s1in u1ip u1in ib1i p1 p1b p2 p2b vref vdd 0 d1tp d1tn d2tp d2tn
++ d1b0p d1b1p d1b2p d1b3p d1b4p d1b5p d1b6p d1b0n d1b1n d1b2n d1b3n d1b4n d1b5n d1b6n
++ d2b0p d2b1p d2b2p d2b3p d2b4p d2b5p d2b6p d2b0n d2b1n d2b2n d2b3n d2b4n d2b5n d2b6n integrator_core
+xdacsw d1tp d1tn d2tp d2tn
++ d1b0p d1b1p d1b2p d1b3p d1b4p d1b5p d1b6p d1b0n d1b1n d1b2n d1b3n d1b4n d1b5n d1b6n
 + d2b0p d2b1p d2b2p d2b3p d2b4p d2b5p d2b6p d2b0n d2b1n d2b2n d2b3n d2b4n d2b5n d2b6n
 + sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel2_0 sel2_1 sel2_2 sel2_3 sel2_4 sel2_5 sel2_6
-+ swap p1 p1b p2 p2b p2d p2db vref vrefh vcmi vdd 0 integrator_core
++ s1ip s1in s1qp s1qn swap p1 p2 p2d vref vrefh vcmi vdd 0 dac_switches
 
 * First stage, Q path: supplies the cross charge and takes DAC2 when not swapped
 xinint1qp xqp bot_int1qp p1ed p1edb vdd 0 bootstrap_switch

@@ -75,15 +75,17 @@ Subcircuits
    * - ``integrator``
      - ``BP BN CP CN OUTP OUTN SUMP SUMN PS P1 P1B P1D P1DB P2 P2B P2D P2DB ENB VCMI VDD VSS`` with parameters for the capacitor sizes
    * - ``integrator_core``
-     - ``SUMP SUMN OUTP OUTN SUMQP SUMQN IBIAS D2TP D2TN D2B0P D2B1P D2B2P D2B3P D2B4P D2B5P D2B6P D2B0N D2B1N D2B2N D2B3N D2B4N D2B5N D2B6N SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6 SWAP P1 P1B P2 P2B P2D P2DB VREF VREFH VCMI VDD VSS``
+     - ``SUMP SUMN OUTP OUTN IBIAS P1 P1B P2 P2B VREF VDD VSS D1TP D1TN D2TP D2TN D1B0P .. D1B6P D1B0N .. D1B6N D2B0P .. D2B6P D2B0N .. D2B6N``
+   * - ``dac_switches``
+     - ``D1TP D1TN D2TP D2TN D1B0P .. D1B6P D1B0N .. D1B6N D2B0P .. D2B6P D2B0N .. D2B6N SEL1_0 .. SEL1_6 SEL2_0 .. SEL2_6 SUMP SUMN SUMQP SUMQN SWAP P1 P2 P2D VREF VREFH VCMI VDD VSS``
    * - ``bootstrap_switch``
      - ``IN OUT CLK CLKB VDD VSS`` with parameters ``width`` (main switch) and ``side`` (boost capacitor)
    * - ``input_gate``
      - ``IN OUT CLK CLKB VDD VSS`` with parameter ``width``
    * - ``dac_unit``
-     - ``TOPP TOPN BOTP BOTN SEL RAILA RAILB VDD VSS``
+     - ``BOTP BOTN SEL RAILA RAILB VDD VSS``
    * - ``dac_rails``
-     - ``RAILA RAILB P2D VREF VREFH VDD VSS``, defined in ``integrator_core.spice``
+     - ``RAILA RAILB P2D VREF VREFH VDD VSS``, defined in ``dac_switches.spice``
    * - ``trim``
      - ``TOPP TOPN B0P B1P B2P B3P B4P B5P B6P B0N B1N B2N B3N B4N B5N B6N T0 T1 T2 T3 T4 T5 P1 P1B VREFH VCMI VDD VSS``
    * - ``comparator``
@@ -123,18 +125,26 @@ Behaviour at the ports
    which carries no common-mode charge. ENB high discharges Cf.
 
 ``dac_unit``
-   One unit pair, Cu = 150 fF (10 um square cap_cmim) per side. SEL high
-   connects BOTP to RAILA and BOTN to RAILB, SEL low the reverse. The rails,
-   driven once for both DACs in ``integrator_core``, sit at VREFH while P2D is
-   low, and at VREF (RAILA) and VSS (RAILB) while it is high. SEL changes only
-   during P1, when both rails are at VREFH, so a select change moves no charge.
+   The switches of one unit pair. SEL high connects BOTP to RAILA and BOTN to
+   RAILB, SEL low the reverse. The rails, driven once for both DACs in
+   ``dac_switches``, sit at VREFH while P2D is low, and at VREF (RAILA) and VSS
+   (RAILB) while it is high. SEL changes only during P1, when both rails are at
+   VREFH, so a select change moves no charge.
 
 ``integrator_core``
-   The I-path stage-1 OTA with both 7-unit DAC arrays and the top-plate
-   switches. In P1 the DAC top plates rest at VCMI. In P2 DAC1 joins SUMP/SUMN
-   and DAC2 joins SUMQP/SUMQN when SWAP is low, and the other way round when
-   SWAP is high. DAC2's top plates and bottom plates are brought out for the
-   trim.
+   The drawn block: the I-path stage-1 OTA and the 28 unit capacitors of DAC1
+   and DAC2, Cu = 150 fF (10 um square cap_cmim) each, with their top plates on
+   D1TP/D1TN and D2TP/D2TN and every bottom plate on its own port. It holds
+   exactly what must match (the units of both DACs in one common-centroid
+   array) and the OTA whose summing nodes they load. Its schematic has no
+   estimated wire loads, because the extracted layout gives them.
+
+``dac_switches``
+   Everything that steers the two DACs: the bottom-plate rails, one
+   ``dac_unit`` per unit pair, and the top-plate switches. In P1 the DAC top
+   plates rest at VCMI. In P2 DAC1 joins SUMP/SUMN and DAC2 joins SUMQP/SUMQN
+   when SWAP is low, and the other way round when SWAP is high. DAC2's plates
+   are also wired to the trim.
 
 ``trim``
    Node X on each side couples to DAC2's seven bottom plates through Cm (1.15 um

@@ -508,3 +508,94 @@ Whole-modulator run stopping at slow after the reference change
    stepping and the transient fallback all failed at the first time point).
    The bench now starts from zero with ``uic``, as the settling and
    distortion benches do, which is what the power-up ramp stands for.
+
+Comparator offset at the fast corner
+   The comparator (tail 8 um in two fingers, latch NMOS 3 um) gives an
+   offset sigma of 0.0685 LSB at fast (1.78 mV, 10 samples) against the
+   1/22 LSB (0.0455) that the noise budget allows. The input pair's drains
+   sit one PMOS threshold above the latch nodes, and those must reach about
+   0.45 V before the NMOS pair regenerates. At fast the drains then reach
+   1.0 V with the tail at 1.08 V, so the pair decides in triode and passes
+   most of the latch offset to the input. Switching the kit's mismatch off
+   one device group at a time split the sigma at fast into 0.95 mV from the
+   input pair, 1.14 mV from the latch PMOS, 0.90 mV from the latch NMOS and
+   0.45 mV from the rest. Larger latch devices made it worse (6 um x 1 um
+   NMOS gave 2.0 mV), because their capacitance keeps the pair in triode
+   longer, and a 1.5 times wider input pair lowered the adder gain from
+   0.152 to 0.133 and left 0.061 LSB.
+
+   A weaker tail was the only change that moved the offset much, and it
+   slows the decision in step. 24 resizings were run on the comparator
+   bench, each with 10 samples at fast and the decision at slow, -40 and
+   85 C. They lie on one line between the two rows:
+
+   ====  ==========================================  ==========  =============
+   run   change from the comparator as it is         fast sigma  slow decision
+   ====  ==========================================  ==========  =============
+   0     none                                        0.0685      1.629 ns
+   3     latch NMOS 6 x 1 um                         0.0784      2.142 ns
+   5     latch PMOS 24 x 0.2 um, 2 fingers           0.0621      1.847 ns
+   9     tail 4 x 0.26 um                            0.0486      1.991 ns
+   14    run 9 with latch PMOS 12 x 0.2 um           0.0475      2.093 ns
+   21    tail 3.5 um, latch NMOS 2 um, buffer        0.0448      2.050 ns
+         NMOS 0.26 um long
+   23    run 21 with the tail at 3.8 um              0.0464      1.992 ns
+   ====  ==========================================  ==========  =============
+
+   Run 23 met ``comparator_decision`` at every corner and temperature and
+   ``comparator_offset`` at tt (0.0343 LSB, 30 samples), but it stopped the
+   whole-modulator run with "timestep too small" in four of five 280-clock
+   runs (tt at clock 41, fast at clock 197, both tt mismatch samples), each
+   within a nanosecond of a decision or of the reset that follows it. The
+   comparator bench had shown the same with several of the variants. The
+   comparator therefore stays as it was, which ran the 280 clocks at every
+   corner, and ``comparator_offset_corners`` stands on the pending list with
+   the fast figure. Meeting both rows with margin needs a change of
+   structure rather than of sizes, such as keeping the pair out of triode
+   while it decides (a reset of the drains as well as the latch nodes) or a
+   larger adder unit, which raises the gain over the comparator's input
+   capacitance, and any such cell has to run the whole modulator at every
+   corner before it lands.
+
+Whole-modulator run stopping after the core was drawn
+   Moving the DAC unit capacitors into the drawn core (and their switches
+   into ``dac_switches``) changes no device and no net, only the names and
+   the order in which ngspice meets them, and the extracted core brings 197
+   finger-level MOSFETs and 395 parasitic capacitors (down to 1 aF) in place
+   of 36 MOSFETs. Each change moved the "timestep too small" stops of the
+   280-clock run, which stay a property of the exact netlist and options:
+
+   =============================================  ===================================
+   netlist and options                            outcome of the 280-clock runs
+   =============================================  ===================================
+   resized comparator, extracted core             stopped at tt (clock 41), fast
+                                                  (clock 197) and both tt mismatch
+                                                  samples (clocks 87 and 145), each
+                                                  at a decision or the reset after it
+   comparator as landed, extracted core           stopped at slow at 5.138 us (clock
+                                                  82, as P1 rose), with and without
+                                                  the bridge resistor moved into the
+                                                  driver (bit-identical runs)
+   the same with the core's schematic             stopped at slow at 0.413 us
+   extracted core, default charge floor           slow past clock 240 and tt and fast
+                                                  past clock 235 when they were stopped
+   extracted core, rshunt 1e12 ohm                all 280 clocks at every corner, with
+                                                  one quantizer overload at slow (largest
+                                                  input 1.144 against 8/7)
+   extracted core, bridge edges 300 ps            all 280 clocks at every corner, no
+   (landed)                                       overload (largest input 0.96 to 1.03)
+   =============================================  ===================================
+
+   Newton failed at every step cut down to 6e-21 s in each stop, as in the
+   earlier ones. The rotation logic's output bridges now switch in 300 ps,
+   the edge of a small logic cell driving its wire, in place of 100 ps. The
+   landed netlist took 990 (tt), 996 (slow) and 947 (fast) Newton iterations
+   a clock, within 2.2% of the previous landing's 968, 1,009 and 938.
+
+   The two runs that finished beside it show how far one trajectory carries
+   over 256 clocks: the SNDR read 53.8, 55.8 and 55.3 dB with rshunt against
+   54.9, 54.6 and 51.3 dB with the slower edges (tt, slow, fast), and the
+   largest quantizer input at slow 1.144 against 0.96. The slow corner's one
+   overload in the rshunt run lies 0.1% past the edge of the last level, so
+   the ``overload`` row has little margin at slow, and a record of 256
+   clocks cannot show its rate.

@@ -183,9 +183,12 @@ matching row or part stands on the pending list (``signoff/pending``).
      - See the comparator entry in the design notes for the sizes. The
        bench runs at VCMC from the bias block and measures the decision 1 mV
        beyond each sample's own offset.
-     - ``comparator`` in the configuration (``offset_mv``, ``decision_ns``).
-       The offset row with 30 samples is not built yet and stands on the
-       pending list.
+     - ``comparator`` in the configuration: ``comparator_decision`` at every
+       corner and temperature, ``comparator_offset`` (sigma over 30 samples
+       at tt) and ``comparator_offset_corners`` (10 samples at slow and
+       fast), both at 1/22 LSB. The fast corner misses (0.0685 LSB) and
+       stands on the pending list (design notes, "Comparator offset at the fast
+       corner").
    * - D3
      - Every corner. The comparator clock NOR(P1E, P1B) opened for about
        100 ps every time P1 rose, reaching 0.83 to 0.96 V of 1.2 V at tt,

@@ -1,16 +1,10 @@
-* DAC unit pair, steered between the shared bottom-plate rails
+* Switches of one DAC unit pair, steering both bottom plates between the shared rails
 
-.subckt dac_unit TOPP TOPN BOTP BOTN SEL RAILA RAILB VDD VSS
+.subckt dac_unit BOTP BOTN SEL RAILA RAILB VDD VSS
 
-* unit capacitors, top plate (PLUS) toward the summing node
-xcp TOPP BOTP cap_cmim w=10u l=10u
-xcn TOPN BOTN cap_cmim w=10u l=10u
-
-* estimated wire loads: plate to substrate and switch wiring
+* estimated wire loads: bottom-plate wiring from the switches to the array
 cwbp BOTP VSS 3f
 cwbn BOTN VSS 3f
-cwtp TOPP VSS 1f
-cwtn TOPN VSS 1f
 
 * select complement
 xnsel selb SEL VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,95 +1,41 @@
-* I-path first integrator core: OTA, both DAC arrays with their bottom-plate rails, and the top-plate switches
+* I-path first integrator core: OTA and the DAC1 and DAC2 unit capacitors, the drawn block
 
-.subckt integrator_core SUMP SUMN OUTP OUTN SUMQP SUMQN IBIAS D2TP D2TN
+.subckt integrator_core SUMP SUMN OUTP OUTN IBIAS P1 P1B P2 P2B VREF VDD VSS D1TP D1TN D2TP D2TN
++ D1B0P D1B1P D1B2P D1B3P D1B4P D1B5P D1B6P D1B0N D1B1N D1B2N D1B3N D1B4N D1B5N D1B6N
 + D2B0P D2B1P D2B2P D2B3P D2B4P D2B5P D2B6P D2B0N D2B1N D2B2N D2B3N D2B4N D2B5N D2B6N
-+ SEL1_0 SEL1_1 SEL1_2 SEL1_3 SEL1_4 SEL1_5 SEL1_6 SEL2_0 SEL2_1 SEL2_2 SEL2_3 SEL2_4 SEL2_5 SEL2_6
-+ SWAP P1 P1B P2 P2B P2D P2DB VREF VREFH VCMI VDD VSS
 
 xota SUMP SUMN OUTP OUTN IBIAS P1 P1B P2 P2B VREF VDD VSS ota stage=1
 
-* bottom-plate rails, shared by DAC1 and DAC2
-xrails raila railb P2D VREF VREFH VDD VSS dac_rails
+* DAC1 units, top plate (PLUS) toward the summing node
+xd1_0p D1TP D1B0P cap_cmim w=10u l=10u
+xd1_0n D1TN D1B0N cap_cmim w=10u l=10u
+xd1_1p D1TP D1B1P cap_cmim w=10u l=10u
+xd1_1n D1TN D1B1N cap_cmim w=10u l=10u
+xd1_2p D1TP D1B2P cap_cmim w=10u l=10u
+xd1_2n D1TN D1B2N cap_cmim w=10u l=10u
+xd1_3p D1TP D1B3P cap_cmim w=10u l=10u
+xd1_3n D1TN D1B3N cap_cmim w=10u l=10u
+xd1_4p D1TP D1B4P cap_cmim w=10u l=10u
+xd1_4n D1TN D1B4N cap_cmim w=10u l=10u
+xd1_5p D1TP D1B5P cap_cmim w=10u l=10u
+xd1_5n D1TN D1B5N cap_cmim w=10u l=10u
+xd1_6p D1TP D1B6P cap_cmim w=10u l=10u
+xd1_6n D1TN D1B6N cap_cmim w=10u l=10u
 
-* DAC1
-xdac1_0 d1tp d1tn d1b0p d1b0n SEL1_0 raila railb VDD VSS dac_unit
-xdac1_1 d1tp d1tn d1b1p d1b1n SEL1_1 raila railb VDD VSS dac_unit
-xdac1_2 d1tp d1tn d1b2p d1b2n SEL1_2 raila railb VDD VSS dac_unit
-xdac1_3 d1tp d1tn d1b3p d1b3n SEL1_3 raila railb VDD VSS dac_unit
-xdac1_4 d1tp d1tn d1b4p d1b4n SEL1_4 raila railb VDD VSS dac_unit
-xdac1_5 d1tp d1tn d1b5p d1b5n SEL1_5 raila railb VDD VSS dac_unit
-xdac1_6 d1tp d1tn d1b6p d1b6n SEL1_6 raila railb VDD VSS dac_unit
-
-* DAC2, plates brought out for the trim
-xdac2_0 D2TP D2TN D2B0P D2B0N SEL2_0 raila railb VDD VSS dac_unit
-xdac2_1 D2TP D2TN D2B1P D2B1N SEL2_1 raila railb VDD VSS dac_unit
-xdac2_2 D2TP D2TN D2B2P D2B2N SEL2_2 raila railb VDD VSS dac_unit
-xdac2_3 D2TP D2TN D2B3P D2B3N SEL2_3 raila railb VDD VSS dac_unit
-xdac2_4 D2TP D2TN D2B4P D2B4N SEL2_4 raila railb VDD VSS dac_unit
-xdac2_5 D2TP D2TN D2B5P D2B5N SEL2_5 raila railb VDD VSS dac_unit
-xdac2_6 D2TP D2TN D2B6P D2B6N SEL2_6 raila railb VDD VSS dac_unit
-
-* Transfer selects: straight = P2 and not SWAP, crossed = P2 and SWAP
-xswapinvn swap_bar SWAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xswapinvp swap_bar SWAP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-xstraightna straight_bar P2 straight_mid VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstraightnb straight_mid swap_bar VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstraightpa straight_bar P2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstraightpb straight_bar swap_bar VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstraightinvn straight straight_bar VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xstraightinvp straight straight_bar VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-
-xcrossedna crossed_bar P2 crossed_mid VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcrossednb crossed_mid SWAP VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcrossedpa crossed_bar P2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcrossedpb crossed_bar SWAP VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcrossedinvn crossed crossed_bar VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xcrossedinvp crossed crossed_bar VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-
-* Top plates to VCMI in P1
-xrest1p d1tp P1 VCMI VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xrest1n d1tn P1 VCMI VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xrest2p D2TP P1 VCMI VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xrest2n D2TN P1 VCMI VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-
-* Top plates to the summing nodes in P2
-xd1ip d1tp straight SUMP VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xd1in d1tn straight SUMN VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xd1qp d1tp crossed SUMQP VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xd1qn d1tn crossed SUMQN VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xd2qp D2TP straight SUMQP VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xd2qn D2TN straight SUMQN VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xd2ip D2TP crossed SUMP VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xd2in D2TN crossed SUMN VSS sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* DAC2 units
+xd2_0p D2TP D2B0P cap_cmim w=10u l=10u
+xd2_0n D2TN D2B0N cap_cmim w=10u l=10u
+xd2_1p D2TP D2B1P cap_cmim w=10u l=10u
+xd2_1n D2TN D2B1N cap_cmim w=10u l=10u
+xd2_2p D2TP D2B2P cap_cmim w=10u l=10u
+xd2_2n D2TN D2B2N cap_cmim w=10u l=10u
+xd2_3p D2TP D2B3P cap_cmim w=10u l=10u
+xd2_3n D2TN D2B3N cap_cmim w=10u l=10u
+xd2_4p D2TP D2B4P cap_cmim w=10u l=10u
+xd2_4n D2TN D2B4N cap_cmim w=10u l=10u
+xd2_5p D2TP D2B5P cap_cmim w=10u l=10u
+xd2_5n D2TN D2B5N cap_cmim w=10u l=10u
+xd2_6p D2TP D2B6P cap_cmim w=10u l=10u
+xd2_6n D2TN D2B6N cap_cmim w=10u l=10u
 
 .ends integrator_core
-
-
-* Bottom-plate rails of both DAC arrays
-
-.subckt dac_rails RAILA RAILB P2D VREF VREFH VDD VSS
-
-* rail gate drive
-* The VREF PMOS and the VREF/2 NMOS of RAILA share one gate node, so they
-* cannot both conduct near the switching point.
-xnrest rest P2D VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xprest rest P2D VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xndrive drive rest VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpdrive drive rest VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* RAILA: VREF in P2, VREF/2 otherwise
-* The VREF switch has its well on VREF, as the unit PMOS have theirs on the
-* rail. 160 um in 4 um fingers gives 150 ohm when slow against about 2.4 pF
-* of plates, trim coupling, wells and wiring.
-xavref RAILA rest VREF VREF sg13_lv_pmos w=160u l=0.13u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
-xahalf RAILA rest VREFH VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-
-* RAILB: ground in P2, VREF/2 otherwise
-xbgnd RAILB drive VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xbhalf RAILB rest VREFH VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-
-* estimated wire loads: each rail runs past 14 unit pairs and the dummies
-cwa RAILA VSS 30f
-cwb RAILB VSS 30f
-
-.ends dac_rails

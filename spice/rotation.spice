@@ -44,59 +44,36 @@ alogic [clock enable dci0 dci1 dci2 dci3 dci4 dci5 dci6 dcq0 dcq1 dcq2 dcq3 dcq4
 + sw di0 di1 di2 dq0 dq1 dq2] rotation_logic
 
 * output bridges, at the corner supply
+* The 300 ps edges are those of a small logic cell driving its wire. With
+* 100 ps edges and the drawn core, the 280-clock run stopped at slow.
 aout [s1_0 s1_1 s1_2 s1_3 s1_4 s1_5 s1_6 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6
 + sw di0 di1 di2 dq0 dq1 dq2]
 + [b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 b2_6
 + bsw bi0 bi1 bi2 bq0 bq1 bq2] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=100p t_fall=100p)
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=300p t_fall=300p)
 
 * output drivers
-* Each bridge reaches its driver through 1 kohm, the logic cell's own output
-* resistance. d_cosim cannot step back when ngspice rejects a time point, so
-* a bridge output can jump, and the resistor keeps that jump off the
-* driver's gate capacitance.
-rs1_0 b1_0 b1_0_gate 1k
-xs1_0 b1_0_gate SEL1_0 VDD VSS rotation_driver
-rs1_1 b1_1 b1_1_gate 1k
-xs1_1 b1_1_gate SEL1_1 VDD VSS rotation_driver
-rs1_2 b1_2 b1_2_gate 1k
-xs1_2 b1_2_gate SEL1_2 VDD VSS rotation_driver
-rs1_3 b1_3 b1_3_gate 1k
-xs1_3 b1_3_gate SEL1_3 VDD VSS rotation_driver
-rs1_4 b1_4 b1_4_gate 1k
-xs1_4 b1_4_gate SEL1_4 VDD VSS rotation_driver
-rs1_5 b1_5 b1_5_gate 1k
-xs1_5 b1_5_gate SEL1_5 VDD VSS rotation_driver
-rs1_6 b1_6 b1_6_gate 1k
-xs1_6 b1_6_gate SEL1_6 VDD VSS rotation_driver
-rs2_0 b2_0 b2_0_gate 1k
-xs2_0 b2_0_gate SEL2_0 VDD VSS rotation_driver
-rs2_1 b2_1 b2_1_gate 1k
-xs2_1 b2_1_gate SEL2_1 VDD VSS rotation_driver
-rs2_2 b2_2 b2_2_gate 1k
-xs2_2 b2_2_gate SEL2_2 VDD VSS rotation_driver
-rs2_3 b2_3 b2_3_gate 1k
-xs2_3 b2_3_gate SEL2_3 VDD VSS rotation_driver
-rs2_4 b2_4 b2_4_gate 1k
-xs2_4 b2_4_gate SEL2_4 VDD VSS rotation_driver
-rs2_5 b2_5 b2_5_gate 1k
-xs2_5 b2_5_gate SEL2_5 VDD VSS rotation_driver
-rs2_6 b2_6 b2_6_gate 1k
-xs2_6 b2_6_gate SEL2_6 VDD VSS rotation_driver
-rswap bsw bsw_gate 1k
-xswap bsw_gate SWAP VDD VSS rotation_driver
-rdi0 bi0 bi0_gate 1k
-xdi0 bi0_gate DOUTI0 VDD VSS rotation_driver
-rdi1 bi1 bi1_gate 1k
-xdi1 bi1_gate DOUTI1 VDD VSS rotation_driver
-rdi2 bi2 bi2_gate 1k
-xdi2 bi2_gate DOUTI2 VDD VSS rotation_driver
-rdq0 bq0 bq0_gate 1k
-xdq0 bq0_gate DOUTQ0 VDD VSS rotation_driver
-rdq1 bq1 bq1_gate 1k
-xdq1 bq1_gate DOUTQ1 VDD VSS rotation_driver
-rdq2 bq2 bq2_gate 1k
-xdq2 bq2_gate DOUTQ2 VDD VSS rotation_driver
+xs1_0 b1_0 SEL1_0 VDD VSS rotation_driver
+xs1_1 b1_1 SEL1_1 VDD VSS rotation_driver
+xs1_2 b1_2 SEL1_2 VDD VSS rotation_driver
+xs1_3 b1_3 SEL1_3 VDD VSS rotation_driver
+xs1_4 b1_4 SEL1_4 VDD VSS rotation_driver
+xs1_5 b1_5 SEL1_5 VDD VSS rotation_driver
+xs1_6 b1_6 SEL1_6 VDD VSS rotation_driver
+xs2_0 b2_0 SEL2_0 VDD VSS rotation_driver
+xs2_1 b2_1 SEL2_1 VDD VSS rotation_driver
+xs2_2 b2_2 SEL2_2 VDD VSS rotation_driver
+xs2_3 b2_3 SEL2_3 VDD VSS rotation_driver
+xs2_4 b2_4 SEL2_4 VDD VSS rotation_driver
+xs2_5 b2_5 SEL2_5 VDD VSS rotation_driver
+xs2_6 b2_6 SEL2_6 VDD VSS rotation_driver
+xswap bsw SWAP VDD VSS rotation_driver
+xdi0 bi0 DOUTI0 VDD VSS rotation_driver
+xdi1 bi1 DOUTI1 VDD VSS rotation_driver
+xdi2 bi2 DOUTI2 VDD VSS rotation_driver
+xdq0 bq0 DOUTQ0 VDD VSS rotation_driver
+xdq1 bq1 DOUTQ1 VDD VSS rotation_driver
+xdq2 bq2 DOUTQ2 VDD VSS rotation_driver
 
 .ends rotation
 
@@ -105,6 +82,12 @@ xdq2 bq2_gate DOUTQ2 VDD VSS rotation_driver
 * inverter and four switch gates (about 20 fF), SWAP the two transfer gates of
 * the core (under 10 fF), and the codes a 50 fF pad load.
 .subckt rotation_driver A Y VDD VSS
-xn Y A VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp Y A VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* The bridge reaches the gates through 1 kohm, the logic cell's own output
+* resistance. d_cosim cannot step back when ngspice rejects a time point, so
+* a bridge output can jump, and the resistor keeps that jump off the gate
+* capacitance.
+rsource A gate 1k
+xn Y gate VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp Y gate VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends rotation_driver
