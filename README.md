@@ -33,38 +33,56 @@ Block ports and phases are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-Figures from `signoff run signoff/fogquadsdm.toml` in a clean clone's
-`.ci/run` on this machine (commit 94de66d, 46 minutes, SIGNOFF OPEN), on the
-schematic: no block is drawn yet, so the rows that the specification judges
-extracted are met on the schematic only. The whole modulator is transistors
-throughout, with the rotation logic in Verilator through d_cosim.
+Figures from hand runs of `signoff sim` on the files of commit ae1684d, one
+run a corner, temperature and sample, with the same configuration that CI
+runs. The I-path first integrator core is drawn, and every row that names it
+(OTA gain and margins, settling, and the whole-modulator rows) simulates its
+extracted netlist. The rest of each bench is schematic, and the whole
+modulator is transistors throughout, with the rotation logic in Verilator
+through d_cosim.
 
 | figure | value | limit | from | where |
 |---|---|---|---|---|
-| loaded OTA DC gain, worse of stage 1 and stage 2 | 52.1 to 55.7 dB | at least 50 dB | schematic | worst at slow, 85 C |
-| differential phase margin with integrator feedback and CMFB | 71.0 to 88.9 degrees | at least 60 | schematic | worst at fast, 85 C |
-| common-mode loop phase margin | 96.7 to 99.0 degrees | at least 45 | schematic | worst at slow, 85 C |
-| first integrator settling to 0.2%, references settled | 11.7 to 22.0 ns | at most 28 ns | schematic | every corner, -40 to 85 C |
-| DAC1/DAC2 gain mismatch after trim, 30 samples | 0.0001 to 0.017% | at most 0.1% | schematic | tt |
-| trim step, sweep of every code | 0.0353 to 0.0355% | under 0.04% (own row) | schematic | every corner |
-| trim reach, shorter side | 1.094 to 1.098% | at least 1% (own row) | schematic | every corner |
+| loaded OTA DC gain, worse of stage 1 and stage 2 | 52.1 to 55.7 dB | at least 50 dB | extracted core, stage 2 schematic | worst at slow, 85 C (stage 2) |
+| differential phase margin with integrator feedback and CMFB | 71.0 to 88.9 degrees | at least 60 | extracted core, stage 2 schematic | worst at fast, 85 C (stage 2) |
+| common-mode loop phase margin | 96.7 to 99.0 degrees | at least 45 | extracted core, stage 2 schematic | worst at slow, 85 C (stage 2) |
+| first integrator settling to 0.2%, references settled | 12.3 to 22.8 ns | at most 28 ns | extracted core | every corner, -40 to 85 C |
+| OTA DC gain of the drawn core alone | 52.0 to 55.5 dB | at least 50 dB (`core_ota_gain`) | extracted | every corner, -40 to 85 C |
+| DAC1/DAC2 gain mismatch after trim, 30 samples | 0.001 to 0.017% | at most 0.1% | schematic | tt |
+| trim step, sweep of every code | 0.0353 to 0.0355% | under 0.04% (own row) | schematic | every corner, -40 to 85 C |
+| trim reach, shorter side | 1.094 to 1.098% | at least 1% (own row) | schematic | every corner, -40 to 85 C |
 | bias start-up | 0.10 to 0.15 us | at most 5 us | schematic | every corner, -40 to 85 C |
 | VCMI, VREFH and VCMC within 0.1% after a 10 ns power-up | 0.42 to 0.67 us | at most 1 us (own row) | schematic | every corner, -40 to 85 C |
 | P1E lead over P1 | 5.86 to 7.66 ns | 5 to 9 ns (own row) | schematic | every corner, -40 to 85 C |
 | non-overlap gaps, P1 to P2 and P2 to P1 | 0.60 to 1.33 ns | 0.5 to 1.5 ns (own rows) | schematic | every corner, -40 to 85 C |
 | comparator clock between decisions | 0.30 to 0.47% of VDD | at most 10% (own row) | schematic | every corner, -40 to 85 C |
-| third harmonic of the sampled input, -6 dBFS through 500 ohm | -113.3 to -104.7 dBc | at most -75 dBc (own row) | schematic | worst at slow |
+| third harmonic of the sampled input, -6 dBFS through 500 ohm | -118.1 to -104.3 dBc | at most -75 dBc (own row) | schematic | every corner, -40 to 85 C |
 | comparator decision, 1 mV beyond its own offset | 0.61 to 1.63 ns | at most 2 ns (own row) | schematic | every corner, -40 to 85 C |
-| reference error over the measured window: settling, distortion | 0.05 to 0.10 mV, under 0.02 mV | at most 1 mV (own rows) | schematic | every corner |
+| comparator offset sigma at its input | 0.0391 (tt), 0.0228 (slow), 0.0685 LSB (fast, unmet) | at most 1/22 LSB, 0.0455 (own rows) | schematic | 30 samples at tt, 10 at slow and fast |
+| reference error over the measured window: settling, distortion | 0.07 to 0.16 mV, under 0.02 mV | at most 1 mV (own rows) | schematic | every corner, -40 to 85 C |
 | rotation logic against the integer model | 0 failures in 20,000 clocks | 0 | RTL | Icarus |
 | unknown output bits after reset | 0 | 0 | RTL | Icarus |
-| whole modulator: SNDR, -6 dBFS, 256 clocks | 54.2 (tt), 56.8 (slow), 52.5 (fast) dB | 50 dB at tt, 46 dB at every corner | transistors | see below |
-| whole modulator: quantizer overloads | 0 at every corner | 0 | transistors | every corner |
-| whole modulator: power from every pin | 2.77 mW, 0.43 mW of it from VREF | at most 7 mW at tt | transistors | tt |
-| whole modulator: comparator output changes in reset | 0 at every corner | 0 (own row) | transistors | every corner |
-| whole modulator: reference error over the record | 0.25 to 0.85 mV | at most 1 mV (own row) | transistors | every corner |
-| whole modulator: Newton iterations a clock | 968 (tt), 1,009 (slow), 938 (fast), unmet | 800 (own row, out of reach) | transistors | every corner |
+| whole modulator: SNDR, -6 dBFS, 256 clocks | 54.9 (tt), 54.6 (slow), 51.3 (fast) dB | 50 dB at tt, 46 dB at every corner | transistors, extracted core | see below |
+| whole modulator: quantizer overloads | 0 at every corner | 0 | transistors, extracted core | every corner |
+| whole modulator: power from every pin | 2.77 mW, 0.44 mW of it from VREF | at most 7 mW at tt | transistors, extracted core | tt |
+| whole modulator: comparator output changes in reset | 0 at every corner | 0 (own row) | transistors, extracted core | every corner |
+| whole modulator: reference error over the record | 0.27 to 0.69 mV | at most 1 mV (own row) | transistors, extracted core | every corner |
+| whole modulator: Newton iterations a clock | 990 (tt), 996 (slow), 947 (fast), unmet | 800 (own row, out of reach) | transistors, extracted core | every corner |
 | SNDR and image rejection after trim | not measured | 57 dB and 55 dB | model | the model is not built (pending) |
+
+Drawing the core moved the figures of its rows only a little. Against the
+schematic runs of the previous landing (CI of commit 94de66d), the stage-1
+OTA keeps its DC gain within 0.01 dB, its unity-gain crossover falls by 5 to
+6% (59.5 to 56.0 MHz at tt, 27 C), its differential margin by 0.2 to
+1.1 degrees and its common-mode margin rises by about 1.3 degrees. Settling
+takes 0.6 to 0.9 ns longer (22.0 to 22.8 ns at slow, 85 C), from the
+65 to 71 fF that each DAC top-plate net gains. The gain and margin rows read
+the same worst figures as before, because stage 2 (schematic) sets them.
+The whole-modulator figures moved more, but not because of the core: the
+loop's trajectory over 256 clocks changes with any change of the netlist or
+its numerics, and runs of the same netlist with other solver settings read
+51.3 to 55.8 dB (design notes, "Whole-modulator run stopping after the core
+was drawn").
 
 Every unmet row and every part not built yet is listed with its reason in
 `signoff/pending`, so the verdict is SIGNOFF OPEN.
@@ -72,35 +90,81 @@ Every unmet row and every part not built yet is listed with its reason in
 ## The whole modulator on transistors
 
 The whole modulator runs 24 warm-up clocks from a 10 ns power-up and then
-256 measured clocks with a -6 dBFS complex tone on bin 65, at every corner.
-The figures below are from the CI run above (commit 94de66d), each corner one
-run of the bench with the corner's models, supply and temperature. Hand runs of
-`signoff sim` on the same files gave the same codes bit for bit.
+256 measured clocks with a -6 dBFS complex tone on bin 65, at every corner,
+with the drawn core extracted. The figures below are from hand runs of
+`signoff sim` on the files of commit ae1684d, each corner one run of the
+bench with the corner's models, supply and temperature.
 
 | figure | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -40 C) | fast (ff, 1.32 V, 85 C) | limit | from |
 |---|---|---|---|---|---|
-| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 54.2 dB | 56.8 dB | 52.5 dB | 50 dB at tt (`function_typical`), 46 dB at every corner (`function`) | transistors |
-| tone level | -6.1 dBFS | -6.0 dBFS | -6.5 dBFS | | transistors |
-| quantizer overloads, largest quantizer input | 0, 0.95 | 0, 1.09 | 0, 0.98 | 0 (`overload`) | transistors |
-| comparator output changes in reset | 0 | 0 | 0 | 0 (`reset_flips`) | transistors |
-| power from every pin over the 256 clocks | 2.77 mW | 2.27 mW | 3.32 mW | 7 mW at tt (`power`) | transistors |
-| of it from VREF | 0.43 mW | 0.40 mW | 0.48 mW | | transistors |
-| largest reference error at the decisions (VCMI, VREFH, VCMC) | 0.49, 0.40, 0.08 mV | 0.25, 0.11, 0.08 mV | 0.85, 0.74, 0.03 mV | 1 mV (`modulator_reference_error`) | transistors |
-| summing-node common mode from VCMI in the transfer phase, largest | 17 mV | 7 mV | 19 mV | | transistors |
-| Newton iterations a clock, time points a clock | 968, 201 | 1,009, 203 | 938, 200 | 800 (`modulator_cost`, out of reach) | transistors |
-| MOSFETs | 1,223 | 1,223 | 1,223 | | |
-| CPU time of the transient | 44 minutes | 46 minutes | 43 minutes | 95 (the bench's limit) | |
+| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 54.9 dB | 54.6 dB | 51.3 dB | 50 dB at tt (`function_typical`), 46 dB at every corner (`function`) | transistors, extracted core |
+| tone level | -6.2 dBFS | -6.1 dBFS | -6.5 dBFS | | transistors, extracted core |
+| quantizer overloads, largest quantizer input | 0, 0.97 | 0, 0.96 | 0, 1.03 | 0 (`overload`) | transistors, extracted core |
+| comparator output changes in reset | 0 | 0 | 0 | 0 (`reset_flips`) | transistors, extracted core |
+| power from every pin over the 256 clocks | 2.77 mW | 2.27 mW | 3.32 mW | 7 mW at tt (`power`) | transistors, extracted core |
+| of it from VREF | 0.44 mW | 0.40 mW | 0.48 mW | | transistors, extracted core |
+| largest reference error at the decisions (VCMI, VREFH, VCMC) | 0.43, 0.38, 0.05 mV | 0.27, 0.09, 0.08 mV | 0.69, 0.55, 0.03 mV | 1 mV (`modulator_reference_error`) | transistors, extracted core |
+| summing-node common mode from VCMI in the transfer phase, largest | 16 mV | 7 mV | 27 mV | | transistors, extracted core |
+| Newton iterations a clock, time points a clock | 990, 207 | 996, 197 | 947, 203 | 800 (`modulator_cost`, out of reach) | transistors, extracted core |
+| MOSFETs (the extracted core's fingers counted one by one) | 1,384 | 1,384 | 1,384 | | |
+| CPU time of the transient, nine runs on eight cores | 68 minutes | 68 minutes | 67 minutes | 95 (the bench's limit) | |
 
 ![output spectrum at tt](doc/spectrum_tt.png)
 
 The notch of the noise transfer function sits at +4 MHz and none at -4 MHz,
-and the shaped noise rises toward the band edges. The SNDR reads 52.5 to
-56.8 dB, against the 54.7 to 64 dB that an ideal loop gives over tone phases
-at this record length. The slow corner, which read 38.9 dB when its comparator
-outputs changed in reset while VCMC was still rising, now reads 56.8 dB with
-no such change (design notes, "Comparator outputs flipping in reset at the
-slow corner"). The input pins draw about 5 uW and the clock pin 0.1 to 0.2 uW,
-both counted in the power.
+and the shaped noise rises toward the band edges. The SNDR reads 51.3 to
+54.9 dB, against the 54.7 to 64 dB that an ideal loop gives over tone phases
+at this record length. The largest quantizer input has little margin at slow:
+a run of the same netlist with another solver setting read 1.144 there, one
+sample past the edge of the last level (8/7). The input pins draw about 5 uW
+and the clock pin 0.1 to 0.2 uW, both counted in the power.
+
+## Crossed corners and mismatch
+
+The locked corners pair slow transistors with low supply, cold and slow
+passives, and fast ones with high supply, heat and fast passives. Each block's
+short bench was also run once, outside CI, at the crossings that the
+specification's ranges allow (`make crossed`, corners in
+`benches/crossed.toml`), on the files of commit ae1684d with the drawn core
+extracted. Every row held, so no crossed case was added to the configuration.
+
+| row | slow, 85 C | fast at 1.08 V, 85 C | slow with fast passives, -40 C | fast with slow passives, 1.32 V, 85 C | limit |
+|---|---|---|---|---|---|
+| OTA DC gain (extracted core, stage 2 schematic) | 52.1 dB | 52.1 dB | 54.1 dB | 53.9 dB | at least 50 dB |
+| differential and common-mode phase margin | 76.8, 96.7 deg | 73.3, 100.7 deg | 84.4, 100.7 deg | 73.8, 95.2 deg | 60 and 45 deg |
+| first integrator settling to 0.2% (extracted core) | 22.8 ns | 17.5 ns | 16.8 ns | 22.7 ns | at most 28 ns |
+| bias start-up, references within 0.1% | 0.15, 0.67 us | 0.15, 0.51 us | 0.11, 0.52 us | 0.16, 0.66 us | 5 us, 1 us |
+| trim step, shorter reach | 0.0353%, 1.094% | 0.0352%, 1.091% | 0.0352%, 1.091% | 0.0351%, 1.088% | under 0.04%, at least 1% |
+| P1E lead, gaps P1 to P2 and P2 to P1 | 7.24, 1.33, 1.31 ns | 6.05, 0.93, 0.91 ns | 6.51, 1.27, 1.24 ns | 7.21, 0.69, 0.67 ns | 5 to 9 ns, 0.5 to 1.5 ns |
+| comparator clock between decisions | 0.32% | 0.44% | 0.30% | 0.47% | at most 10% |
+| third harmonic of the sampled input | -113.3 dBc | -104.8 dBc | -102.1 dBc | -115.3 dBc | at most -75 dBc |
+| comparator decision, 1 mV beyond the offset | 1.63 ns | 1.12 ns | 1.52 ns | 0.78 ns | at most 2 ns |
+| reference error, settling and distortion benches | 0.07, 0.01 mV | 0.05, 0.00 mV | 0.07, 0.01 mV | 0.14, 0.01 mV | at most 1 mV |
+
+The slow and hot crossing is also the locked slow corner at the hot end of
+its temperature sweep, which is where the comparator decision and the OTA
+gain are tightest.
+
+The comparator offset is held as a sigma at its input, in LSB there, over
+fixed-seed mismatch samples (rows `comparator_offset` and
+`comparator_offset_corners`, at most 1/22 LSB):
+
+| corner | samples | sigma | limit | from |
+|---|---|---|---|---|
+| tt | 30 | 0.0391 LSB | 0.0455 LSB | schematic |
+| slow | 10 | 0.0228 LSB | 0.0455 LSB | schematic |
+| fast | 10 | 0.0685 LSB, unmet | 0.0455 LSB | schematic |
+
+The fast corner misses and stands on the pending list. The input pair decides
+in triode there. 24 resizings traded this row against the decision time at
+slow and 85 C, and the best of them (0.0464 LSB at fast, 1.99 ns at slow)
+stopped the whole-modulator run at the decisions, so the comparator was kept
+as it is (design notes, "Comparator offset at the fast corner").
+
+The whole modulator also runs at tt with two fixed mismatch samples of every
+device (`make modulator-mismatch`, rows `function_mismatch` and
+`overload_mismatch` of `benches/mismatch.toml`), outside CI because two more
+280-clock runs do not fit in it. The two samples were started beside the clean-clone CI run of this landing, and their figures are added here when they end.
 
 ## Simulation cost
 
@@ -125,21 +189,69 @@ notes give the attempts behind each setting.
 | 272-clock runs of the branch `adder-threshold-plates` (commit c328683), outside CI, tt / slow / fast | 1,000 / stopped at clock 85 / 920 | 207 / - / 198 | 1,079 | 12.9 s a clock (tt) |
 | 280-clock runs with 50 pF references, before the bridge resistors, outside CI, tt / slow / fast | 961 / stopped at clock 133 / 938 | 201 / - / 200 | 1,223 | 10.6 s a clock (tt) |
 | 280-clock runs (24 warm-up clocks, `uic`), CI run on commit 94de66d, tt / slow / fast | 968 / 1,009 / 938 | 201 / 203 / 200 | 1,223 | 44, 46 and 43 CPU minutes, 9.3 to 9.8 s a clock |
+| 280-clock runs with the drawn core extracted and 300 ps bridge edges, outside CI on commit ae1684d, tt / slow / fast | 990 / 996 / 947 | 207 / 197 / 203 | 1,384 | 67 and 68 CPU minutes, nine runs on eight cores |
 
 An iteration of the whole circuit costs 11 to 17 ms on this machine, 9 to 14 us
 a MOSFET, two to three times the figure that the plan was budgeted with, so a
 corner takes about an hour here. The bench therefore has 95 minutes, and the
 800-iteration row is recorded as out of reach after four attempts with its
 best figure (design notes, "Whole-modulator run cost and step control"). No
-later change may raise the iterations a clock by more than 10% over this
-landing's CI figures without a design note.
+later change may raise the iterations a clock by more than 10% over the CI
+figures of commit 94de66d without a design note. Drawing the core moved them
+by -1.3 to +2.3%.
+
+## Drawn integrator core
+
+The I-path first integrator core (`integrator_core`: the stage-1 OTA and the
+28 unit capacitors of DAC1 and DAC2) is drawn by `layout/integrator_core.py`,
+a gdstk script that places the kit's PCells (through the klayout module) and
+wires them itself. `make layout` writes `build/layout/integrator_core.gds`.
+Everything else stays schematic, with estimated wire loads.
+
+![drawn integrator core](doc/integrator_core.png)
+
+The units sit in two rows of 14 inside a full ring of dummy units, whose
+plates are both tied to VSS. DAC1 and DAC2, and the P and N sides of each,
+have the same centroid in x and y (the script asserts it), so a linear
+gradient cancels in the DAC1/DAC2 gain ratio that the trim corrects. In the
+map below, 1P0 is the DAC1 unit on D1B0P and 2N0 the DAC2 unit on D2B0N.
+
+```
+dm  dm  dm  dm  dm  dm  dm  dm  dm  dm  dm  dm  dm  dm  dm  dm
+dm  2N0 1P0 2P1 1N1 2N2 1N2 1N3 1P3 1P4 2P4 1N5 2P5 2P6 2N6 dm
+dm  2P0 1N0 1P1 2N1 2P2 2N3 1P2 2P3 2N4 1N4 1P5 1N6 1P6 2N5 dm
+dm  dm  dm  dm  dm  dm  dm  dm  dm  dm  dm  dm  dm  dm  dm  dm
+```
+
+Every bottom plate leaves on an equal 14.5 um Metal4 lead, and every top
+plate reaches its TopMetal2 rail in the channel between the rows through an
+equal TopMetal1 stub. The OTA sits to the right as a PMOS and an NMOS stack
+with a Metal3 trunk channel between them. The input pair is split ABBA in its
+own n-well on `tail`, and the folding sinks are cross-coupled over two rows.
+
+`signoff run signoff/integrator_core.toml` (kind analog) checks the drawn
+block alone: zero errors in the kit's KLayout DRC deck, an LVS match in Magic
+and Netgen (36 MOSFETs, 2 rppd and 32 live cap_cmim), and the extracted
+netlist, which the core's own row (`core_ota_gain`, OTA DC gain of the core
+alone) and every row of `signoff/fogquadsdm.toml` that names the core then
+simulate. The layout fault `tests/faults/layout_dummy_short.patch` wires one
+dummy unit's top plate to D2TP, and the run's fault check sees LVS fail.
+
+| figure | value | from |
+|---|---|---|
+| size | 323.7 x 85.9 um, 27,807 um2 | layout |
+| extracted wiring capacitance, whole block | 1,045 fF | extracted |
+| each DAC top-plate net (D1TP, D1TN, D2TP, D2TN) | 65 to 71 fF, 15 to 20 fF of it to the neighbouring rail | extracted |
+| summing nodes SUMP, SUMN | 17.5 fF, 16.7 fF | extracted |
+| bottom-plate fringe onto the own top plate, summed over a 7-unit group | 7.08, 7.08, 6.93, 6.85 fF (D1P, D1N, D2P, D2N), a DAC1/DAC2 difference near 0.02% | extracted |
 
 ## Tools
 
 The project needs the chip image's ngspice 45 (with d_cosim and `vlnggen`),
 Verilator, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
-numpy, matplotlib and pytest, and `signoff`, the sign-off command of this
-workplace. `signoff run signoff/fogquadsdm.toml` runs every bench at the
+numpy, matplotlib and pytest, KLayout with its Python module in `$PYTHON_EXE`
+(which also gets gdstk from PyPI), Magic and Netgen, and `signoff`, the
+sign-off command of this workplace. `signoff run signoff/fogquadsdm.toml` runs every bench at the
 typical, slow and fast corners and holds each figure to the specification
 table. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list,
@@ -154,6 +266,17 @@ spectrum figures and write the spectrum plot to `doc/spectrum_tt.png`:
 
 It takes about 45 to 60 minutes on this machine, one core, and prints every
 figure of the bench.
+
+Draw the integrator core and render its plot (`doc/integrator_core.png`):
+
+    make layout layout-png
+
+Run the whole modulator at typical with two fixed mismatch samples, and the
+short benches at the crossed corners of `benches/crossed.toml` (both outside
+CI, results under `build/`):
+
+    make modulator-mismatch
+    make crossed
 
 Run the tests (pytest, then `signoff run` on every configuration in
 `signoff/`), which is what CI runs:
@@ -171,10 +294,11 @@ commit 94de66d, most of it the three whole-modulator runs.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `fogquadsdm` |
 | `rtl/` | the rotation and swap logic in SystemVerilog, and its d_cosim wrapper |
-| `benches/` | ngspice benches that `signoff` runs, and their measurement scripts |
+| `benches/` | ngspice benches that `signoff` runs, their measurement scripts, and the configurations of the runs outside CI (crossed corners, mismatch) |
 | `fogquadsdm/` | the spectrum, distortion, start-up and run-cost measurements |
-| `scripts/` | gm/ID table generator and spectrum plot |
+| `layout/` | the gdstk script that draws `integrator_core` |
+| `scripts/` | gm/ID table generator, spectrum and layout plots |
 | `gmid/` | gm/ID tables, generated by `scripts/gmid_tables.py` |
-| `tests/` | pytest tests, the logic benches, and test inputs in `tests/cases/` |
-| `signoff/` | the locked specification table, the configuration and the pending list |
+| `tests/` | pytest tests, the logic benches, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `signoff/` | the locked specification table, the configurations of the modulator and of the drawn core, and the pending list |
 | `doc/` | ports, review table and design notes |
