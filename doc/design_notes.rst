@@ -577,8 +577,9 @@ Whole-modulator run stopping after the core was drawn
                                                   the bridge resistor moved into the
                                                   driver (bit-identical runs)
    the same with the core's schematic             stopped at slow at 0.413 us
-   extracted core, default charge floor           slow past clock 240 and tt and fast
-                                                  past clock 235 when they were stopped
+   extracted core, default charge floor           no stop up to clocks 261 (slow), 244
+                                                  (tt) and 260 (fast), where the runs
+                                                  were ended to free the cores
    extracted core, rshunt 1e12 ohm                all 280 clocks at every corner, with
                                                   one quantizer overload at slow (largest
                                                   input 1.144 against 8/7)
