@@ -164,7 +164,7 @@ as it is (design notes, "Comparator offset at the fast corner").
 The whole modulator also runs at tt with two fixed mismatch samples of every
 device (`make modulator-mismatch`, rows `function_mismatch` and
 `overload_mismatch` of `benches/mismatch.toml`), outside CI because two more
-280-clock runs do not fit in it. The second sample stopped with "timestep too small" at 1.92 us (clock 30, still in the warm-up), as the numerics of any changed netlist can (design notes, "Whole-modulator run stopping after the core was drawn"). The first sample had run 250 of its 280 clocks without a stop when this page was written, and has no figure here yet.
+280-clock runs do not fit in it. The second sample stopped with "timestep too small" at 1.92 us (clock 30, still in the warm-up), as the numerics of any changed netlist can (design notes, "Whole-modulator run stopping after the core was drawn"). The first sample ran all 280 clocks on the files of commit ae1684d (transistors, extracted core, every device with the kit's mismatch): 54.2 dB in band (`function_mismatch`, at least 46 dB), 0 overloads with a largest quantizer input of 0.99 (`overload_mismatch`), 0 comparator output changes in reset and 1,010 Newton iterations a clock.
 
 ## Simulation cost
 
