@@ -35,7 +35,8 @@ Block ports and phases are in [doc/blocks.rst](doc/blocks.rst).
 
 Figures from hand runs of `signoff sim` on the files of commit ae1684d, one
 run a corner, temperature and sample, with the same configuration that CI
-runs. The I-path first integrator core is drawn, and every row that names it
+runs. The clean-clone CI run of commit 1fd3c61 (docs added to the same files)
+gave the same whole-modulator figures to the last digit. The I-path first integrator core is drawn, and every row that names it
 (OTA gain and margins, settling, and the whole-modulator rows) simulates its
 extracted netlist. The rest of each bench is schematic, and the whole
 modulator is transistors throughout, with the rotation logic in Verilator
@@ -190,6 +191,7 @@ notes give the attempts behind each setting.
 | 280-clock runs with 50 pF references, before the bridge resistors, outside CI, tt / slow / fast | 961 / stopped at clock 133 / 938 | 201 / - / 200 | 1,223 | 10.6 s a clock (tt) |
 | 280-clock runs (24 warm-up clocks, `uic`), CI run on commit 94de66d, tt / slow / fast | 968 / 1,009 / 938 | 201 / 203 / 200 | 1,223 | 44, 46 and 43 CPU minutes, 9.3 to 9.8 s a clock |
 | 280-clock runs with the drawn core extracted and 300 ps bridge edges, outside CI on commit ae1684d, tt / slow / fast | 990 / 996 / 947 | 207 / 197 / 203 | 1,384 | 67 and 68 CPU minutes, nine runs on eight cores |
+| the same netlist in the clean-clone CI run of commit 1fd3c61, tt / slow / fast | 990 / 996 / 947 | 207 / 197 / 203 | 1,384 | 74, 74 and 70 CPU minutes, with two mismatch runs beside CI |
 
 An iteration of the whole circuit costs 11 to 17 ms on this machine, 9 to 14 us
 a MOSFET, two to three times the figure that the plan was budgeted with, so a
@@ -211,9 +213,11 @@ Everything else stays schematic, with estimated wire loads.
 ![drawn integrator core](doc/integrator_core.png)
 
 The units sit in two rows of 14 inside a full ring of dummy units, whose
-plates are both tied to VSS. DAC1 and DAC2, and the P and N sides of each,
-have the same centroid in x and y (the script asserts it), so a linear
-gradient cancels in the DAC1/DAC2 gain ratio that the trim corrects. In the
+plates are both tied to VSS. DAC1 and DAC2 (each with both sides) have the
+same centroid in x and y, and so have the P and N sides (each with both
+DACs), which the script asserts, so a linear gradient cancels in the
+DAC1/DAC2 gain ratio that the trim corrects. A single group of seven units
+cannot be centred on two rows and sits 1/14 of a unit step off in x and y. In the
 map below, 1P0 is the DAC1 unit on D1B0P and 2N0 the DAC2 unit on D2B0N.
 
 ```
@@ -285,8 +289,9 @@ Run the tests (pytest, then `signoff run` on every configuration in
 
 `.ci/run` installs the Python packages, checks that the tools are present,
 prints the open items, builds the Verilator model of the rotation logic and
-runs `make test`, which took 46 minutes on 8 cores in the clean-clone run of
-commit 94de66d, most of it the three whole-modulator runs.
+runs `make test`, which took 75 minutes on 8 cores in the clean-clone run of
+commit 1fd3c61, most of it the three whole-modulator runs, with two
+whole-modulator mismatch runs outside CI beside it.
 
 ## Layout of the repository
 
