@@ -6,7 +6,7 @@ MODULATOR_RUN := build/signoff/fogquadsdm.sim.modulator/spec/modulator/tt
 
 include rtl/rtl.mk
 
-.PHONY: all gmid layout layout-png test pytest signoff modulator modulator-mismatch crossed clean
+.PHONY: all gmid layout layout-png test pytest signoff flow modulator modulator-mismatch crossed model-plots clean
 
 all: cosim layout
 
@@ -32,6 +32,10 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
+# rotation logic through the OpenROAD flow, into build/flow
+flow:
+	env -u SIGNOFF_DIR bash flow/run.sh
+
 # whole modulator at typical, with its spectrum figures and plot
 modulator: all
 	signoff sim signoff/fogquadsdm.toml modulator --corner tt
@@ -52,6 +56,12 @@ crossed: all
 	  signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $$corner --at temp=$$temp \
 	    --samples 0 --out build/crossed/$$corner || exit 1; \
 	done
+
+# model plots for the datasheet (committed); matplotlib is in $(PYTHON), not in $(PYTHON_EXE)
+PARAMETERS ?= doc/model_parameters_tt.json
+
+model-plots:
+	$(PYTHON) scripts/plot_model.py $(PARAMETERS) --work build/model --out doc
 
 clean: clean-cosim
 	rm -rf build/signoff

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from fogquadsdm import runcost, spectrum, transient  # noqa: E402
+from fogquadsdm import model, modelbench, runcost, spectrum, transient  # noqa: E402
 
 WARMUP = 24
 RECORD = 256
@@ -98,10 +98,20 @@ def main():
     listing = os.path.join(folder, "listing.txt")
     with open(listing) as expanded:
         figures["mosfets"] = runcost.count_mosfets(expanded.read())
-    os.remove(listing)
 
     np.savetxt(os.path.join(folder, "codes.txt"), np.column_stack([codes["i"], codes["q"]]), fmt="%d",
                header="douti doutq")
+
+    # The model at the same corner with the same stimulus and trim code (0),
+    # its OTA and DAC units from block runs on this run's own netlist
+    parameters = modelbench.modulator_parameters(folder)
+    checked = model.check_parameters(modelbench.model_fields(parameters, model.FIELDS | model.OPTIONAL), "block runs")
+    reference = model.agreement(checked, 0, os.path.join(folder, "model"))
+    figures["model_signal_dbfs"] = reference["signal_dbfs"]
+    figures["model_sndr_db"] = reference["sndr_db"]
+    figures["fundamental_error_db"] = abs(figures["signal_dbfs"] - reference["signal_dbfs"])
+
+    os.remove(listing)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -246,6 +246,8 @@ let gain2_db = db(ac1.gain2)
 * A crossing that is never found leaves its guard at -1, which fails the row
 let dc_gain_stage1_db = -1
 let dc_gain_stage2_db = -1
+let loop_gain_stage1_db = -1
+let loop_gain_stage2_db = -1
 let cross1 = -1
 let cross2 = -1
 let crossh = -1
@@ -259,6 +261,8 @@ let cmphase2 = -181
 
 meas ac dc_gain_stage1_db find gain1_db at=1e3
 meas ac dc_gain_stage2_db find gain2_db at=1e3
+meas ac loop_gain_stage1_db find loop1_db at=1e3
+meas ac loop_gain_stage2_db find loop2_db at=1e3
 meas ac cross1 when loop1_db=0 fall=1
 meas ac cross2 when loop2_db=0 fall=1
 meas ac crossh when looph_db=0 fall=1
@@ -300,6 +304,8 @@ echo phase_margin_deg = $&phase_margin_deg
 echo cm_phase_margin_deg = $&cm_phase_margin_deg
 echo dc_gain_stage1_db = $&dc_gain_stage1_db
 echo dc_gain_stage2_db = $&dc_gain_stage2_db
+echo loop_gain_stage1_db = $&loop_gain_stage1_db
+echo loop_gain_stage2_db = $&loop_gain_stage2_db
 echo phase_margin_stage1_deg = $&phase_margin_stage1_deg
 echo phase_margin_stage2_deg = $&phase_margin_stage2_deg
 echo cm_phase_margin_stage1_deg = $&cm_phase_margin_stage1_deg

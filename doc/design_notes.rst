@@ -600,3 +600,68 @@ Whole-modulator run stopping after the core was drawn
    overload in the rshunt run lies 0.1% past the edge of the last level, so
    the ``overload`` row has little margin at slow, and a record of 256
    clocks cannot show its rate.
+
+OTA gain under mismatch in the model bench
+   The model bench first took the OTA gain from the ``ota`` bench's circuit
+   with the sample's mismatch. At fast, sample 2 read 35.4 dB for stage 1
+   where nominal devices give 53.7 dB, and the model's SNDR fell to 55.7 dB.
+   The ``ota`` bench holds the transfer phase with the summing nodes on
+   1 Gohm and no DC feedback around the OTA, so a few millivolts of offset
+   drive the output into a rail. A real integrator never sits there, because
+   the damping branch resets its memory every clock. The model bench now runs
+   the OTA gain, crossover and ``.noise`` decks with the kit's nominal device
+   sections and keeps the sample's mismatch for the DAC units, the
+   comparators and the input network.
+
+Model bench too slow for CI
+   The first model bench ran the ``distortion`` bench's deck as it is, and a
+   run took 13 minutes with eight runs on eight cores, 8 of them in that deck
+   (sixteen warm-up clocks for the bias block's references and tight
+   tolerances). The configuration needs 18 model runs, and the DAC2 fault 15
+   more, which would have taken CI past its limit. The model bench now runs
+   the same input network with VCMI and VCMC from sources at the bias block's
+   levels, two warm-up clocks and the default tolerances: 97 CPU seconds
+   instead of about 500, and -109.9 dBc at tt where the ``distortion`` bench
+   reads -107.9 dBc. The comparator search takes 9 bisection steps (0.002 LSB)
+   instead of 11, and the trim runs of the unit deck two clocks instead of
+   nine.
+
+Bridge delays from the routed logic
+   The comparator bridges of the transistor bench carried an estimated 1.5 ns
+   for the path from the comparator codes to the DAC selects. The routed
+   logic reports 4.413 ns with the slow library, 2.792 ns typical and
+   1.867 ns fast (5% derate included), so the selects settle 2.3 ns before
+   P2 rises at slow instead of 5.2 ns. With the bridges at these figures
+   rounded to 10 ps (4.41, 2.79 and 1.87 ns) the 280-clock runs stopped with
+   "timestep too small" at tt (1.600 us, clock 25, 1.5 ns after a decision)
+   and at slow (16.476 us, clock 263, at a decision), while fast ran through
+   (51.3 dB, no overload, 946 iterations a clock). Two variants were run at
+   tt and slow:
+
+   ====================================  =====================================
+   variant                               outcome of the 280-clock runs
+   ====================================  =====================================
+   tt 2.792 ns, slow 4.413 ns (the       tt all 280 clocks, 53.5 dB, 994
+   flow's figures to the picosecond)     iterations a clock; slow SLOW_S1
+   rshunt 1e12 ohm, 10 ps figures        tt all 280 clocks, 55.3 dB; slow
+                                         stopped at 3.851 us (clock 61)
+   ====================================  =====================================
+
+   The bench keeps the picosecond figures at tt and slow and 1.87 ns at fast,
+   which ran. As before, a stop belongs to the exact netlist and options, and
+   the move of the bridge delay does not change the circuit's behaviour by
+   more than a few tenths of a nanosecond before P2.
+
+Fundamental at the fast corner
+   The whole modulator's fundamental read -6.52 dBFS at fast against
+   -6.20 dBFS at tt and -6.09 dBFS at slow, for a -6.02 dBFS input, which put
+   the agreement with an ideal-gain model at 0.50 dB, on its limit. The loop's
+   signal transfer is one in band, so the fundamental follows the ratio of
+   the stage-1 input charge to the DAC's charge for equal levels. The model
+   bench's unit deck measures that ratio on the extracted core and the
+   schematic input branch: 0.982 at tt, 0.985 at slow and 0.959 at fast. Part
+   of it is Cs (one square of 1.05 pF sized from the nominal area and edge
+   densities) against seven 10 um units, whose perimeter share differs, and
+   the rest at fast, 2.3% of the input charge, was not traced to a device.
+   The model takes the ratio as ``input_gain``, and the agreement at fast is
+   0.15 dB.

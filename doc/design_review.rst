@@ -78,7 +78,9 @@ matching row or part stands on the pending list (``signoff/pending``).
      - Cu = 150 fF and Cs = 1.05 pF, with the OTA current scaled to match. The
        model injects the noise of every branch and the OTA's ``.noise``
        estimate, labelled as an estimate.
-     - The model's noise breakdown at every corner. Not built yet.
+     - ``model`` at every corner and mismatch sample: kT/C of every branch
+       plus the ``.noise`` estimate of the transfer phase, printed as
+       ``noise_rms_fs`` and ``error_noise_db``.
    * - R6
      - Trim steps under 0.04% with a range of +-1% leave a narrow window for
        the capacitance on the trim node. Two-way bit switches double the step,
@@ -105,15 +107,17 @@ matching row or part stands on the pending list (``signoff/pending``).
      - Input delay from P1E falling and output delay to P2 rising on that path
        in the SDC. Bridge delays in the transistor bench equal the flow's path
        delay at the same corner.
-     - ``flow`` slack rows. Not built yet, so the bridge delays are an estimate
-       and say so.
+     - ``flow`` slack and violation rows. The comparator bridges in
+       ``spice/rotation.spice`` carry the flow's path delays (4.413 ns slow,
+       2.792 ns typical, 1.87 ns fast).
    * - R9
      - A planted DAC2 unit 12% too large moved DAC2's gain by under 1%, which
        the trim removes, so the fault could not fail a row.
      - medium
      - The fault draws one DAC2 unit a third too large, a 2.4% gain error
        beyond the trim's reach.
-     - The ``[[fault]]`` entry with its expected figure. Not built yet.
+     - ``[[fault]]`` ``dac2_unit_large`` (schematic and layout), which must
+       fail the model's ``image_rejection``.
    * - R10
      - Over 256 clocks a rectangular window lets out-of-band noise leak into
        the band, so a perfect loop reads 40 to 60 dB depending on tone phase.
@@ -130,7 +134,8 @@ matching row or part stands on the pending list (``signoff/pending``).
      - Every other error is held near -75 dB. The model's records use bin 2081
        of 8192 at phase zero. The transistor rows over 256 clocks sit at 50 dB
        (typical) and 46 dB (every corner).
-     - The model printing the ideal loop's SNDR beside its own. Not built yet.
+     - ``model`` printing ``ideal_sndr_db`` beside ``sndr_db`` with the
+       error breakdown, at every corner and mismatch sample.
    * - S1
      - A comparator offset sigma of 1/8 LSB adds 12/64 of the quantization
        error power, -66.5 dB at bin 2081 instead of the budgeted -75 dB.
@@ -140,8 +145,10 @@ matching row or part stands on the pending list (``signoff/pending``).
      - The comparator offset sigma is held under 1/22 LSB at its input, which
        gives -75 dB, and the comparators and adder attenuation are sized for
        it.
-     - A comparator offset row with mismatch samples. Not built yet, so it
-       stands on the pending list.
+     - ``comparator_offset`` (30 samples at tt) and
+       ``comparator_offset_corners`` (10 at slow and fast; fast unmet and out
+       of reach after three recorded attempts). The model takes the offsets of
+       all fourteen comparators of each sample.
    * - S2
      - Nothing failed on the trim's step and range. With 41 fF more wiring on
        the trim node the range falls to 0.75%, and a part with 1% DAC mismatch

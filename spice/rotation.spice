@@ -28,15 +28,19 @@ ccq6 CQ6 VSS 3f
 * input bridges
 * Digital nets carry a d prefix, because ngspice names are case-blind and
 * CI0 and ci0 would be one node.
-* The comparator bridges carry the whole CI/CQ-to-select delay of the
-* synthesised logic, estimated at 1.5 ns (about 14 gate levels at ss, 1.08 V),
-* until the flow reports its own. Register outputs follow P1 by an estimated
-* 0.3 ns clock to output.
+* The comparator bridges carry the whole CI/CQ-to-select delay of the routed
+* logic as the flow reports it (make flow, 5% derate included): 4.413 ns with
+* the slow library, 2.792 ns typical and 1.867 ns fast, which the bench
+* rounds to 1.87 ns. With 4.41 and 2.79 ns the whole-modulator run stopped at
+* slow and tt (design notes), so the picosecond figures are kept there. A deck sees no process name, so the corner is
+* told by its supply. Register outputs follow P1 by an estimated 0.3 ns clock
+* to output.
+.param code_delay = {vdd < 1.14 ? 4.413n : (vdd > 1.26 ? 1.87n : 2.792n)}
 aclock [P1 EN] [clock enable] bridge_clock
 acodes [CI0 CI1 CI2 CI3 CI4 CI5 CI6 CQ0 CQ1 CQ2 CQ3 CQ4 CQ5 CQ6]
 + [dci0 dci1 dci2 dci3 dci4 dci5 dci6 dcq0 dcq1 dcq2 dcq3 dcq4 dcq5 dcq6] bridge_codes
 .model bridge_clock adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=0.3n fall_delay=0.3n)
-.model bridge_codes adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1.5n fall_delay=1.5n)
+.model bridge_codes adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay={code_delay} fall_delay={code_delay})
 
 * logic, one input and one output vector in port order
 alogic [clock enable dci0 dci1 dci2 dci3 dci4 dci5 dci6 dcq0 dcq1 dcq2 dcq3 dcq4 dcq5 dcq6]

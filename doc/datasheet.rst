@@ -1,0 +1,245 @@
+fogquadsdm datasheet
+====================
+
+fogquadsdm is a second-order quadrature band-pass switched-capacitor
+delta-sigma modulator for the low-IF receiver of a wireless microcontroller,
+on IHP SG13G2. It samples differential I and Q inputs at 16 MHz and converts
+the complex band from 3.5 to 4.5 MHz (centred at +fs/4) into two 3-bit codes
+a clock. Both noise-transfer zeros sit at +4 MHz and none at -4 MHz, so the
+image band is left to the receiver's filter. The two 7-element feedback DACs
+are rotated so that their element mismatch is shaped by 1 - j z^-1, and they
+swap between I and Q every clock. The DAC1/DAC2 gain mismatch that the swap
+turns into an image at fs/2 - fin is removed by a 6-bit trim on DAC2, whose
+code is found once by a sign-sign LMS search.
+
+Every figure below names the run that made it and whether it comes from the
+behavioural model, the schematic or the extracted layout of the drawn core.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - VREF
+     - input
+     - 0.6 V reference, full scale and the OTA output common mode
+   * - CLK
+     - input
+     - 16 MHz, 50% duty
+   * - EN
+     - input
+     - high to run; low resets the logic, discharges the integrators and stops the bias
+   * - INIP, ININ, INQP, INQN
+     - input
+     - differential I and Q, common mode 0.6 V, from 500 ohm each; 0 dBFS is a complex
+       tone of 0.6 V differential peak on each of I and Q
+   * - TRIM[5:0]
+     - input
+     - DAC2 gain trim, TRIM[5] the sign (set for a negative code), TRIM[4:0] the magnitude
+   * - DOUTI[2:0], DOUTQ[2:0]
+     - output
+     - number of comparators above threshold in each path (0 to 7), the DAC level
+       (2k - 7)/7 of full scale
+
+Timing
+------
+
+All phases are made on chip from CLK. Times are from the CLK edge named and hold at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - time
+     - note
+   * - input sampled, comparators decide
+     - CLK falling
+     - P1E falls with CLK
+   * - comparator decision
+     - within 2 ns of CLK falling
+     - row ``comparator_decision``, 0.61 to 1.63 ns
+   * - DAC selects settled
+     - before P2 rises, CLK falling + 8.5 ns
+     - routed logic 1.87 to 4.41 ns after the decision
+   * - charge transfer (P2)
+     - CLK falling + 8.5 ns to CLK rising + 7.5 ns
+     - settles to 0.2% within 28 ns
+   * - DOUTI, DOUTQ update
+     - CLK rising + 8 ns (P1 rising)
+     - the decision of the previous CLK falling edge
+   * - EN to first valid code
+     - 24 clocks
+     - the bias and references start in under 1 us, and the first 24 codes are
+       discarded in every bench
+
+Performance
+-----------
+
+The table holds every row of the specification. Model figures are from hand
+runs of the ``model`` bench (five fixed mismatch samples at each corner, the
+drawn core extracted), transistor figures from hand runs of the ``modulator``
+bench and the block benches with the extracted core, all on the files of the
+commit that added this page, and the flow figures from ``make flow``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+     - from
+   * - SNDR after trim, -6 dBFS, 1 MHz band, 8192 clocks, with unit and
+       comparator mismatch
+     - 58.6 to 59.2 dB (tt), 58.9 to 59.6 dB (slow), 57.9 to 58.9 dB (fast)
+     - at least 57 dB (stretch 60 dB, missed)
+     - model
+   * - image rejection after trim
+     - 78.4 to 92.5 dB (tt), 81.9 to 91.2 dB (slow), 77.8 to 93.0 dB (fast)
+     - at least 55 dB (stretch 70 dB, met)
+     - model
+   * - whole modulator, 256 clocks, -6 dBFS: SNDR
+     - 53.5 dB (tt), 51.3 dB (fast), SLOW_SNDR (slow)
+     - 50 dB at tt, 46 dB at every corner
+     - transistors, extracted core
+   * - whole modulator: quantizer overloads
+     - 0 at every corner
+     - 0
+     - transistors, extracted core
+   * - fundamental against the model at the same corner
+     - 0.02 dB (tt), 0.15 dB (fast), SLOW_AGREE (slow)
+     - at most 0.5 dB
+     - transistors and model
+   * - loaded OTA DC gain, phase margin, CMFB phase margin
+     - 52.1 dB, 71.0 deg, 96.7 deg (worst of every corner and -40 to 85 C)
+     - 50 dB, 60 deg, 45 deg
+     - extracted core (stage 2 schematic)
+   * - first integrator settling to 0.2%
+     - 12.3 to 22.8 ns
+     - at most 28 ns
+     - extracted core
+   * - DAC1/DAC2 gain mismatch after trim, 30 samples
+     - 0.017% worst
+     - at most 0.1%
+     - schematic
+   * - power at tt, 1.2 V, 27 C, every pin
+     - 2.78 mW (0.43 mW of it from VREF)
+     - at most 7 mW
+     - transistors, extracted core
+   * - bias start-up
+     - 0.10 to 0.15 us
+     - at most 5 us
+     - schematic
+   * - routed rotation logic: setup and hold slack with a 5% derate,
+       violations
+     - 1.81 and 0.29 ns (slow library), 4.37 and 0.12 ns (fast library), 0
+     - at least 0, 0
+     - routed layout
+
+The first whole-modulator figures come from 256 clocks, where an ideal loop
+reads 54.7 to 64 dB over tone phases, so they are held to lower limits than
+the model's 8192-clock records.
+
+.. image:: model_spectrum.png
+
+.. image:: model_sndr_level.png
+
+The plots above and the trim plot below come from the model with the block
+parameters of the tt mismatch sample 2 (``doc/model_parameters_tt.json``,
+written by the model bench), drawn by ``make model-plots``.
+
+Error budget
+------------
+
+The model prints its error breakdown beside the ideal loop's SNDR. At tt
+with nominal devices, relative to the tone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - error
+     - in band
+   * - quantization (ideal loop, bin 2081, phase zero)
+     - -59.3 dB
+   * - noise: kT/C of every branch plus the OTA and switches in the transfer
+       phase (an estimate from ``.noise``)
+     - -67.3 dB (-65.2 to -65.8 dB at fast)
+   * - element mismatch after 1 - j z^-1 shaping
+     - -103.7 dB
+   * - image after trim
+     - -89.0 dB
+   * - third harmonic of the sampled input
+     - -119.2 dB
+   * - comparator offsets, finite gain and settling
+     - within the run-to-run scatter of the quantization noise
+
+Trim
+----
+
+The DAC swap turns a gain mismatch e between DAC1 and DAC2 into an image of
+relative level e/2 at fs/2 - fin. TRIM[5:0] adds a code-proportional charge
+to DAC2: a positive code (TRIM[5] low) raises its gain by 0.0351% a step,
+and the reach is +-1.09% (codes +-31). The ``dacmatch`` bench measures 0.0353
+to 0.0355% and at least 1.094% at every corner and temperature.
+
+The code is found once by a sign-sign LMS search, run offline on the output
+codes with a tone applied. The sign of e is read blindly from the output
+y = I + jQ as the sign of Re(sum of (-1)^n y(n)^2) over the band, and the
+search moves the code one step against it every 2048 clocks, for 48 steps
+from code 0, keeping the code that the last 16 steps dither around. On the
+model the search gives code 0 (TRIM[5:0] = 000000) for nominal devices at
+every corner, and -2 to +1 over the fifteen mismatch samples. With DAC2 1%
+off, it found -30, where the sweep of all 63 codes puts the best at about
+-30.5.
+
+.. image:: model_image_trim.png
+
+Comparator offset
+-----------------
+
+The comparator offset is not trimmed. It is held as a sigma at the
+comparator's input, in LSB there, over fixed-seed mismatch samples (schematic,
+from the adder's sum nodes at the bias block's VCMC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - sigma
+     - limit
+   * - tt
+     - 30
+     - 0.0391 LSB
+     - 0.0455 LSB (1/22)
+   * - slow
+     - 10
+     - 0.0228 LSB
+     - 0.0455 LSB
+   * - fast
+     - 10
+     - 0.0685 LSB (1.78 mV), unmet
+     - 0.0455 LSB
+
+The fast figure misses the project's own limit and is recorded as out of
+reach after three attempts (design notes, "Comparator offset at the fast
+corner"). Offsets enter the loop at the quantizer, where they are shaped like
+the quantization error, and the model's fast runs with the fourteen offsets
+of each sample (0.076 to 0.098 LSB rms) still meet 57 dB.
+
+Drawn core
+----------
+
+.. image:: integrator_core.png
+
+The I-path first integrator (the stage-1 OTA with both DAC unit arrays) is drawn
+and extracted (``layout/integrator_core.py``, 323.7 x 85.9 um). DRC is clean in
+the kit's KLayout deck and LVS matches in Magic and Netgen. Everything else is
+schematic with estimated wire loads.

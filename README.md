@@ -249,12 +249,131 @@ dummy unit's top plate to D2TP, and the run's fault check sees LVS fail.
 | summing nodes SUMP, SUMN | 17.5 fF, 16.7 fF | extracted |
 | bottom-plate fringe onto the own top plate, summed over a 7-unit group | 7.08, 7.08, 6.93, 6.85 fF (D1P, D1N, D2P, D2N), a DAC1/DAC2 difference near 0.02% | extracted |
 
+## Behavioural model and trim
+
+The model (`model/fogquadsdm_model.sv`, real-number SystemVerilog run in
+Icarus) is the loop's difference equations with each error of the circuit:
+finite OTA gain and settling of both stages, the fourteen comparator
+thresholds with their offsets, both 7-element DACs with their own unit
+errors, the rotation and swap of the RTL, the trim on DAC2, the input
+network's third harmonic, the input branch's charge against the DAC's, and
+noise entering with the input. `fogquadsdm/model.py` runs it, searches the
+trim code and measures the records with the same spectrum code as the
+transistor bench. [doc/datasheet.rst](doc/datasheet.rst) has its plots.
+
+The command bench `model` (`fogquadsdm/modelbench.py`) takes every parameter
+from block runs at the same corner and mismatch sample, through signoff's
+header and netlist, so the drawn core is the extracted one:
+
+| parameter | block run |
+|---|---|
+| OTA DC gain and feedback factor, both stages | the `ota` bench's circuit, nominal devices (with mismatch its held transfer has no DC feedback and rails) |
+| settling residual | exp(-2 pi f_c t) from the loop crossover of the same run, an estimate |
+| comparator offsets, all fourteen | fourteen comparators on the adder's sum nodes, a bisection each, the sample's mismatch |
+| DAC unit errors, trim step, input branch against the DACs | `benches/model/units.sp`: charge of every unit pair of the extracted core, DAC2 at codes +31 and -31, and the stage-1 input branch from 500 ohm |
+| HD3 of the sampled input | the `distortion` bench's network with bench references, two warm-up clocks |
+| noise | kT/C of the input, cross, damping and DAC branches in the sampling phase, plus `.noise` of the first integrator in its transfer phase (an estimate: ngspice has no periodic noise analysis) |
+
+The trim code is found by a sign-sign LMS search on the model, offline as in
+the reference paper (Frequency-channelized Mismatch-shaped Quadrature Data
+Converters, Section VI.B). The DAC swap turns a DAC1/DAC2 gain mismatch e
+into an image e/2 at fs/2 - fin, and the sign of e can be read blindly from
+the output y = I + jQ as the sign of Re(sum of (-1)^n y(n)^2), taken on the
+band only. The search starts at code 0 and moves one code a block of 2048
+clocks against that sign, for 48 blocks, and keeps the code that the last 16
+blocks dither around. On test cases it found the best code of a sweep of all
+63 codes. The measured record is then 8192 clocks with the tone on bin 2081
+at phase zero and -6 dBFS, after trim.
+
+Figures of the model, from hand runs of `signoff sim signoff/fogquadsdm.toml
+model` on the files that were committed with this section, one run for each
+corner and fixed mismatch sample (the rows' five samples, plus a nominal run
+for the stretch rows):
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 58.6 to 59.2 dB | 58.9 to 59.6 dB | 57.9 to 58.9 dB | at least 57 dB (`sndr`) |
+| image rejection after trim, five mismatch samples | 78.4 to 92.5 dB | 81.9 to 91.2 dB | 77.8 to 93.0 dB | at least 55 dB (`image_rejection`) |
+| trim code found, five mismatch samples (nominal devices) | -1 to +1 (0) | -2 to +1 (0) | -2 to +1 (0) | |
+| SNDR and image rejection, nominal devices (stretch rows) | 58.9, 84.7 dB | 59.6, 86.1 dB | 58.6, 83.2 dB | 60 dB (missed) and 70 dB (met), printed only |
+| ideal loop, same stimulus | 59.3 dB | 59.3 dB | 59.3 dB | |
+| input branch against the DACs (`input_gain`) | 0.982 | 0.985 | 0.959 | |
+| noise, kT/C plus the transfer-phase estimate, per path | 0.63e-3 of full scale | 0.55e-3 | 0.72e-3 | |
+| comparator offset rms over the fourteen comparators, samples | 0.035 to 0.055 LSB | 0.019 to 0.035 LSB | 0.076 to 0.098 LSB | |
+
+The error breakdown at tt with nominal devices, relative to the tone: the
+ideal loop's quantization error -59.3 dB, noise -67.3 dB, element mismatch
+after shaping -103.7 dB, the image after trim -89.0 dB, distortion -119.2 dB,
+comparator offsets -78.0 dB and finite gain and settling below the run's
+scatter. Offset, gain and settling only move the loop's trajectory, so each is
+the difference of two chaotic runs and is about as large as their scatter
+(a few tenths of a dB on the SNDR). The fast corner has the lowest SNDR,
+because its noise is highest (-65.2 to -65.8 dB) and its comparators have the
+largest offsets.
+
+Agreement with the transistors: the `modulator` bench's post script runs the
+model at the same corner with the same stimulus (24 warm-up clocks, 256
+measured, bin 65, -6 dBFS, phase zero, trim code 0), its OTA, DAC unit and
+input figures taken from block runs on the transistor run's own netlist and
+header, with no noise and no mismatch because the transistor run has none. It
+prints `fundamental_error_db`, the magnitude of the difference of the two
+fundamentals (`agreement`, at most 0.5 dB).
+
+## Rotation logic through the flow
+
+The rotation and swap logic (`rtl/rotation.sv`) goes through the kit's stock
+OpenROAD flow by one script, `flow/run.sh` (`make flow`, about three minutes
+on two threads), which the configuration also runs as its command bench
+`flow`. The SDC constrains the path from the comparator outputs to the DAC
+selects: the codes arrive 25.5 ns after P1 rises (P1E falls at 23.25 ns and
+the comparators decide within 2 ns), and the selects must be settled when P2
+rises, 31.75 ns after P1. The routed design is timed at the platform's slow
+and fast Liberty corners, one at a time, with a 5% derate. `doc/flow.rst`
+gives the settings, the constraints and the reports.
+
+| figure | value | limit | from |
+|---|---|---|---|
+| setup slack, slow / fast Liberty | 1.81 / 4.37 ns | at least 0 | routed layout, `make flow` on the files of the flow's landing |
+| hold slack, slow / fast Liberty | 0.29 / 0.12 ns | at least 0 | routed layout |
+| detailed-route, antenna and DRC violations | 0 | 0 | routed layout, KLayout DRC |
+| comparator code to DAC select delay, slow / typical / fast Liberty | 4.41 / 2.79 / 1.87 ns | within the 6.25 ns window | routed layout |
+| cells (16 flip-flops), area | 517, 5,040 um2 | | routed layout |
+
+The transistor bench's comparator bridges carry these path delays: 4.413 ns
+at the slow corner, 2.792 ns at typical and 1.87 ns at fast (the flow's
+1.867 ns rounded to 10 ps), chosen by the corner's supply in
+`spice/rotation.spice`. Before the flow existed they were an estimate of
+1.5 ns.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that the configuration's fault check
+applies to a copy of the project. Its first lines say that it is a deliberate
+test bug.
+
+| fault | patch | must fail |
+|---|---|---|
+| one DAC2 unit (D2B5N) drawn 13.33 um long instead of 10 um, in the schematic and the layout, a 2.4% DAC2 gain error beyond the trim's reach | `dac2_unit_large.patch` | the model's `image_rejection` |
+| the bias start-up's kick device with its gate on VSS, so the self-biased loop can stay at zero current | `bias_kick_gate.patch` | `bias_startup` |
+| DAC2 taking its direction from m[1] alone, a rotation that alternates 1 - j z^-1 with 1 + j z^-1 | `rotation_alternating.patch` | `logic_bench` |
+| a dummy unit's top plate wired to D2TP (in `signoff/integrator_core.toml`) | `layout_dummy_short.patch` | `lvs` |
+
+Each was run by hand on a patched copy before it was listed. With the large
+DAC2 unit the model read a DAC1/DAC2 gain mismatch of 2.34%, the trim search
+ran into its end (code -31) and the image rejection fell to 43.8 dB at tt
+(nominal run). With the kick device's gate on VSS the bias never started at
+tt and -40 C (1,000 us, the bench's figure for a start-up that never ends)
+and took 6.6 us at 27 C. With the alternating rotation the logic bench
+counted 40,176 failures in 20,000 clocks. The configuration's fault check
+reruns each one in CI.
+
 ## Tools
 
 The project needs the chip image's ngspice 45 (with d_cosim and `vlnggen`),
 Verilator, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
 numpy, matplotlib and pytest, KLayout with its Python module in `$PYTHON_EXE`
-(which also gets gdstk from PyPI), Magic and Netgen, and `signoff`, the
+(which also gets gdstk from PyPI), Magic and Netgen, OpenROAD-flow-scripts in
+`$FLOW_HOME` with its Yosys and OpenROAD, and `signoff`, the
 sign-off command of this workplace. `signoff run signoff/fogquadsdm.toml` runs every bench at the
 typical, slow and fast corners and holds each figure to the specification
 table. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -274,6 +393,13 @@ figure of the bench.
 Draw the integrator core and render its plot (`doc/integrator_core.png`):
 
     make layout layout-png
+
+Put the rotation logic through the OpenROAD flow (about three minutes on two
+threads, into `build/flow`), and draw the model's datasheet plots from the
+block parameters in `doc/model_parameters_tt.json` (about two minutes):
+
+    make flow
+    make model-plots
 
 Run the whole modulator at typical with two fixed mismatch samples, and the
 short benches at the crossed corners of `benches/crossed.toml` (both outside
@@ -300,10 +426,12 @@ whole-modulator mismatch runs outside CI beside it.
 | `spice/` | one hand-written subcircuit a block, and the top level `fogquadsdm` |
 | `rtl/` | the rotation and swap logic in SystemVerilog, and its d_cosim wrapper |
 | `benches/` | ngspice benches that `signoff` runs, their measurement scripts, and the configurations of the runs outside CI (crossed corners, mismatch) |
-| `fogquadsdm/` | the spectrum, distortion, start-up and run-cost measurements |
+| `fogquadsdm/` | the spectrum, distortion, start-up and run-cost measurements, the model's driver and trim search, the model bench and the flow report reader |
+| `model/` | the behavioural model in real-number SystemVerilog and its testbench |
+| `flow/` | the ORFS configuration, SDC and flow script of the rotation logic |
 | `layout/` | the gdstk script that draws `integrator_core` |
-| `scripts/` | gm/ID table generator, spectrum and layout plots |
+| `scripts/` | gm/ID table generator, spectrum, layout and model plots |
 | `gmid/` | gm/ID tables, generated by `scripts/gmid_tables.py` |
 | `tests/` | pytest tests, the logic benches, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the locked specification table, the configurations of the modulator and of the drawn core, and the pending list |
-| `doc/` | ports, review table and design notes |
+| `doc/` | the datasheet, ports, the flow page, review table, design notes and the attempts behind rows out of reach |
