@@ -106,7 +106,7 @@ commit that added this page, and the flow figures from ``make flow``.
      - at least 55 dB (stretch 70 dB, met)
      - model
    * - whole modulator, 256 clocks, -6 dBFS: SNDR
-     - 53.5 dB (tt), 51.3 dB (fast), SLOW_SNDR (slow)
+     - 53.5 dB (tt), 54.3 dB (slow), 51.3 dB (fast)
      - 50 dB at tt, 46 dB at every corner
      - transistors, extracted core
    * - whole modulator: quantizer overloads
@@ -114,7 +114,7 @@ commit that added this page, and the flow figures from ``make flow``.
      - 0
      - transistors, extracted core
    * - fundamental against the model at the same corner
-     - 0.02 dB (tt), 0.15 dB (fast), SLOW_AGREE (slow)
+     - 0.02 dB (tt), 0.03 dB (slow), 0.15 dB (fast)
      - at most 0.5 dB
      - transistors and model
    * - loaded OTA DC gain, phase margin, CMFB phase margin
@@ -130,7 +130,7 @@ commit that added this page, and the flow figures from ``make flow``.
      - at most 0.1%
      - schematic
    * - power at tt, 1.2 V, 27 C, every pin
-     - 2.78 mW (0.43 mW of it from VREF)
+     - 2.77 mW (0.44 mW of it from VREF)
      - at most 7 mW
      - transistors, extracted core
    * - bias start-up

@@ -642,15 +642,19 @@ Bridge delays from the routed logic
    variant                               outcome of the 280-clock runs
    ====================================  =====================================
    tt 2.792 ns, slow 4.413 ns (the       tt all 280 clocks, 53.5 dB, 994
-   flow's figures to the picosecond)     iterations a clock; slow SLOW_S1
+   flow's figures to the picosecond)     iterations a clock; slow all 280
+                                         clocks, 54.3 dB, 992 iterations
    rshunt 1e12 ohm, 10 ps figures        tt all 280 clocks, 55.3 dB; slow
                                          stopped at 3.851 us (clock 61)
    ====================================  =====================================
 
    The bench keeps the picosecond figures at tt and slow and 1.87 ns at fast,
-   which ran. As before, a stop belongs to the exact netlist and options, and
-   the move of the bridge delay does not change the circuit's behaviour by
-   more than a few tenths of a nanosecond before P2.
+   which ran. As before, a stop belongs to the exact netlist and options: the
+   2 to 3 ps between the rounded and the picosecond figures change no
+   decision that the circuit makes, only the simulator's time steps. The
+   whole-modulator run with the routed delays takes 994 (tt), 992 (slow) and
+   946 (fast) Newton iterations a clock, within 2.7% of the 968, 1,009 and
+   938 of the baseline.
 
 Fundamental at the fast corner
    The whole modulator's fundamental read -6.52 dBFS at fast against

@@ -192,7 +192,7 @@ no path from ``ci`` or ``cq`` reaches it.
      - 1.867 ns
 
 The budget from the latest comparator decision (25.5 ns) to P2 rising
-(31.75 ns) is 6.25 ns, so the slow path uses 71% of it. Note that the
-transistor bench's input bridges in ``spice/rotation.spice`` still carry the
-earlier estimate of 1.5 ns for this path at every corner, which is below all
-three delays above.
+(31.75 ns) is 6.25 ns, so the slow path uses 71% of it. The transistor
+bench's input bridges in ``spice/rotation.spice`` carry these delays at the
+corner of the same supply: 4.413 ns at slow, 2.792 ns at typical and 1.87 ns
+at fast, the last rounded to 10 ps. They replaced an estimate of 1.5 ns.

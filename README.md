@@ -29,16 +29,20 @@ The loop is a complex feed-forward structure with one feedback point. Each
 integrator has no memory of its own at fs/4 (its feedback capacitor is cancelled
 by an equal damping branch every clock) and takes the other path's state
 through a cross branch, which places both NTF zeros at +fs/4 and none at -fs/4.
-Block ports and phases are in [doc/blocks.rst](doc/blocks.rst).
+Block ports and phases are in [doc/blocks.rst](doc/blocks.rst), and the
+datasheet, with ports, timing, results, the trim and the model's plots, is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures from hand runs of `signoff sim` on the files of commit ae1684d, one
-run a corner, temperature and sample, with the same configuration that CI
-runs. The clean-clone CI run of commit 1fd3c61 (docs added to the same files)
-gave the same whole-modulator figures to the last digit. The I-path first integrator core is drawn, and every row that names it
-(OTA gain and margins, settling, and the whole-modulator rows) simulates its
-extracted netlist. The rest of each bench is schematic, and the whole
+Figures from hand runs of `signoff sim`, one run a corner, temperature and
+sample, with the same configuration that CI runs: the block benches on the
+files of commit ae1684d, whose circuits the later commits leave as they are,
+and the whole modulator, the model and the flow on the files of commit
+7f3f231, which added the model, the flow and the flow's bridge delays. The
+I-path first integrator core is drawn, and every row that names it (OTA gain
+and margins, settling, and the whole-modulator rows) simulates its extracted
+netlist. The rest of each bench is schematic, and the whole
 modulator is transistors throughout, with the rotation logic in Verilator
 through d_cosim.
 
@@ -63,13 +67,16 @@ through d_cosim.
 | reference error over the measured window: settling, distortion | 0.07 to 0.16 mV, under 0.02 mV | at most 1 mV (own rows) | schematic | every corner, -40 to 85 C |
 | rotation logic against the integer model | 0 failures in 20,000 clocks | 0 | RTL | Icarus |
 | unknown output bits after reset | 0 | 0 | RTL | Icarus |
-| whole modulator: SNDR, -6 dBFS, 256 clocks | 54.9 (tt), 54.6 (slow), 51.3 (fast) dB | 50 dB at tt, 46 dB at every corner | transistors, extracted core | see below |
+| whole modulator: SNDR, -6 dBFS, 256 clocks | 53.5 (tt), 54.3 (slow), 51.3 (fast) dB | 50 dB at tt, 46 dB at every corner | transistors, extracted core | see below |
 | whole modulator: quantizer overloads | 0 at every corner | 0 | transistors, extracted core | every corner |
 | whole modulator: power from every pin | 2.77 mW, 0.44 mW of it from VREF | at most 7 mW at tt | transistors, extracted core | tt |
 | whole modulator: comparator output changes in reset | 0 at every corner | 0 (own row) | transistors, extracted core | every corner |
-| whole modulator: reference error over the record | 0.27 to 0.69 mV | at most 1 mV (own row) | transistors, extracted core | every corner |
-| whole modulator: Newton iterations a clock | 990 (tt), 996 (slow), 947 (fast), unmet | 800 (own row, out of reach) | transistors, extracted core | every corner |
-| SNDR and image rejection after trim | not measured | 57 dB and 55 dB | model | the model is not built (pending) |
+| whole modulator: reference error over the record | 0.28 to 0.67 mV | at most 1 mV (own row) | transistors, extracted core | every corner |
+| whole modulator: Newton iterations a clock | 994 (tt), 992 (slow), 946 (fast), unmet | 800 (own row, out of reach) | transistors, extracted core | every corner |
+| whole modulator: fundamental against the model at the same corner | 0.02 (tt), 0.03 (slow), 0.15 (fast) dB | at most 0.5 dB | transistors and model | every corner |
+| SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 57.9 dB worst (fast), 58.6 to 59.6 dB at tt and slow | at least 57 dB | model | every corner |
+| image rejection after trim, five mismatch samples | 77.8 dB worst (fast) | at least 55 dB | model | every corner |
+| routed rotation logic: setup / hold slack, violations | 1.81 / 0.29 ns slow, 4.37 / 0.12 ns fast, 0 | at least 0, 0 | routed layout | slow and fast Liberty |
 
 Drawing the core moved the figures of its rows only a little. Against the
 schematic runs of the previous landing (CI of commit 94de66d), the stage-1
@@ -85,37 +92,44 @@ its numerics, and runs of the same netlist with other solver settings read
 51.3 to 55.8 dB (design notes, "Whole-modulator run stopping after the core
 was drawn").
 
-Every unmet row and every part not built yet is listed with its reason in
-`signoff/pending`, so the verdict is SIGNOFF OPEN.
+Every part of the specification is built. The two rows still unmet are
+listed with their reasons and best figures in `signoff/pending`, each
+recorded as out of reach after its attempts, so the verdict is SIGNOFF OPEN:
+`modulator_cost` (about 990 Newton iterations a clock against 800) and
+`comparator_offset_corners` (0.0685 LSB at fast against 1/22). The stretch
+SNDR of 60 dB is missed (57.9 to 59.6 dB, printed only).
 
 ## The whole modulator on transistors
 
 The whole modulator runs 24 warm-up clocks from a 10 ns power-up and then
 256 measured clocks with a -6 dBFS complex tone on bin 65, at every corner,
 with the drawn core extracted. The figures below are from hand runs of
-`signoff sim` on the files of commit ae1684d, each corner one run of the
+`signoff sim` on the netlists of commit 7f3f231, each corner one run of the
 bench with the corner's models, supply and temperature.
 
 | figure | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -40 C) | fast (ff, 1.32 V, 85 C) | limit | from |
 |---|---|---|---|---|---|
-| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 54.9 dB | 54.6 dB | 51.3 dB | 50 dB at tt (`function_typical`), 46 dB at every corner (`function`) | transistors, extracted core |
-| tone level | -6.2 dBFS | -6.1 dBFS | -6.5 dBFS | | transistors, extracted core |
-| quantizer overloads, largest quantizer input | 0, 0.97 | 0, 0.96 | 0, 1.03 | 0 (`overload`) | transistors, extracted core |
+| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 53.5 dB | 54.3 dB | 51.3 dB | 50 dB at tt (`function_typical`), 46 dB at every corner (`function`) | transistors, extracted core |
+| tone level, and the model's at the same corner | -6.20, -6.17 dBFS | -6.19, -6.16 dBFS | -6.53, -6.38 dBFS | | transistors, extracted core; model |
+| fundamental against the model | 0.02 dB | 0.03 dB | 0.15 dB | 0.5 dB (`agreement`) | transistors and model |
+| quantizer overloads, largest quantizer input | 0, 0.98 | 0, 1.03 | 0, 0.95 | 0 (`overload`) | transistors, extracted core |
 | comparator output changes in reset | 0 | 0 | 0 | 0 (`reset_flips`) | transistors, extracted core |
 | power from every pin over the 256 clocks | 2.77 mW | 2.27 mW | 3.32 mW | 7 mW at tt (`power`) | transistors, extracted core |
 | of it from VREF | 0.44 mW | 0.40 mW | 0.48 mW | | transistors, extracted core |
-| largest reference error at the decisions (VCMI, VREFH, VCMC) | 0.43, 0.38, 0.05 mV | 0.27, 0.09, 0.08 mV | 0.69, 0.55, 0.03 mV | 1 mV (`modulator_reference_error`) | transistors, extracted core |
-| summing-node common mode from VCMI in the transfer phase, largest | 16 mV | 7 mV | 27 mV | | transistors, extracted core |
-| Newton iterations a clock, time points a clock | 990, 207 | 996, 197 | 947, 203 | 800 (`modulator_cost`, out of reach) | transistors, extracted core |
+| largest reference error at the decisions (VCMI, VREFH, VCMC) | 0.44, 0.36, 0.04 mV | 0.28, 0.12, 0.12 mV | 0.65, 0.67, 0.03 mV | 1 mV (`modulator_reference_error`) | transistors, extracted core |
+| summing-node common mode from VCMI in the transfer phase, largest | 18 mV | 10 mV | 25 mV | | transistors, extracted core |
+| Newton iterations a clock, time points a clock | 994, 208 | 992, 204 | 946, 202 | 800 (`modulator_cost`, out of reach) | transistors, extracted core |
 | MOSFETs (the extracted core's fingers counted one by one) | 1,384 | 1,384 | 1,384 | | |
-| CPU time of the transient, nine runs on eight cores | 68 minutes | 68 minutes | 67 minutes | 95 (the bench's limit) | |
+| CPU time of the transient | 67 minutes | 66 minutes | 61 minutes | 95 (the bench's limit) | |
 
 ![output spectrum at tt](doc/spectrum_tt.png)
 
 The notch of the noise transfer function sits at +4 MHz and none at -4 MHz,
-and the shaped noise rises toward the band edges. The SNDR reads 51.3 to
-54.9 dB, against the 54.7 to 64 dB that an ideal loop gives over tone phases
-at this record length. The largest quantizer input has little margin at slow:
+and the shaped noise rises toward the band edges (the plot is from the run of
+commit ae1684d, with the estimated 1.5 ns bridge delays). The SNDR reads
+51.3 to 54.9 dB over the corners and the runs of this netlist and the last,
+against the 54.7 to 64 dB that an ideal loop gives over tone phases at this
+record length. The largest quantizer input has little margin at slow:
 a run of the same netlist with another solver setting read 1.144 there, one
 sample past the edge of the last level (8/7). The input pins draw about 5 uW
 and the clock pin 0.1 to 0.2 uW, both counted in the power.
@@ -156,7 +170,8 @@ fixed-seed mismatch samples (rows `comparator_offset` and
 | slow | 10 | 0.0228 LSB | 0.0455 LSB | schematic |
 | fast | 10 | 0.0685 LSB, unmet | 0.0455 LSB | schematic |
 
-The fast corner misses and stands on the pending list. The input pair decides
+The fast corner misses and stands on the pending list, recorded as out of
+reach after three attempts (`doc/attempts/`). The input pair decides
 in triode there. 24 resizings traded this row against the decision time at
 slow and 85 C, and the best of them (0.0464 LSB at fast, 1.99 ns at slow)
 stopped the whole-modulator run at the decisions, so the comparator was kept
@@ -192,6 +207,7 @@ notes give the attempts behind each setting.
 | 280-clock runs (24 warm-up clocks, `uic`), CI run on commit 94de66d, tt / slow / fast | 968 / 1,009 / 938 | 201 / 203 / 200 | 1,223 | 44, 46 and 43 CPU minutes, 9.3 to 9.8 s a clock |
 | 280-clock runs with the drawn core extracted and 300 ps bridge edges, outside CI on commit ae1684d, tt / slow / fast | 990 / 996 / 947 | 207 / 197 / 203 | 1,384 | 67 and 68 CPU minutes, nine runs on eight cores |
 | the same netlist in the clean-clone CI run of commit 1fd3c61, tt / slow / fast | 990 / 996 / 947 | 207 / 197 / 203 | 1,384 | 74, 74 and 70 CPU minutes, with two mismatch runs beside CI |
+| the flow's bridge delays (4.413, 2.792 and 1.87 ns), outside CI on the netlists of commit 7f3f231, tt / slow / fast | 994 / 992 / 946 | 208 / 204 / 202 | 1,384 | 67, 66 and 61 CPU minutes |
 
 An iteration of the whole circuit costs 11 to 17 ms on this machine, 9 to 14 us
 a MOSFET, two to three times the figure that the plan was budgeted with, so a
@@ -200,7 +216,7 @@ corner takes about an hour here. The bench therefore has 95 minutes, and the
 best figure (design notes, "Whole-modulator run cost and step control"). No
 later change may raise the iterations a clock by more than 10% over the CI
 figures of commit 94de66d without a design note. Drawing the core moved them
-by -1.3 to +2.3%.
+by -1.3 to +2.3%, and the flow's bridge delays leave them within 2.7%.
 
 ## Drawn integrator core
 
