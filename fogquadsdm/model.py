@@ -207,24 +207,22 @@ def noise(parameters, count, rng):
 class Model:
     """The compiled model in one work folder; compiled again only when its sources change."""
 
-    def __init__(self, work, alternating_mtf=False):
+    def __init__(self, work, sources=SOURCES):
         for tool in ("iverilog", "vvp"):
             if shutil.which(tool) is None:
                 raise ModelError(f"{tool} not found")
         self.work = Path(work)
         self.work.mkdir(parents=True, exist_ok=True)
-        variant = "model_alternating" if alternating_mtf else "model"
-        self.executable = self.work / f"{variant}.vvp"
-        digest = hashlib.sha256(b"alternating" if alternating_mtf else b"table")
-        for source in SOURCES:
+        self.executable = self.work / "model.vvp"
+        digest = hashlib.sha256()
+        for source in sources:
             if not source.is_file():
                 raise ModelError(f"{source}: missing model source")
             digest.update(source.read_bytes())
-        stamp = self.work / f"{variant}.stamp"
+        stamp = self.work / "model.stamp"
         if self.executable.is_file() and stamp.is_file() and stamp.read_text() == digest.hexdigest():
             return
-        command = ["iverilog", "-g2012", "-o", str(self.executable),
-                   f"-Pmodel_tb.ALTERNATING_MTF={int(alternating_mtf)}", *map(str, SOURCES)]
+        command = ["iverilog", "-g2012", "-o", str(self.executable), *map(str, sources)]
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0 or not self.executable.is_file():
             raise ModelError(f"the model does not compile:\n{result.stdout}{result.stderr}")

@@ -5,11 +5,7 @@
 // The block non-idealities are plain variables that the testbench loads before
 // it asserts reset, and reset works out the coefficients and tables from them.
 
-module fogquadsdm_model #(
-  // DAC2 turning with m[1] alone, a rotation whose mismatch transfer function
-  // alternates between 1 - j z^-1 and 1 + j z^-1; only for comparison runs
-  parameter bit ALTERNATING_MTF = 1'b0
-) (
+module fogquadsdm_model (
   input  logic       clock,
   input  logic       reset,
   input  real        xi,
@@ -121,7 +117,7 @@ module fogquadsdm_model #(
     code_q = ones(cq);
     swap   = count[0];
     right1 = count[1];
-    right2 = ALTERNATING_MTF ? count[1] : count[1] ~^ count[0];
+    right2 = count[1] ~^ count[0];
     code1  = swap ? code_q : code_i;
     code2  = swap ? code_i : code_q;
 

@@ -3,8 +3,6 @@
 
 module model_tb;
 
-  parameter bit ALTERNATING_MTF = 1'b0;
-
   logic       clock = 1'b1;
   logic       reset = 1'b0;
   real        xi = 0.0, xq = 0.0;
@@ -18,7 +16,7 @@ module model_tb;
   string line, extra;
   real values [0:6];
 
-  fogquadsdm_model #(.ALTERNATING_MTF(ALTERNATING_MTF)) dut (.*);
+  fogquadsdm_model dut (.*);
 
   task automatic fail(input string message);
     $fatal(1, "error: %s", message);

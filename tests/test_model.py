@@ -2,6 +2,7 @@
 
 import copy
 import json
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -204,20 +205,30 @@ def test_element_errors_follow_the_rotation_table(loop, typical):
     assert np.allclose(record["dac_element_q"], expected["q"], atol=1e-9)
 
 
-def element_error(work, parameters, alternating):
-    loop = model.Model(work, alternating_mtf=alternating)
+def element_error(loop, parameters):
     record = loop.run(parameters, *model.tone(), name="elements")
     error_i, error_q = model.dac_error_at_output(record["dac_element_i"], record["dac_element_q"])
     kept = slice(WARMUP, None)
     return spectrum.power_spectrum(error_i[kept], error_q[kept])
 
 
+def alternating_model(folder):
+    """A copy of the model with the deliberate test bug of tests/cases/model_alternating.patch."""
+    copy = folder / "alternating"
+    (copy / "model").mkdir(parents=True)
+    for source in model.SOURCES:
+        shutil.copy(source, copy / "model" / source.name)
+    with open(CASES / "model_alternating.patch") as patch:
+        subprocess.run(["patch", "-s", "-p1"], cwd=copy, stdin=patch, check=True)
+    return model.Model(folder / "alternating_work", sources=[copy / "model" / source.name for source in model.SOURCES])
+
+
 @pytest.fixture(scope="module")
-def element_spectra(work, typical):
+def element_spectra(work, loop, typical):
     parameters = model.ideal(typical)
     parameters["dac1"] = [0.004, -0.011, 0.007, 0.002, -0.006, 0.013, -0.009]
     parameters["dac2"] = [-0.008, 0.005, 0.010, -0.012, 0.003, -0.001, 0.006]
-    return {alternating: element_error(work, parameters, alternating) for alternating in (False, True)}
+    return {False: element_error(loop, parameters), True: element_error(alternating_model(work), parameters)}
 
 
 def test_element_errors_shaped_at_plus_fs_over_4(element_spectra):
@@ -314,9 +325,8 @@ def test_garbled_testbench_parameters_fail(loop, work):
     assert "beta" in result.stdout + result.stderr
 
 
-def test_failed_compile_fails(tmp_path, monkeypatch):
+def test_failed_compile_fails(tmp_path):
     broken = tmp_path / "broken.sv"
     broken.write_text("module fogquadsdm_model (\n")
-    monkeypatch.setattr(model, "SOURCES", (model.SOURCES[0], broken))
     with pytest.raises(model.ModelError, match="compile"):
-        model.Model(tmp_path / "work")
+        model.Model(tmp_path / "work", sources=(model.SOURCES[0], broken))
