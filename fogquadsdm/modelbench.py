@@ -23,6 +23,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -305,23 +306,29 @@ def nominal_header(header, folder):
 
 
 def block_parameters(folder, header, netlist, temperature_c, vref):
-    parameters = {}
     nominal = nominal_header(header, folder)
+    decks = {
+        "ota": (deck_body(BENCHES / "ota.sp"), nominal),
+        "units": (deck_body(BENCHES / "model" / "units.sp"), header),
+        "offsets": (offset_deck(), header),
+        "noise": (noise_deck(), nominal),
+        "distortion": (distortion_deck(), header),
+    }
 
-    figures, _ = run_spice("ota", deck_body(BENCHES / "ota.sp"), folder, nominal, netlist)
-    parameters.update(ota_parameters(figures))
+    # The five decks are independent, one ngspice thread each, and run side by
+    # side, so that a run that signoff gives one slot (a fault's reruns) takes
+    # the time of its longest deck.
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = {name: pool.submit(run_spice, name, body, folder, deck_header, netlist)
+                for name, (body, deck_header) in decks.items()}
+        figures = {name: run.result()[0] for name, run in runs.items()}
 
-    figures, _ = run_spice("units", deck_body(BENCHES / "model" / "units.sp"), folder, header, netlist)
-    parameters.update(unit_parameters(figures))
-
-    figures, _ = run_spice("offsets", offset_deck(), folder, header, netlist)
-    parameters.update(offset_parameters(figures))
-
-    figures, _ = run_spice("noise", noise_deck(), folder, nominal, netlist)
-    (transfer_uv,) = need(figures, ["transfer_noise_uv"], "noise")
+    parameters = {}
+    parameters.update(ota_parameters(figures["ota"]))
+    parameters.update(unit_parameters(figures["units"]))
+    parameters.update(offset_parameters(figures["offsets"]))
+    (transfer_uv,) = need(figures["noise"], ["transfer_noise_uv"], "noise")
     parameters.update(noise_parameters(transfer_uv, temperature_c, vref))
-
-    run_spice("distortion", distortion_deck(), folder, header, netlist)
     parameters["hd3_dbc"] = distortion_figure(folder)
     return parameters
 
