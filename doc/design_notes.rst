@@ -624,7 +624,11 @@ Model bench too slow for CI
    instead of about 500, and -109.9 dBc at tt where the ``distortion`` bench
    reads -107.9 dBc. The comparator search takes 9 bisection steps (0.002 LSB)
    instead of 11, and the trim runs of the unit deck two clocks instead of
-   nine.
+   nine. Even so, the clean-clone CI run of commit 7f3f231 took 116 minutes,
+   36 of them in the fault check, which reruns the DAC2 fault's fifteen model
+   runs two at a time. The five block decks of a model run are independent,
+   so they now run side by side, one ngspice thread each, and a rerun takes
+   the time of its longest deck (2.3 minutes at fast instead of about 4).
 
 Bridge delays from the routed logic
    The comparator bridges of the transistor bench carried an estimated 1.5 ns

@@ -40,7 +40,8 @@ sample, with the same configuration that CI runs: the block benches on the
 files of commit ae1684d, whose circuits the later commits leave as they are,
 and the whole modulator, the model and the flow on the files of commit
 7f3f231, which added the model, the flow and the flow's bridge delays. The
-I-path first integrator core is drawn, and every row that names it (OTA gain
+clean-clone CI run of commit 7f3f231 gave the same whole-modulator and model
+figures to the last digit. The I-path first integrator core is drawn, and every row that names it (OTA gain
 and margins, settling, and the whole-modulator rows) simulates its extracted
 netlist. The rest of each bench is schematic, and the whole
 modulator is transistors throughout, with the rotation logic in Verilator
@@ -431,9 +432,21 @@ Run the tests (pytest, then `signoff run` on every configuration in
 
 `.ci/run` installs the Python packages, checks that the tools are present,
 prints the open items, builds the Verilator model of the rotation logic and
-runs `make test`, which took 75 minutes on 8 cores in the clean-clone run of
-commit 1fd3c61, most of it the three whole-modulator runs, with two
-whole-modulator mismatch runs outside CI beside it.
+runs `make test`. The clean-clone run of commit 7f3f231 (CI=true, empty
+HOME) ended with exit 0 in 116 minutes on 8 cores: SIGNOFF OPEN for
+`signoff/fogquadsdm.toml`, whose only failing items are the two rows out of
+reach, and SIGNOFF PASS for `signoff/integrator_core.toml`. Its spec check
+took 79 minutes, most of it the three whole-modulator runs, which start once
+the model's runs are under way, and its fault check 36 minutes, because
+signoff reruns the DAC2 fault's fifteen model runs two at a time. Every figure
+of that run equals the hand runs above. The model bench of commit 653f47c runs
+its five block decks side by side, so that each rerun takes the time of its
+longest deck. In `signoff run signoff/fogquadsdm.toml --only faults` on a
+clean clone of that commit, the fifteen reruns of the DAC2 fault took 23
+minutes with a clean copy's spec runs beside them (that command reruns the
+spec on a copy, which a whole run does not), against 36 minutes before. That
+puts a whole CI run near 105 minutes, under the 110 that the project allows,
+but no whole CI run of commit 653f47c was made, so the figure is an estimate.
 
 ## Layout of the repository
 
