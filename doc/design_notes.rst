@@ -673,3 +673,46 @@ Fundamental at the fast corner
    the rest at fast, 2.3% of the input charge, was not traced to a device.
    The model takes the ratio as ``input_gain``, and the agreement at fast is
    0.15 dB.
+
+Quantizer trip points 1.26 times the thresholds
+   On the real adders in the loop's timing (the ``quantizer`` bench: both
+   adders with their fourteen comparators, the clock generator and the bias
+   block, X through 500 ohm with the first stage's samplers on the pins)
+   every comparator tripped outward of (2j - 8)/7 of full scale, by up to
+   0.886 to 0.914 LSB at tt (-40, 27 and 85 C), a fitted scale of 1.26. The
+   sum nodes carried the thresholds exactly before the decision, so the
+   shift arose while the comparators evaluated. The model bench had taken
+   each offset from a replica that decides alone from reset, and the
+   comparator bench drives ideal plates, so neither saw it.
+
+   Cause: as the seven comparators of a path evaluate, the input pairs' drains
+   rise and part, and each comparator's gate charge changes in proportion to
+   its own V - threshold. On the shared X, A and B plates these changes add up
+   to seven times V, which pulls every sum node back against V. A probe with
+   the other six comparators' clocks held off, and a bench variant that clocks
+   only the comparator under search, put the trip points within 0.014 LSB of
+   their thresholds.
+
+   Fix: a 100 fF cap_cmim from each drain to the opposite input, which cancels
+   most of the kick at its source. The pair's charge grows from slow to fast
+   while a MIM cap does not, so the trip points stay outward at fast (scale
+   1.075, 0.239 LSB at 85 C) and move inward at slow, -40 C (0.897, 0.351
+   LSB); 0.127 LSB at tt (hand runs of the ``quantizer`` bench, schematic).
+   ``quantizer_trip`` (0.1 LSB) stays on the pending list after three
+   recorded attempts (``doc/attempts/quantizer_trip_*.txt``). Isolating
+   resistors between each comparator's plates and the shared plates, with
+   65 fF caps, met 0.1 LSB everywhere but at fast, 85 C (0.126), but the
+   floating plates raised the common-mode kick: the decision at slow, 85 C
+   went past 2 ns, and with a wider tail the comparator stayed high after a
+   high decision 1 mV beyond its offset in 4 to 5 of 30 samples at tt. The
+   caps alone keep every sample deciding; the decision at slow, 85 C is
+   1.92 ns.
+
+   The model bench now takes every comparator's offset as its trip point less
+   its threshold, from the ``quantizer`` bench's circuit (one deck a path,
+   with bench references, two warm-up clocks and five search steps, the
+   sample's mismatch), and its noise adds the first OTA's hold-phase output
+   noise, which its own damping capacitor and the other path's cross
+   capacitor sample in P1. At fast, five samples: 57.98 to 58.49 dB SNDR with
+   100 fF against 57.11 to 57.92 dB with 80 fF, whose trip points stay
+   0.314 LSB outward there.

@@ -9,12 +9,12 @@ measures the record.
 |----------------------|--------------------------------------------------|
 | ota_gain_db, beta    | benches/ota.sp, OTA gain and DC loop gain, nominal devices |
 | settling_residual    | estimate exp(-2 pi f_c t) from the ota crossover |
-| comparator_offset    | fourteen comparators, bisection on each          |
+| comparator_offset    | benches/quantizer.sp, trip point of each comparator less its threshold |
 | dac1, dac2           | benches/model/units.sp, charge of each unit pair |
 | trim_step            | benches/model/units.sp, codes +31 and -31        |
 | input_gain           | benches/model/units.sp, input branch against the DACs |
 | hd3_dbc              | benches/distortion.sp's network, bench references |
-| noise_rms            | kT/C of the sampling phase plus .noise of the ota bench's circuit |
+| noise_rms            | kT/C of the sampling phase plus .noise of the ota bench's circuit in both phases |
 """
 
 import json
@@ -36,8 +36,6 @@ CS = 1.05e-12
 BRANCHES = 4 * 1.05e-12
 # P2 is high for 31 ns; the last half nanosecond goes to its falling edge
 TRANSFER_S = 30.5e-9
-COMPARATORS = 14
-BISECTION_STEPS = 9
 LEVELS = 7
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -105,88 +103,70 @@ def need(figures, names, bench):
     return [figures[name] for name in names]
 
 
-def offset_deck(count=COMPARATORS, steps=BISECTION_STEPS):
-    """Offsets of count comparators at once, each from its own sum nodes, by bisection."""
-    shared = """* supplies and references
-vsupply vdd 0 {vdd}
-vreference vref 0 {vref}
-venable en 0 {vdd}
-xbias en vref ib1i ib1q ib2i ib2q vcmi vrefh vcmc vdd 0 bias
-xload1i ib1i ib1i vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xload1q ib1q ib1q vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xload2i ib2i ib2i vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xload2q ib2q ib2q vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+def statements(text):
+    """Deck lines joined with their '+' continuations."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += "\n" + line
+        else:
+            joined.append(line)
+    return joined
 
-* phases as in the comparator bench
-vphase2 phase2_source 0 pulse({vdd} 0 30.5n 0.2n 0.2n 31n 62.5n)
-rphase2 phase2_source phase2 50
-vevaluate evaluate_source 0 pulse(0 {vdd} 53.5n 0.2n 0.2n 6.8n 62.5n)
-revaluate evaluate_source evaluate 50
-vunit unit 0 pulse(0 1 32n 0.3n 0.3n 29.8n 62.5n)
-vhold hold 0 {vref}
-vthreshold threshold 0 {vref/2}
-"""
-    unit = """
-* comparator {j}
-xclockn{j} clkb{j} evaluate 0 0 sg13_lv_nmos w=0.29u l=0.13u as=0.1p ad=0.1p ps=1.27u pd=1.27u
-xclockp{j} clkb{j} evaluate vdd vdd sg13_lv_pmos w=0.71u l=0.13u as=0.24p ad=0.24p ps=2.1u pd=2.1u
-cwire_clkb{j} clkb{j} 0 7f
-vcenter{j} center{j} 0 0
-bplatep{j} plate_p_source{j} 0 v = {{vref}} + 0.5 * v(center{j}) * v(unit)
-bplaten{j} plate_n_source{j} 0 v = {{vref}} - 0.5 * v(center{j}) * v(unit)
-rplatep{j} plate_p_source{j} plate_p{j} 2k
-rplaten{j} plate_n_source{j} plate_n{j} 2k
-xunitxp{j} sum_p{j} plate_p{j} cap_cmim w=5.77u l=5.77u
-xunita1p{j} sum_p{j} hold cap_cmim w=5.77u l=5.77u
-xunita2p{j} sum_p{j} hold cap_cmim w=5.77u l=5.77u
-xunitbp{j} sum_p{j} hold cap_cmim w=5.77u l=5.77u
-xunittp{j} sum_p{j} threshold cap_cmim w=4.05u l=4.05u
-xresetp{j} sum_p{j} phase2 vcmc 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-cwire_sum_p{j} sum_p{j} 0 5f
-xunitxn{j} sum_n{j} plate_n{j} cap_cmim w=5.77u l=5.77u
-xunita1n{j} sum_n{j} hold cap_cmim w=5.77u l=5.77u
-xunita2n{j} sum_n{j} hold cap_cmim w=5.77u l=5.77u
-xunitbn{j} sum_n{j} hold cap_cmim w=5.77u l=5.77u
-xunittn{j} sum_n{j} threshold cap_cmim w=4.05u l=4.05u
-xresetn{j} sum_n{j} phase2 vcmc 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-cwire_sum_n{j} sum_n{j} 0 5f
-xdut{j} sum_p{j} sum_n{j} clkb{j} out{j} vdd 0 comparator
-xlogicn{j} logic_in{j} out{j} 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
-xlogicp{j} logic_in{j} out{j} vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
-cwire_out{j} out{j} 0 5f
-"""
-    lines = [shared]
-    lines += [unit.format(j=j) for j in range(count)]
 
-    # Bisection on every comparator at once: each trial is one clock from
-    # rest, read at the end of evaluation, as in the comparator bench.
-    control = [".control", "set num_threads=1",
-               "save v(vdd) v(vref) " + " ".join(f"v(out{j})" for j in range(count))]
-    control += [f"set low{j} = -0.1001\nset high{j} = 0.0999" for j in range(count)]
-    control.append(f"repeat {steps}")
-    for j in range(count):
-        control.append(f"  let middle_vector = ($low{j} + $high{j}) / 2\n  set middle{j} = \"$&middle_vector\"\n"
-                       f"  alter vcenter{j} dc = $middle{j}")
-    control.append("  tran 0.1n 61n\n  let half = v(vdd)[0] / 2")
-    for j in range(count):
-        control.append(f"  let level = -1\n  meas tran level find v(out{j}) at=60.3n\n"
-                       f"  if level > half\n    set high{j} = $middle{j}\n  else\n    set low{j} = $middle{j}\n  end")
-    control.append("end")
-    control.append("let lsb = 2 * v(vref)[0] / 7")
-    for j in range(count):
-        control.append(f"let trip = ($low{j} + $high{j}) / 2\nlet offset_lsb = 1000\n"
-                       f"if abs(trip) < 0.099\n  let offset_lsb = trip / lsb\nend\n"
-                       f"echo \"offset_lsb_{j} = $&offset_lsb\"")
-    control += [".endc", ".end"]
-    return "\n".join(lines) + "\n" + "\n".join(control) + "\n"
+def quantizer_deck(path):
+    """One path of the quantizer bench, with bench references and a shorter search.
+
+    The path's adder with its seven comparators, the clock generator and the
+    path's pin samplers, as in the quantizer bench, so that the trip points
+    carry the adder's own pull as well as the sample's mismatch. The other
+    path's comparators stay on CMPB only as the gate load of their tails and
+    reset switches, so that the comparators' clock edge is the loop's; the
+    other path's adder and samplers are left off the other phases. VCMI and VCMC come from
+    sources at the bias block's levels, so the run needs two warm-up clocks in
+    place of sixteen, and five halving steps end each search within 0.02 LSB.
+    The charge floor stays at the bench's 1e-15: at 1e-14 one fast sample
+    stopped with "timestep too small" as a comparator decided.
+    """
+    if path not in ("i", "q"):
+        raise ValueError(f"path {path!r}: i or q")
+    other = "q" if path == "i" else "i"
+    body = deck_body(BENCHES / "quantizer.sp")
+    outputs = " ".join(f"c{path}{j}" for j in range(1, LEVELS + 1))
+    replaced = {
+        "xbias en vref ib1i ib1q ib2i ib2q vcmi vrefh vcmc vdd 0 bias\n":
+            "vcmi_source vcmi 0 {vref/2}\nvcmc_source vcmc 0 {vref*0.5836}\n",
+        ".param nwarm=16 nstep=7 ": ".param nwarm=2 nstep=5 ",
+        "foreach output ci1 ci2 ci3 ci4 ci5 ci6 ci7 cq1 cq2 cq3 cq4 cq5 cq6 cq7\n": f"foreach output {outputs}\n",
+    }
+    for old, new in replaced.items():
+        if old not in body:
+            raise BenchError(f"quantizer bench: no line {old.strip()!r} to replace")
+        body = body.replace(old, new)
+    dropped = re.compile(rf"^(xload|xadd{other}|xcmp{other}\d|cc{other}\d|xsample{other}|xcs{other}|xtop{other}"
+                         rf"|xshort{other}|bsign{other}|btrack{other}|ctrack{other}|bx{other}|rx{other}|save |wrdata )")
+    kept = [statement for statement in statements(body) if not dropped.match(statement)]
+    at = next(index for index, statement in enumerate(kept) if statement.startswith("tran "))
+    kept.insert(at, f"save v(vdd) v(x{path}) " + " ".join(f"v({output})" for output in outputs.split()))
+    loads = [f"* the {other.upper()} path's comparators as clock loads"]
+    for j in range(1, LEVELS + 1):
+        loads += [f"xtail{other}{j} vdd cmpb vdd vdd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u",
+                  f"xreseta{other}{j} 0 cmpb 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u",
+                  f"xresetb{other}{j} 0 cmpb 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u"]
+    control = kept.index(".control")
+    kept[control:control] = loads
+    return "\n".join(kept) + "\n"
 
 
 def noise_deck():
-    """The ota bench's circuit, held in the transfer phase, under .noise.
+    """The ota bench's circuit under .noise, in the transfer and in the hold phase.
 
-    Its output noise is that of the first integrator's OTA and switches
-    while the charge transfers, integrated from 100 kHz to 10 GHz. ngspice
-    has no periodic noise analysis, so this is an estimate.
+    The transfer-phase output noise is that of the first integrator's OTA
+    and switches while the charge transfers. The hold-phase output noise is
+    that of the first integrator held in P1 with its damping, cross and
+    stage-2 loads, which its own damping capacitor and the other path's cross
+    capacitor sample when P1 ends. Both are integrated from 100 kHz to
+    10 GHz. ngspice has no periodic noise analysis, so these are estimates.
     """
     body = deck_body(BENCHES / "ota.sp")
     circuit = body[:body.index(".control")]
@@ -198,6 +178,10 @@ noise v(u1p, u1n) vinp dec 20 100k 10g
 setplot noise2
 let transfer_noise_uv = 1e6*onoise_total
 echo "transfer_noise_uv = $&transfer_noise_uv"
+noise v(uhp, uhn) vinp dec 20 100k 10g
+setplot noise4
+let hold_noise_uv = 1e6*onoise_total
+echo "hold_noise_uv = $&hold_noise_uv"
 .endc
 .end
 """
@@ -257,25 +241,31 @@ def unit_parameters(figures):
             "input_gain": abs(input_half) / 0.5 / ((full_1 + full_2) / 4)}
 
 
-def offset_parameters(figures):
-    offsets = need(figures, [f"offset_lsb_{j}" for j in range(COMPARATORS)], "offsets")
-    if max(abs(value) for value in offsets) >= 1000:
-        raise BenchError("offsets: a bisection ran into the end of its range")
-    # one LSB is 2/7 of full scale; comparators 0-6 serve I, 7-13 Q
-    scaled = [value * 2 / LEVELS for value in offsets]
-    return {"comparator_offset": {"i": scaled[:LEVELS], "q": scaled[LEVELS:]},
-            "comparator_offset_lsb": offsets}
+def trip_parameters(figures):
+    """Each comparator's offset in the model: its trip point less (2j - 8)/7, in full-scale units."""
+    names = [f"trip_{path}{j}" for path in "iq" for j in range(1, LEVELS + 1)]
+    trips = need(figures, names, "quantizer")
+    if max(abs(value) for value in trips) >= 1000:
+        raise BenchError("quantizer: a search ran into the end of its range")
+    thresholds = [(2 * j - 8) / LEVELS for j in range(1, LEVELS + 1)] * 2
+    offsets = [trip - threshold for trip, threshold in zip(trips, thresholds)]
+    return {"comparator_offset": {"i": offsets[:LEVELS], "q": offsets[LEVELS:]},
+            "trip_error_lsb": [offset * LEVELS / 2 for offset in offsets]}
 
 
-def noise_parameters(transfer_uv, temperature_c, vref):
+def noise_parameters(transfer_uv, hold_uv, temperature_c, vref):
     # kT/C of every branch in the sampling phase, differential and referred to
-    # the input through Cs; the transfer phase comes from .noise (an estimate)
+    # the input through Cs; the transfer phase comes from .noise (an estimate).
+    # The OTA's hold-phase output noise is sampled twice into each path, by
+    # its own damping capacitor and by the other path's OTA through the cross
+    # capacitor, both the size of Cs, so it enters 1:1 with two independent
+    # samples.
     kelvin = temperature_c + 273.15
     sampled = 2 * BOLTZMANN * kelvin * BRANCHES / CS ** 2
-    total = sampled + (transfer_uv * 1e-6) ** 2
+    total = sampled + (transfer_uv * 1e-6) ** 2 + 2 * (hold_uv * 1e-6) ** 2
     rms = math.sqrt(total) / vref
     return {"noise_rms": {"i": rms, "q": rms}, "noise_sampled_uv": math.sqrt(sampled) * 1e6,
-            "noise_transfer_uv": transfer_uv}
+            "noise_transfer_uv": transfer_uv, "noise_hold_uv": hold_uv}
 
 
 def distortion_figure(folder):
@@ -305,17 +295,33 @@ def nominal_header(header, folder):
     return str(path)
 
 
+def q_path_header(header, folder):
+    """The run's header with its mismatch seed moved by 1000, for the Q path's quantizer deck.
+
+    The I and Q decks hold the same instances in the same order, so with one
+    seed their comparators and adders would draw the same mismatch. A header
+    without a seed (nominal devices) is used as it is.
+    """
+    text = Path(header).read_text()
+    moved = re.sub(r"(\bseed\s*=\s*)(\d+)", lambda match: f"{match.group(1)}{int(match.group(2)) + 1000}",
+                   text, flags=re.IGNORECASE)
+    path = Path(folder) / "header_q.spice"
+    path.write_text(moved)
+    return str(path)
+
+
 def block_parameters(folder, header, netlist, temperature_c, vref):
     nominal = nominal_header(header, folder)
     decks = {
         "ota": (deck_body(BENCHES / "ota.sp"), nominal),
         "units": (deck_body(BENCHES / "model" / "units.sp"), header),
-        "offsets": (offset_deck(), header),
+        "quantizer_i": (quantizer_deck("i"), header),
+        "quantizer_q": (quantizer_deck("q"), q_path_header(header, folder)),
         "noise": (noise_deck(), nominal),
         "distortion": (distortion_deck(), header),
     }
 
-    # The five decks are independent, one ngspice thread each, and run side by
+    # The six decks are independent, one ngspice thread each, and run side by
     # side, so that a run that signoff gives one slot (a fault's reruns) takes
     # the time of its longest deck.
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
@@ -326,9 +332,9 @@ def block_parameters(folder, header, netlist, temperature_c, vref):
     parameters = {}
     parameters.update(ota_parameters(figures["ota"]))
     parameters.update(unit_parameters(figures["units"]))
-    parameters.update(offset_parameters(figures["offsets"]))
-    (transfer_uv,) = need(figures["noise"], ["transfer_noise_uv"], "noise")
-    parameters.update(noise_parameters(transfer_uv, temperature_c, vref))
+    parameters.update(trip_parameters({**figures["quantizer_i"], **figures["quantizer_q"]}))
+    transfer_uv, hold_uv = need(figures["noise"], ["transfer_noise_uv", "hold_noise_uv"], "noise")
+    parameters.update(noise_parameters(transfer_uv, hold_uv, temperature_c, vref))
     parameters["hd3_dbc"] = distortion_figure(folder)
     return parameters
 
@@ -400,14 +406,16 @@ def main():
         print(f"ota_gain_stage{stage + 1}_db = {parameters['ota_gain_db'][stage]:.6g}")
         print(f"beta_stage{stage + 1} = {parameters['beta'][stage]:.6g}")
         print(f"settling_residual_stage{stage + 1} = {parameters['settling_residual'][stage]:.6g}")
-    offsets = parameters["comparator_offset_lsb"]
-    print(f"comparator_offset_rms_lsb = {math.sqrt(sum(value * value for value in offsets) / len(offsets)):.6g}")
+    errors = parameters["trip_error_lsb"]
+    print(f"trip_error_rms_lsb = {math.sqrt(sum(value * value for value in errors) / len(errors)):.6g}")
+    print(f"trip_error_lsb = {max(abs(value) for value in errors):.6g}")
     print(f"dac_gain_mismatch_pct = {100 * (sum(parameters['dac2']) - sum(parameters['dac1'])) / 7:.6g}")
     print(f"trim_step_pct = {100 * parameters['trim_step']:.6g}")
     print(f"input_gain = {parameters['input_gain']:.6g}")
     print(f"hd3_dbc = {parameters['hd3_dbc']:.6g}")
     print(f"noise_sampled_uv = {parameters['noise_sampled_uv']:.6g}")
     print(f"noise_transfer_uv = {parameters['noise_transfer_uv']:.6g}")
+    print(f"noise_hold_uv = {parameters['noise_hold_uv']:.6g}")
     print(f"noise_rms_fs = {parameters['noise_rms']['i']:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

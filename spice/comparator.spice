@@ -23,6 +23,19 @@ xinn2 drain_b INN tail VDD sg13_lv_pmos w=24u l=0.25u ng=2 as=8.16p ad=4.56p ps=
 xinn3 drain_b INN tail VDD sg13_lv_pmos w=24u l=0.25u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 xinn4 drain_b INN tail VDD sg13_lv_pmos w=24u l=0.25u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 
+* neutralization
+* While the drains rise and part in evaluation, each input's gate-drain
+* charge kicks its sum node in proportion to the comparator's own input. Seven
+* such kicks summed on the adder's shared plates pulled every trip point 1.26
+* times out from its threshold at tt. A cap from each drain to the other input
+* cancels most of it. The pair's charge grows from slow to fast while the cap
+* does not, so no size holds every corner: 100 fF (8.1 um square) leaves fast,
+* 85 C 0.24 LSB outward and slow, -40 C 0.35 LSB inward, and it gave the
+* model's fast corner 0.9 dB more SNDR than 80 fF, which is outward at fast by
+* 0.31 LSB. It slows the decision at slow, 85 C from 1.63 to 1.92 ns.
+xneutrala drain_a INN cap_cmim w=8.1u l=8.1u
+xneutralb drain_b INP cap_cmim w=8.1u l=8.1u
+
 * latch
 * The pair drains are not reset. They settle one PMOS threshold above the reset
 * outputs, which cancels part of the latch PMOS mismatch, where a reset to

@@ -50,18 +50,30 @@ def test_a_missing_or_negative_unit_fails():
         modelbench.unit_parameters(figures)
 
 
-def test_offsets_are_scaled_to_full_scale_and_split_by_path():
-    figures = {f"offset_lsb_{j}": 0.01 * j for j in range(14)}
-    parameters = modelbench.offset_parameters(figures)
-    assert parameters["comparator_offset"]["i"][1] == pytest.approx(0.01 * 2 / 7)
-    assert parameters["comparator_offset"]["q"][0] == pytest.approx(0.07 * 2 / 7)
+def trip_figures():
+    return {f"trip_{path}{j}": (2 * j - 8) / 7 for path in "iq" for j in range(1, 8)}
 
 
-def test_an_offset_search_at_its_end_fails():
-    figures = {f"offset_lsb_{j}": 0.0 for j in range(14)}
-    figures["offset_lsb_5"] = 1000
+def test_trip_points_give_offsets_from_their_thresholds_by_path():
+    figures = trip_figures()
+    figures["trip_i2"] += 0.01
+    figures["trip_q7"] -= 2 / 7 * 0.3
+    parameters = modelbench.trip_parameters(figures)
+    assert parameters["comparator_offset"]["i"][1] == pytest.approx(0.01)
+    assert parameters["comparator_offset"]["i"][0] == pytest.approx(0.0, abs=1e-12)
+    assert parameters["comparator_offset"]["q"][6] == pytest.approx(-2 / 7 * 0.3)
+    assert parameters["trip_error_lsb"][13] == pytest.approx(-0.3)
+
+
+def test_a_trip_search_at_its_end_or_missing_fails():
+    figures = trip_figures()
+    figures["trip_q5"] = 1000
     with pytest.raises(modelbench.BenchError):
-        modelbench.offset_parameters(figures)
+        modelbench.trip_parameters(figures)
+    figures = trip_figures()
+    del figures["trip_i3"]
+    with pytest.raises(modelbench.BenchError, match="trip_i3"):
+        modelbench.trip_parameters(figures)
 
 
 def test_ota_feedback_factor_and_settling():
@@ -80,12 +92,14 @@ def test_ota_without_crossover_fails():
         modelbench.ota_parameters(figures)
 
 
-def test_noise_adds_sampled_ktc_and_transfer_noise():
-    parameters = modelbench.noise_parameters(0.0, 26.85, 0.6)
+def test_noise_adds_sampled_ktc_transfer_and_twice_the_hold_noise():
+    parameters = modelbench.noise_parameters(0.0, 0.0, 26.85, 0.6)
     expected = math.sqrt(2 * 1.380649e-23 * 300.0 * 4.2e-12) / 1.05e-12
     assert parameters["noise_sampled_uv"] == pytest.approx(expected * 1e6)
-    both = modelbench.noise_parameters(300.0, 26.85, 0.6)
+    both = modelbench.noise_parameters(300.0, 0.0, 26.85, 0.6)
     assert both["noise_rms"]["i"] == pytest.approx(math.hypot(expected, 300e-6) / 0.6)
+    held = modelbench.noise_parameters(300.0, 200.0, 26.85, 0.6)
+    assert held["noise_rms"]["q"] == pytest.approx(math.sqrt(expected ** 2 + 300e-6 ** 2 + 2 * 200e-6 ** 2) / 0.6)
 
 
 def test_the_nominal_header_drops_only_the_mismatch_sections(tmp_path):
@@ -95,6 +109,15 @@ def test_the_nominal_header_drops_only_the_mismatch_sections(tmp_path):
     text = open(modelbench.nominal_header(header, tmp_path)).read()
     assert ".lib /kit/cornerMOSlv.lib mos_ss\n" in text
     assert "dio_ss" in text and "seed=3" in text and "mismatch" not in text
+
+
+def test_the_q_path_header_draws_other_mismatch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n.option seed=3 method=gear\n.temp -40\n")
+    text = open(modelbench.q_path_header(header, tmp_path)).read()
+    assert ".option seed=1003 method=gear\n" in text and "mos_ss_mismatch" in text
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_ss\n.temp -40\n")
+    assert open(modelbench.q_path_header(header, tmp_path)).read() == header.read_text()
 
 
 def test_extracted_core_names_are_flattened():
@@ -109,11 +132,15 @@ def test_a_modulator_run_without_its_header_fails(tmp_path):
         modelbench.modulator_parameters(tmp_path)
 
 
-def test_the_offset_deck_searches_every_comparator():
-    deck = modelbench.offset_deck(count=3, steps=4)
-    assert deck.count("comparator\n") == 3
-    assert "repeat 4" in deck
-    assert all(f'echo "offset_lsb_{j} = $&offset_lsb"' in deck for j in range(3))
+def test_the_quantizer_deck_searches_one_path_with_bench_references():
+    deck = modelbench.quantizer_deck("q")
+    assert " bias\n" not in deck and "xload" not in deck and "xaddi" not in deck
+    assert "vcmc_source vcmc 0" in deck and ".param nwarm=2 nstep=5 " in deck
+    assert deck.count(" comparator\n") == 7 and deck.count("xtaili") == 7
+    assert "foreach output cq1 cq2 cq3 cq4 cq5 cq6 cq7\n" in deck
+    assert 'echo "trip_$path$number = $&trip"' in deck
+    with pytest.raises(ValueError):
+        modelbench.quantizer_deck("x")
 
 
 def test_the_input_gain_reaches_the_model():
