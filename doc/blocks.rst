@@ -157,7 +157,10 @@ Behaviour at the ports
    StrongARM with an SR latch. CLKB low evaluates. The clock generator's CMPB
    falls with P1E and rises shortly after P1 falls, so the comparators fire on
    the falling edge of P1E and are reset through P2. OUT is high when INP
-   exceeds INN, and holds through the reset phase.
+   exceeds INN, and holds through the reset phase. A 100 fF cap from each
+   input-pair drain to the opposite input cancels most of the charge that the
+   pair's gates take as the drains rise and part, which would otherwise kick
+   the driving sum node in proportion to the comparator's own input.
 
 ``adder``
    Passive capacitive sum of one path, with a pair of sum nodes for each of
@@ -167,8 +170,14 @@ Behaviour at the ports
    rest at VREF, and the plates follow X, A and B from P1ED. At the falling
    edge of P1E, SjP - SjN = g (X + 2 A + B - VREF (2j - 8) / 7), where g is the
    attenuation under the comparator input. Comparator j takes SjP and SjN, and
-   so it sees only the sign of V against its own threshold, however far V
-   overloads. The X plates track through bootstrapped switches, so when P1E
+   so it decides on the sign of V against its own threshold, however far V
+   overloads. While the seven comparators evaluate, each one's remaining kick
+   reaches the others through the shared X, A and B plates in proportion to
+   its own V - threshold, so the trip points do not lie exactly on
+   (2j - 8)/7: the ``quantizer`` bench puts them within 0.13 LSB at tt,
+   up to 0.24 LSB outward at fast, 85 C and up to 0.35 LSB inward at slow,
+   -40 C (schematic; the row ``quantizer_trip`` holds 0.1 LSB and is unmet).
+   The X plates track through bootstrapped switches, so when P1E
    falls they load the input pins as a fixed capacitor.
 
 ``clockgen``

@@ -303,3 +303,10 @@ matching row or part stands on the pending list (``signoff/pending``).
        VREF, CLK and the four inputs) and prints each share.
      - ``modulator`` rows ``power`` and the printed ``vref_power_mw``. At tt, 2.77 mW in all, 0.43 mW of it
        from VREF.
+   * - D12
+     - Trip points 1.26 times the thresholds: comparators pulled one another
+       through the shared adder plates while evaluating. Hysteresis (a): not
+       covered yet (pending, ``comparator_hysteresis``).
+     - high
+     - 100 fF neutralizing caps; the model takes the trip points.
+     - ``quantizer``, row ``quantizer_trip`` (unmet, pending).

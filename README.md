@@ -142,7 +142,9 @@ passives, and fast ones with high supply, heat and fast passives. Each block's
 short bench was also run once, outside CI, at the crossings that the
 specification's ranges allow (`make crossed`, corners in
 `benches/crossed.toml`), on the files of commit ae1684d with the drawn core
-extracted. Every row held, so no crossed case was added to the configuration.
+extracted, and the comparator bench again on those of commit 52368dd, which
+added the comparator's neutralizing caps. Every row held, so no crossed case
+was added to the configuration.
 
 | row | slow, 85 C | fast at 1.08 V, 85 C | slow with fast passives, -40 C | fast with slow passives, 1.32 V, 85 C | limit |
 |---|---|---|---|---|---|
@@ -154,7 +156,7 @@ extracted. Every row held, so no crossed case was added to the configuration.
 | P1E lead, gaps P1 to P2 and P2 to P1 | 7.24, 1.33, 1.31 ns | 6.05, 0.93, 0.91 ns | 6.51, 1.27, 1.24 ns | 7.21, 0.69, 0.67 ns | 5 to 9 ns, 0.5 to 1.5 ns |
 | comparator clock between decisions | 0.32% | 0.44% | 0.30% | 0.47% | at most 10% |
 | third harmonic of the sampled input | -113.3 dBc | -104.8 dBc | -102.1 dBc | -115.3 dBc | at most -75 dBc |
-| comparator decision, 1 mV beyond the offset | 1.63 ns | 1.12 ns | 1.52 ns | 0.78 ns | at most 2 ns |
+| comparator decision, 1 mV beyond the offset (commit 52368dd) | 1.92 ns | 1.27 ns | 1.83 ns | 0.86 ns | at most 2 ns |
 | reference error, settling and distortion benches | 0.07, 0.01 mV | 0.05, 0.00 mV | 0.07, 0.01 mV | 0.14, 0.01 mV | at most 1 mV |
 
 The slow and hot crossing is also the locked slow corner at the hot end of
@@ -286,10 +288,10 @@ header and netlist, so the drawn core is the extracted one:
 |---|---|
 | OTA DC gain and feedback factor, both stages | the `ota` bench's circuit, nominal devices (with mismatch its held transfer has no DC feedback and rails) |
 | settling residual | exp(-2 pi f_c t) from the loop crossover of the same run, an estimate |
-| comparator offsets, all fourteen | fourteen comparators on the adder's sum nodes, a bisection each, the sample's mismatch |
+| comparator offsets, all fourteen | each comparator's trip point less its threshold, from the `quantizer` bench's circuit with the sample's mismatch: one deck a path (the Q deck's seed moved by 1000 so that the paths draw apart), the path's adder with its seven comparators, the clock generator and the pins' samplers, VCMI and VCMC from sources at the bias block's levels, two warm-up clocks and five halving search steps (within 0.02 LSB) |
 | DAC unit errors, trim step, input branch against the DACs | `benches/model/units.sp`: charge of every unit pair of the extracted core, DAC2 at codes +31 and -31, and the stage-1 input branch from 500 ohm |
 | HD3 of the sampled input | the `distortion` bench's network with bench references, two warm-up clocks |
-| noise | kT/C of the input, cross, damping and DAC branches in the sampling phase, plus `.noise` of the first integrator in its transfer phase (an estimate: ngspice has no periodic noise analysis) |
+| noise | kT/C of the input, cross, damping and DAC branches in the sampling phase, plus `.noise` of the first integrator in its transfer phase, plus twice its `.noise` held in P1, which its own damping capacitor and the other path's cross capacitor sample (estimates: ngspice has no periodic noise analysis) |
 
 The trim code is found by a sign-sign LMS search on the model, offline as in
 the reference paper (Frequency-channelized Mismatch-shaped Quadrature Data
