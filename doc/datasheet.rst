@@ -98,11 +98,11 @@ commit that added this page, and the flow figures from ``make flow``.
      - from
    * - SNDR after trim, -6 dBFS, 1 MHz band, 8192 clocks, with unit and
        comparator mismatch
-     - 58.6 to 59.2 dB (tt), 58.9 to 59.6 dB (slow), 57.9 to 58.9 dB (fast)
+     - 58.3 to 59.3 dB (tt), 59.1 to 59.6 dB (slow), 57.7 to 58.5 dB (fast)
      - at least 57 dB (stretch 60 dB, missed)
      - model
    * - image rejection after trim
-     - 78.4 to 92.5 dB (tt), 81.9 to 91.2 dB (slow), 77.8 to 93.0 dB (fast)
+     - 78.7 to 92.7 dB (tt), 78.4 to 91.3 dB (slow), 79.0 to 93.7 dB (fast)
      - at least 55 dB (stretch 70 dB, met)
      - model
    * - whole modulator, 256 clocks, -6 dBFS: SNDR
@@ -159,7 +159,8 @@ Error budget
 ------------
 
 The model prints its error breakdown beside the ideal loop's SNDR. At tt
-with nominal devices, relative to the tone:
+with nominal devices, relative to the tone (model bench, clean-clone CI run
+of commit d978468):
 
 .. list-table::
    :header-rows: 1
@@ -169,16 +170,17 @@ with nominal devices, relative to the tone:
    * - quantization (ideal loop, bin 2081, phase zero)
      - -59.3 dB
    * - noise: kT/C of every branch plus the OTA and switches in the transfer
-       phase (an estimate from ``.noise``)
-     - -67.3 dB (-65.2 to -65.8 dB at fast)
+       phase and the OTA held in P1 (estimates from ``.noise``)
+     - -66.2 dB (-64.3 to -65.1 dB at fast)
    * - element mismatch after 1 - j z^-1 shaping
-     - -103.7 dB
+     - -102.5 dB
    * - image after trim
      - -89.0 dB
    * - third harmonic of the sampled input
      - -119.2 dB
-   * - comparator offsets, finite gain and settling
-     - within the run-to-run scatter of the quantization noise
+   * - comparator trip point errors, finite gain and settling
+     - within the run-to-run scatter of the quantization noise (trip points
+       -78.8 dB at fast)
 
 Trim
 ----
@@ -195,7 +197,7 @@ y = I + jQ as the sign of Re(sum of (-1)^n y(n)^2) over the band, and the
 search moves the code one step against it every 2048 clocks, for 48 steps
 from code 0, keeping the code that the last 16 steps dither around. On the
 model the search gives code 0 (TRIM[5:0] = 000000) for nominal devices at
-every corner, and -2 to +1 over the fifteen mismatch samples. With DAC2 1%
+every corner, and -2 to +2 over the fifteen mismatch samples. With DAC2 1%
 off, it found -30, where the sweep of all 63 codes puts the best at about
 -30.5.
 

@@ -716,3 +716,43 @@ Quantizer trip points 1.26 times the thresholds
    capacitor sample in P1. At fast, five samples: 57.98 to 58.49 dB SNDR with
    100 fF against 57.11 to 57.92 dB with 80 fF, whose trip points stay
    0.314 LSB outward there.
+
+Whole-modulator run stopping at the decisions with the neutralizing caps
+   With the comparator's 100 fF neutralizing caps, the clean-clone CI run of
+   commit d978468 stopped with "timestep too small" at slow (10.663 us, clock
+   170) and fast (10.537 us, clock 168), each 1 to 2 ns after P1E fell, while
+   the comparators decided. The comparator bench's fast sample 10 stops the
+   same way on the bisection step 5 uV from its trip point, where the decision
+   is near metastable. In evaluation the PMOS pair's drains rise from about
+   0.35 V to VDD together, and the caps carry that rise onto the floating sum
+   nodes, which climb by 0.3 V (slow) to 0.55 V (fast) in common mode. Near
+   metastability the loop from each drain through its cap to the other input
+   has a gain above one, so the node charges have no continuous solution at
+   any step. A series resistor in each cap would give that loop a time
+   constant; it is not tried yet.
+
+   The 280-clock runs were repeated with other solver settings, each at tt,
+   slow and fast (hand runs of the netlists of commit d978468):
+
+   ==============================  ==================================================
+   setting                         outcome
+   ==============================  ==================================================
+   charge floor 20 fC, gmin 1e-11  the same stops as the CI run at slow and fast
+   rshunt 1e12 ohm                 stopped at fast (3.287 us) and tt (12.79 us)
+   charge floor 22 fC              stopped at slow (7.01 us); fast ran, VREFH
+                                   1.44 mV from its final level
+   charge floor 21 fC              stopped at tt (0.73 us)
+   charge floor 19 fC              stopped at slow (8.32 us)
+   charge floor 18 fC (the bench)  all 280 clocks at every corner: 56.4, 54.1 and
+                                   54.6 dB, 0 overloads, 0 reset flips, 987,
+                                   1,095 and 966 iterations a clock
+   ==============================  ==================================================
+
+   The 18 fC floor raises the iterations a clock at slow by 10.4% over the
+   992 of commit 7f3f231 (tt -0.7%, fast +2.1%); the stopped CI run at slow had
+   already taken 1,047 a clock with 20 fC. At fast VREFH leaves its final
+   level by up to 1.22 mV at single decisions, against 0.67 mV before, so
+   ``modulator_reference_error`` is unmet there and listed as pending. The
+   excursions are not related to the codes of the clock before and decay
+   within a clock, faster than the divider's 80 ns, so whether they are the
+   circuit's or the integration's is not found yet.

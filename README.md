@@ -304,31 +304,32 @@ blocks dither around. On test cases it found the best code of a sweep of all
 63 codes. The measured record is then 8192 clocks with the tone on bin 2081
 at phase zero and -6 dBFS, after trim.
 
-Figures of the model, from hand runs of `signoff sim signoff/fogquadsdm.toml
-model` on the files that were committed with this section, one run for each
-corner and fixed mismatch sample (the rows' five samples, plus a nominal run
-for the stretch rows):
+Figures of the model, from the model bench in the clean-clone CI run of
+commit d978468, one run for each corner and fixed mismatch sample (the rows'
+five samples, plus a nominal run for the stretch rows):
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 58.6 to 59.2 dB | 58.9 to 59.6 dB | 57.9 to 58.9 dB | at least 57 dB (`sndr`) |
-| image rejection after trim, five mismatch samples | 78.4 to 92.5 dB | 81.9 to 91.2 dB | 77.8 to 93.0 dB | at least 55 dB (`image_rejection`) |
-| trim code found, five mismatch samples (nominal devices) | -1 to +1 (0) | -2 to +1 (0) | -2 to +1 (0) | |
-| SNDR and image rejection, nominal devices (stretch rows) | 58.9, 84.7 dB | 59.6, 86.1 dB | 58.6, 83.2 dB | 60 dB (missed) and 70 dB (met), printed only |
+| SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 58.3 to 59.3 dB | 59.1 to 59.6 dB | 57.7 to 58.5 dB | at least 57 dB (`sndr`) |
+| image rejection after trim, five mismatch samples | 78.7 to 92.7 dB | 78.4 to 91.3 dB | 79.0 to 93.7 dB | at least 55 dB (`image_rejection`) |
+| trim code found, five mismatch samples (nominal devices) | -2 to +2 (0) | -1 to +1 (0) | -2 to +2 (0) | |
+| SNDR and image rejection, nominal devices (stretch rows) | 58.9, 84.5 dB | 59.7, 84.4 dB | 57.7, 83.3 dB | 60 dB (missed) and 70 dB (met), printed only |
 | ideal loop, same stimulus | 59.3 dB | 59.3 dB | 59.3 dB | |
 | input branch against the DACs (`input_gain`) | 0.982 | 0.985 | 0.959 | |
-| noise, kT/C plus the transfer-phase estimate, per path | 0.63e-3 of full scale | 0.55e-3 | 0.72e-3 | |
-| comparator offset rms over the fourteen comparators, samples | 0.035 to 0.055 LSB | 0.019 to 0.035 LSB | 0.076 to 0.098 LSB | |
+| noise per path: kT/C, transfer phase, hold phase (nominal devices) | 0.72e-3 of full scale | 0.72e-3 | 0.79e-3 | |
+| trip point less (2j - 8)/7, rms over the fourteen comparators, five samples (nominal devices) | 0.108 to 0.122 LSB (0.126) | 0.152 to 0.180 LSB (0.144) | 0.186 to 0.228 LSB (0.179) | |
+| largest trip point error, five samples (nominal devices) | 0.21 to 0.24 LSB (0.21) | 0.21 to 0.36 LSB (0.21) | 0.36 to 0.51 LSB (0.24) | |
 
-The error breakdown at tt with nominal devices, relative to the tone: the
-ideal loop's quantization error -59.3 dB, noise -67.3 dB, element mismatch
-after shaping -103.7 dB, the image after trim -89.0 dB, distortion -119.2 dB,
-comparator offsets -78.0 dB and finite gain and settling below the run's
-scatter. Offset, gain and settling only move the loop's trajectory, so each is
-the difference of two chaotic runs and is about as large as their scatter
-(a few tenths of a dB on the SNDR). The fast corner has the lowest SNDR,
-because its noise is highest (-65.2 to -65.8 dB) and its comparators have the
-largest offsets.
+The error breakdown at tt with nominal devices, relative to the tone (same
+CI run): the ideal loop's quantization error -59.3 dB, noise -66.2 dB,
+element mismatch after shaping -102.5 dB, the image after trim -89.0 dB,
+distortion -119.2 dB, and the comparators' trip point errors, finite gain and
+settling below the run's scatter. Trip points, gain and settling only move
+the loop's trajectory, so each is the difference of two chaotic runs and is
+about as large as their scatter (a few tenths of a dB on the SNDR). The fast
+corner has the lowest SNDR, because its noise is highest (-64.3 to -65.1 dB)
+and its trip points lie farthest from the thresholds (their part reads
+-78.8 dB with nominal devices).
 
 Agreement with the transistors: the `modulator` bench's post script runs the
 model at the same corner with the same stimulus (24 warm-up clocks, 256
