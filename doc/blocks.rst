@@ -174,9 +174,10 @@ Behaviour at the ports
    overloads. While the seven comparators evaluate, each one's remaining kick
    reaches the others through the shared X, A and B plates in proportion to
    its own V - threshold, so the trip points do not lie exactly on
-   (2j - 8)/7: the ``quantizer`` bench puts them within 0.13 LSB at tt,
-   up to 0.24 LSB outward at fast, 85 C and up to 0.35 LSB inward at slow,
-   -40 C (schematic; the row ``quantizer_trip`` holds 0.1 LSB and is unmet).
+   (2j - 8)/7: the ``quantizer`` bench puts them within 0.14 LSB at tt,
+   0.24 LSB outward at fast and up to 0.35 LSB inward at slow, -40 C
+   (schematic, clean-clone CI run of commit 29cc7f8; the row
+   ``quantizer_trip`` holds 0.1 LSB and is unmet).
    The X plates track through bootstrapped switches, so when P1E
    falls they load the input pins as a fixed capacitor.
 

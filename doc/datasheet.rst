@@ -65,7 +65,7 @@ every corner.
      - P1E falls with CLK
    * - comparator decision
      - within 2 ns of CLK falling
-     - row ``comparator_decision``, 0.61 to 1.63 ns
+     - row ``comparator_decision``, 0.67 to 1.92 ns
    * - DAC selects settled
      - before P2 rises, CLK falling + 8.5 ns
      - routed logic 1.87 to 4.41 ns after the decision
@@ -86,8 +86,11 @@ Performance
 The table holds every row of the specification. Model figures are from hand
 runs of the ``model`` bench (five fixed mismatch samples at each corner, the
 drawn core extracted), transistor figures from hand runs of the ``modulator``
-bench and the block benches with the extracted core, all on the files of the
-commit that added this page, and the flow figures from ``make flow``.
+bench and the block benches with the extracted core, on the files of the
+commit that added this page, and the flow figures from ``make flow``. The
+model, whole-modulator, comparator and quantizer figures, which the
+comparator's neutralizing caps change, are from the clean-clone CI run of
+commit 29cc7f8.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +109,7 @@ commit that added this page, and the flow figures from ``make flow``.
      - at least 55 dB (stretch 70 dB, met)
      - model
    * - whole modulator, 256 clocks, -6 dBFS: SNDR
-     - 53.5 dB (tt), 54.3 dB (slow), 51.3 dB (fast)
+     - 56.4 dB (tt), 54.1 dB (slow), 54.6 dB (fast)
      - 50 dB at tt, 46 dB at every corner
      - transistors, extracted core
    * - whole modulator: quantizer overloads
@@ -114,7 +117,7 @@ commit that added this page, and the flow figures from ``make flow``.
      - 0
      - transistors, extracted core
    * - fundamental against the model at the same corner
-     - 0.02 dB (tt), 0.03 dB (slow), 0.15 dB (fast)
+     - 0.02 dB (tt), 0.03 dB (slow), 0.12 dB (fast)
      - at most 0.5 dB
      - transistors and model
    * - loaded OTA DC gain, phase margin, CMFB phase margin
@@ -130,7 +133,7 @@ commit that added this page, and the flow figures from ``make flow``.
      - at most 0.1%
      - schematic
    * - power at tt, 1.2 V, 27 C, every pin
-     - 2.77 mW (0.44 mW of it from VREF)
+     - 2.77 mW (0.43 mW of it from VREF)
      - at most 7 mW
      - transistors, extracted core
    * - bias start-up
@@ -160,7 +163,7 @@ Error budget
 
 The model prints its error breakdown beside the ideal loop's SNDR. At tt
 with nominal devices, relative to the tone (model bench, clean-clone CI run
-of commit d978468):
+of commit 29cc7f8):
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +211,8 @@ Comparator offset
 
 The comparator offset is not trimmed. It is held as a sigma at the
 comparator's input, in LSB there, over fixed-seed mismatch samples (schematic,
-from the adder's sum nodes at the bias block's VCMC):
+from the adder's sum nodes at the bias block's VCMC, clean-clone CI run of
+commit 29cc7f8):
 
 .. list-table::
    :header-rows: 1
@@ -219,22 +223,55 @@ from the adder's sum nodes at the bias block's VCMC):
      - limit
    * - tt
      - 30
-     - 0.0391 LSB
+     - 0.0358 LSB
      - 0.0455 LSB (1/22)
    * - slow
      - 10
-     - 0.0228 LSB
+     - 0.0245 LSB
      - 0.0455 LSB
    * - fast
      - 10
-     - 0.0685 LSB (1.78 mV), unmet
+     - not measured: sample 10 stops at a near-metastable decision; the
+       other nine give 0.0343 LSB
      - 0.0455 LSB
 
-The fast figure misses the project's own limit and is recorded as out of
-reach after three attempts (design notes, "Comparator offset at the fast
-corner"). Offsets enter the loop at the quantizer, where they are shaped like
-the quantization error, and the model's fast runs with the fourteen offsets
-of each sample (0.076 to 0.098 LSB rms) still meet 57 dB.
+Quantizer trip points
+---------------------
+
+Each comparator decides where its adder puts the sum of its plates through
+zero, so its trip point at the quantizer input is (2j - 8)/7 of full scale
+plus its offset and the pull of the other six comparators, which share the
+adder's plates while they evaluate. The ``quantizer`` bench (both adders with
+their fourteen comparators, the clock generator and the bias, a static input
+searched for each comparator in turn) gives, schematic, nominal devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C
+     - 27 C
+     - 85 C
+   * - tt: largest distance, scale
+     - 0.098 LSB, 1.037
+     - 0.127 LSB, 1.042
+     - 0.136 LSB, 1.044
+   * - slow
+     - 0.351 LSB, 0.897
+     - 0.098 LSB, 0.966
+     - 0.052 LSB, 0.983
+   * - fast
+     - 0.239 LSB, 1.075
+     - 0.239 LSB, 1.075
+     - 0.239 LSB, 1.075
+
+The project's row holds every trip point within 0.1 LSB and is unmet, out of
+reach after three recorded attempts (design notes, "Quantizer trip points
+1.26 times the thresholds"). The model takes every comparator's trip point
+from this circuit with each sample's mismatch, I and Q apart, so its SNDR
+rows above include them: at fast the five samples' trip points lie 0.186 to
+0.228 LSB rms from their thresholds, and the model still reads 57.7 to
+58.5 dB.
 
 Drawn core
 ----------

@@ -728,8 +728,10 @@ Whole-modulator run stopping at the decisions with the neutralizing caps
    nodes, which climb by 0.3 V (slow) to 0.55 V (fast) in common mode. Near
    metastability the loop from each drain through its cap to the other input
    has a gain above one, so the node charges have no continuous solution at
-   any step. A series resistor in each cap would give that loop a time
-   constant; it is not tried yet.
+   any step. A series resistor in each cap gives that loop a time constant:
+   with 2 kohm ideal resistors the comparator bench's fast sample 10 ran
+   without a stop (0.061 LSB offset, 0.85 ns decision, one hand run). Its
+   effect on the trip points and the other rows is not run yet.
 
    The 280-clock runs were repeated with other solver settings, each at tt,
    slow and fast (hand runs of the netlists of commit d978468):

@@ -38,10 +38,9 @@ datasheet, with ports, timing, results, the trim and the model's plots, is
 Figures from hand runs of `signoff sim`, one run a corner, temperature and
 sample, with the same configuration that CI runs: the block benches on the
 files of commit ae1684d, whose circuits the later commits leave as they are,
-and the whole modulator, the model and the flow on the files of commit
-7f3f231, which added the model, the flow and the flow's bridge delays. The
-clean-clone CI run of commit 7f3f231 gave the same whole-modulator and model
-figures to the last digit. The I-path first integrator core is drawn, and every row that names it (OTA gain
+and the flow on the files of commit 7f3f231. The comparator, quantizer,
+whole-modulator and model rows, which the comparator's neutralizing caps
+change, are from the clean-clone CI run of commit 29cc7f8 (marked). The I-path first integrator core is drawn, and every row that names it (OTA gain
 and margins, settling, and the whole-modulator rows) simulates its extracted
 netlist. The rest of each bench is schematic, and the whole
 modulator is transistors throughout, with the rotation logic in Verilator
@@ -63,20 +62,21 @@ through d_cosim.
 | non-overlap gaps, P1 to P2 and P2 to P1 | 0.60 to 1.33 ns | 0.5 to 1.5 ns (own rows) | schematic | every corner, -40 to 85 C |
 | comparator clock between decisions | 0.30 to 0.47% of VDD | at most 10% (own row) | schematic | every corner, -40 to 85 C |
 | third harmonic of the sampled input, -6 dBFS through 500 ohm | -118.1 to -104.3 dBc | at most -75 dBc (own row) | schematic | every corner, -40 to 85 C |
-| comparator decision, 1 mV beyond its own offset | 0.61 to 1.63 ns | at most 2 ns (own row) | schematic | every corner, -40 to 85 C |
-| comparator offset sigma at its input | 0.0391 (tt), 0.0228 (slow), 0.0685 LSB (fast, unmet) | at most 1/22 LSB, 0.0455 (own rows) | schematic | 30 samples at tt, 10 at slow and fast |
+| comparator decision, 1 mV beyond its own offset | 0.67 to 1.92 ns | at most 2 ns (own row) | schematic, CI of commit 29cc7f8 | every corner, -40 to 85 C |
+| comparator offset sigma at its input | 0.0358 (tt), 0.0245 (slow) LSB; fast not measured (one sample stops, nine give 0.0343) | at most 1/22 LSB, 0.0455 (own rows) | schematic, CI of commit 29cc7f8 | 30 samples at tt, 10 at slow and fast |
+| quantizer trip points, largest distance from (2j - 8)/7 | 0.05 to 0.35 LSB: 0.10 to 0.14 (tt), 0.35 (slow, -40 C, inward), 0.24 (fast, outward), unmet | at most 0.1 LSB (own row, out of reach) | schematic, CI of commit 29cc7f8 | every corner, -40 to 85 C |
 | reference error over the measured window: settling, distortion | 0.07 to 0.16 mV, under 0.02 mV | at most 1 mV (own rows) | schematic | every corner, -40 to 85 C |
 | rotation logic against the integer model | 0 failures in 20,000 clocks | 0 | RTL | Icarus |
 | unknown output bits after reset | 0 | 0 | RTL | Icarus |
-| whole modulator: SNDR, -6 dBFS, 256 clocks | 53.5 (tt), 54.3 (slow), 51.3 (fast) dB | 50 dB at tt, 46 dB at every corner | transistors, extracted core | see below |
+| whole modulator: SNDR, -6 dBFS, 256 clocks | 56.4 (tt), 54.1 (slow), 54.6 (fast) dB | 50 dB at tt, 46 dB at every corner | transistors, extracted core | see below |
 | whole modulator: quantizer overloads | 0 at every corner | 0 | transistors, extracted core | every corner |
-| whole modulator: power from every pin | 2.77 mW, 0.44 mW of it from VREF | at most 7 mW at tt | transistors, extracted core | tt |
+| whole modulator: power from every pin | 2.77 mW, 0.43 mW of it from VREF | at most 7 mW at tt | transistors, extracted core | tt |
 | whole modulator: comparator output changes in reset | 0 at every corner | 0 (own row) | transistors, extracted core | every corner |
-| whole modulator: reference error over the record | 0.28 to 0.67 mV | at most 1 mV (own row) | transistors, extracted core | every corner |
-| whole modulator: Newton iterations a clock | 994 (tt), 992 (slow), 946 (fast), unmet | 800 (own row, out of reach) | transistors, extracted core | every corner |
-| whole modulator: fundamental against the model at the same corner | 0.02 (tt), 0.03 (slow), 0.15 (fast) dB | at most 0.5 dB | transistors and model | every corner |
-| SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 57.9 dB worst (fast), 58.6 to 59.6 dB at tt and slow | at least 57 dB | model | every corner |
-| image rejection after trim, five mismatch samples | 77.8 dB worst (fast) | at least 55 dB | model | every corner |
+| whole modulator: reference error over the record | 0.21 to 0.25 mV, 1.22 mV at fast (unmet) | at most 1 mV (own row) | transistors, extracted core | every corner |
+| whole modulator: Newton iterations a clock | 987 (tt), 1,095 (slow), 966 (fast), unmet | 800 (own row, out of reach) | transistors, extracted core | every corner |
+| whole modulator: fundamental against the model at the same corner | 0.02 (tt), 0.03 (slow), 0.12 (fast) dB | at most 0.5 dB | transistors and model | every corner |
+| SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 57.7 dB worst (fast), 58.3 to 59.6 dB at tt and slow | at least 57 dB | model | every corner |
+| image rejection after trim, five mismatch samples | 78.4 dB worst (slow) | at least 55 dB | model | every corner |
 | routed rotation logic: setup / hold slack, violations | 1.81 / 0.29 ns slow, 4.37 / 0.12 ns fast, 0 | at least 0, 0 | routed layout | slow and fast Liberty |
 
 Drawing the core moved the figures of its rows only a little. Against the
@@ -93,45 +93,51 @@ its numerics, and runs of the same netlist with other solver settings read
 51.3 to 55.8 dB (design notes, "Whole-modulator run stopping after the core
 was drawn").
 
-Every part of the specification is built. The two rows still unmet are
-listed with their reasons and best figures in `signoff/pending`, each
-recorded as out of reach after its attempts, so the verdict is SIGNOFF OPEN:
-`modulator_cost` (about 990 Newton iterations a clock against 800) and
-`comparator_offset_corners` (0.0685 LSB at fast against 1/22). The stretch
-SNDR of 60 dB is missed (57.9 to 59.6 dB, printed only).
+Every part of the specification is built. Four rows are unmet, each listed
+with its reason and best figure in `signoff/pending`, so the verdict is
+SIGNOFF OPEN: `modulator_cost` (987 to 1,095 Newton iterations a clock
+against 800, out of reach after four attempts), `quantizer_trip` (trip points
+up to 0.35 LSB from their thresholds against 0.1, out of reach after three),
+`comparator_offset_corners` (at fast one of the ten samples stops at a
+near-metastable decision; the other nine give 0.0343 LSB against 1/22) and
+`modulator_reference_error` (VREFH 1.22 mV from its final level at one fast
+decision against 1 mV). The list also names the comparator hysteresis of the
+design review, which no bench covers yet. The stretch SNDR of 60 dB is missed
+(57.7 to 59.7 dB, printed only).
 
 ## The whole modulator on transistors
 
 The whole modulator runs 24 warm-up clocks from a 10 ns power-up and then
 256 measured clocks with a -6 dBFS complex tone on bin 65, at every corner,
-with the drawn core extracted. The figures below are from hand runs of
-`signoff sim` on the netlists of commit 7f3f231, each corner one run of the
-bench with the corner's models, supply and temperature.
+with the drawn core extracted. The figures below are from the clean-clone CI
+run of commit 29cc7f8, each corner one run of the bench with the corner's
+models, supply and temperature.
 
 | figure | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -40 C) | fast (ff, 1.32 V, 85 C) | limit | from |
 |---|---|---|---|---|---|
-| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 53.5 dB | 54.3 dB | 51.3 dB | 50 dB at tt (`function_typical`), 46 dB at every corner (`function`) | transistors, extracted core |
-| tone level, and the model's at the same corner | -6.20, -6.17 dBFS | -6.19, -6.16 dBFS | -6.53, -6.38 dBFS | | transistors, extracted core; model |
-| fundamental against the model | 0.02 dB | 0.03 dB | 0.15 dB | 0.5 dB (`agreement`) | transistors and model |
-| quantizer overloads, largest quantizer input | 0, 0.98 | 0, 1.03 | 0, 0.95 | 0 (`overload`) | transistors, extracted core |
+| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 56.4 dB | 54.1 dB | 54.6 dB | 50 dB at tt (`function_typical`), 46 dB at every corner (`function`) | transistors, extracted core |
+| tone level, and the model's at the same corner | -6.19, -6.17 dBFS | -6.19, -6.16 dBFS | -6.51, -6.38 dBFS | | transistors, extracted core; model |
+| fundamental against the model | 0.02 dB | 0.03 dB | 0.12 dB | 0.5 dB (`agreement`) | transistors and model |
+| quantizer overloads, largest quantizer input | 0, 0.91 | 0, 0.83 | 0, 0.88 | 0 (`overload`) | transistors, extracted core |
 | comparator output changes in reset | 0 | 0 | 0 | 0 (`reset_flips`) | transistors, extracted core |
-| power from every pin over the 256 clocks | 2.77 mW | 2.27 mW | 3.32 mW | 7 mW at tt (`power`) | transistors, extracted core |
-| of it from VREF | 0.44 mW | 0.40 mW | 0.48 mW | | transistors, extracted core |
-| largest reference error at the decisions (VCMI, VREFH, VCMC) | 0.44, 0.36, 0.04 mV | 0.28, 0.12, 0.12 mV | 0.65, 0.67, 0.03 mV | 1 mV (`modulator_reference_error`) | transistors, extracted core |
-| summing-node common mode from VCMI in the transfer phase, largest | 18 mV | 10 mV | 25 mV | | transistors, extracted core |
-| Newton iterations a clock, time points a clock | 994, 208 | 992, 204 | 946, 202 | 800 (`modulator_cost`, out of reach) | transistors, extracted core |
+| power from every pin over the 256 clocks | 2.77 mW | 2.27 mW | 3.33 mW | 7 mW at tt (`power`) | transistors, extracted core |
+| of it from VREF | 0.43 mW | 0.40 mW | 0.48 mW | | transistors, extracted core |
+| largest reference error at the decisions (VCMI, VREFH, VCMC) | 0.25, 0.18, 0.02 mV | 0.21, 0.14, 0.06 mV | 0.83, 1.22, 0.06 mV, unmet | 1 mV (`modulator_reference_error`) | transistors, extracted core |
+| summing-node common mode from VCMI in the transfer phase, largest | 22 mV | 6 mV | 17 mV | | transistors, extracted core |
+| Newton iterations a clock, time points a clock | 987, 215 | 1,095, 226 | 966, 208 | 800 (`modulator_cost`, out of reach) | transistors, extracted core |
 | MOSFETs (the extracted core's fingers counted one by one) | 1,384 | 1,384 | 1,384 | | |
-| CPU time of the transient | 67 minutes | 66 minutes | 61 minutes | 95 (the bench's limit) | |
+| CPU time of the transient | 34 minutes | 38 minutes | 33 minutes | 95 (the bench's limit) | |
 
 ![output spectrum at tt](doc/spectrum_tt.png)
 
 The notch of the noise transfer function sits at +4 MHz and none at -4 MHz,
 and the shaped noise rises toward the band edges (the plot is from the run of
 commit ae1684d, with the estimated 1.5 ns bridge delays). The SNDR reads
-51.3 to 54.9 dB over the corners and the runs of this netlist and the last,
-against the 54.7 to 64 dB that an ideal loop gives over tone phases at this
-record length. The largest quantizer input has little margin at slow:
-a run of the same netlist with another solver setting read 1.144 there, one
+54.1 to 56.4 dB over the corners in this run, and read 51.3 to 54.9 dB before
+the comparators had their neutralizing caps, against the 54.7 to 64 dB that
+an ideal loop gives over tone phases at this record length. The largest
+quantizer input had little margin at slow before the caps: a run of the
+netlist of commit ae1684d with another solver setting read 1.144 there, one
 sample past the edge of the last level (8/7). The input pins draw about 5 uW
 and the clock pin 0.1 to 0.2 uW, both counted in the power.
 
@@ -165,20 +171,22 @@ gain are tightest.
 
 The comparator offset is held as a sigma at its input, in LSB there, over
 fixed-seed mismatch samples (rows `comparator_offset` and
-`comparator_offset_corners`, at most 1/22 LSB):
+`comparator_offset_corners`, at most 1/22 LSB), from the clean-clone CI run
+of commit 29cc7f8:
 
 | corner | samples | sigma | limit | from |
 |---|---|---|---|---|
-| tt | 30 | 0.0391 LSB | 0.0455 LSB | schematic |
-| slow | 10 | 0.0228 LSB | 0.0455 LSB | schematic |
-| fast | 10 | 0.0685 LSB, unmet | 0.0455 LSB | schematic |
+| tt | 30 | 0.0358 LSB | 0.0455 LSB | schematic |
+| slow | 10 | 0.0245 LSB | 0.0455 LSB | schematic |
+| fast | 10 | not measured: sample 10 stops; the other nine give 0.0343 LSB | 0.0455 LSB | schematic |
 
-The fast corner misses and stands on the pending list, recorded as out of
-reach after three attempts (`doc/attempts/`). The input pair decides
-in triode there. 24 resizings traded this row against the decision time at
-slow and 85 C, and the best of them (0.0464 LSB at fast, 1.99 ns at slow)
-stopped the whole-modulator run at the decisions, so the comparator was kept
-as it is (design notes, "Comparator offset at the fast corner").
+Before the neutralizing caps the fast corner read 0.0685 LSB and was recorded
+as out of reach after three attempts (`doc/attempts/`, design notes,
+"Comparator offset at the fast corner"). With the caps, the bisection of
+sample 10 at fast stops with "timestep too small" on its step 5 uV from the
+trip point, where the decision is near metastable, so the row stays on the
+pending list (design notes, "Whole-modulator run stopping at the decisions
+with the neutralizing caps").
 
 The whole modulator also runs at tt with two fixed mismatch samples of every
 device (`make modulator-mismatch`, rows `function_mismatch` and
@@ -191,7 +199,7 @@ The whole-modulator run is budgeted in Newton iterations a clock, a count that
 machine load cannot move, and the bench prints it with the time points a clock
 and the MOSFET count. The bench uses trapezoidal integration, `xtrtol=7` (so
 that the XSPICE logic does not cut the truncation error factor to 1), a 5 ns
-step cap, a 20 fC charge floor in the truncation error test and the KLU
+step cap, an 18 fC charge floor in the truncation error test and the KLU
 solver, and it starts from zero (`uic`) with a 10 ns supply ramp. The design
 notes give the attempts behind each setting.
 
@@ -211,6 +219,8 @@ notes give the attempts behind each setting.
 | 280-clock runs with the drawn core extracted and 300 ps bridge edges, outside CI on commit ae1684d, tt / slow / fast | 990 / 996 / 947 | 207 / 197 / 203 | 1,384 | 67 and 68 CPU minutes, nine runs on eight cores |
 | the same netlist in the clean-clone CI run of commit 1fd3c61, tt / slow / fast | 990 / 996 / 947 | 207 / 197 / 203 | 1,384 | 74, 74 and 70 CPU minutes, with two mismatch runs beside CI |
 | the flow's bridge delays (4.413, 2.792 and 1.87 ns), outside CI on the netlists of commit 7f3f231, tt / slow / fast | 994 / 992 / 946 | 208 / 204 / 202 | 1,384 | 67, 66 and 61 CPU minutes |
+| comparators with neutralizing caps, 20 fC, clean-clone CI run of commit d978468, tt / slow / fast | stopped at clock 170 (slow) and 168 (fast), each at a decision | | 1,384 | |
+| the same with an 18 fC floor (the bench), clean-clone CI run of commit 29cc7f8, tt / slow / fast | 987 / 1,095 / 966 | 215 / 226 / 208 | 1,384 | 34, 38 and 33 CPU minutes |
 
 An iteration of the whole circuit costs 11 to 17 ms on this machine, 9 to 14 us
 a MOSFET, two to three times the figure that the plan was budgeted with, so a
@@ -219,7 +229,11 @@ corner takes about an hour here. The bench therefore has 95 minutes, and the
 best figure (design notes, "Whole-modulator run cost and step control"). No
 later change may raise the iterations a clock by more than 10% over the CI
 figures of commit 94de66d without a design note. Drawing the core moved them
-by -1.3 to +2.3%, and the flow's bridge delays leave them within 2.7%.
+by -1.3 to +2.3%, and the flow's bridge delays leave them within 2.7%. The
+comparators' neutralizing caps and the 18 fC floor that the run needs with
+them raise the slow corner's figure by 10.4% over commit 7f3f231 (tt -0.7%,
+fast +2.1%), which the design notes give ("Whole-modulator run stopping at
+the decisions with the neutralizing caps").
 
 ## Drawn integrator core
 
@@ -305,7 +319,7 @@ blocks dither around. On test cases it found the best code of a sweep of all
 at phase zero and -6 dBFS, after trim.
 
 Figures of the model, from the model bench in the clean-clone CI run of
-commit d978468, one run for each corner and fixed mismatch sample (the rows'
+commit 29cc7f8, one run for each corner and fixed mismatch sample (the rows'
 five samples, plus a nominal run for the stretch rows):
 
 | figure | tt | slow | fast | limit |
