@@ -198,8 +198,26 @@ The code is found once by a sign-sign LMS search, run offline on the output
 codes with a tone applied. The sign of e is read blindly from the output
 y = I + jQ as the sign of Re(sum of (-1)^n y(n)^2) over the band, and the
 search moves the code one step against it every 2048 clocks, for 48 steps
-from code 0, keeping the code that the last 16 steps dither around. On the
-model the search gives code 0 (TRIM[5:0] = 000000) for nominal devices at
+from code 0, keeping the code that the last 16 steps dither around. The
+tone's offset from fs/4 must make a whole number of cycles in each block, so
+that the tone's own square cancels in the sum: the model uses 4.0703 MHz
+(521/2048 of fs, 9 cycles a block) at -6 dBFS. Otherwise that square leaves a
+bias as large as the term of a 1% mismatch. In hand runs of the model on
+commit 7138c72 (the tt mismatch sample 2 parameters of the plots, DAC2 1%
+high), a continuous 4.0637 MHz tone stopped the search at code -12, with
+51.6 dB image rejection after it, and the measured record's 4.0645 MHz (bin
+2081 of 8192, 8.25 cycles a block), restarted at phase zero each block, at
+-29 (69.2 dB), against -27 (89.6 dB) with 4.0703 MHz. The sum is taken on the band alone: y is shifted by -fs/4 (multiplied by
+(-j)^n) and summed over 8 clocks twice before it is squared. n = 0 is the
+first DOUT word after EN rises, the one decided with SWAP low. EN passes two
+flops clocked by P1, so DOUTI and DOUTQ take that word at the third P1 rising
+edge after EN: 8 ns after the third CLK rising edge when EN rises while CLK
+is low. EN must rise clear of a P1 rising edge for that count to hold, and
+dropping an even number of words keeps it. Counted from the other parity, the
+search runs to the wrong end of the trim: +31 in the same model runs, with
+39.9 dB image rejection.
+
+On the model the search gives code 0 (TRIM[5:0] = 000000) for nominal devices at
 every corner, and -2 to +2 over the fifteen mismatch samples. With DAC2 1%
 off, it found -30, where the sweep of all 63 codes puts the best at about
 -30.5.

@@ -310,3 +310,9 @@ matching row or part stands on the pending list (``signoff/pending``).
      - high
      - 100 fF neutralizing caps; the model takes the trip points.
      - ``quantizer``, row ``quantizer_trip`` (unmet, pending).
+   * - D16
+     - Integration figures missing; among them the trim procedure, whose
+       search needs its tone and the word n counts from.
+     - medium
+     - Trim section: tone, band sum, n = 0 by P1 edges after EN.
+     - Model runs named there; the rest pending (``integration_figures``).

@@ -14,7 +14,7 @@ from fogquadsdm import spectrum  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 N = 8192
-TONE = 2081  # 4.0649 MHz
+TONE = 2081  # 4.0645 MHz
 IMAGE = N // 2 - TONE
 
 

@@ -315,8 +315,12 @@ the output y = I + jQ as the sign of Re(sum of (-1)^n y(n)^2), taken on the
 band only. The search starts at code 0 and moves one code a block of 2048
 clocks against that sign, for 48 blocks, and keeps the code that the last 16
 blocks dither around. On test cases it found the best code of a sweep of all
-63 codes. The measured record is then 8192 clocks with the tone on bin 2081
-at phase zero and -6 dBFS, after trim.
+63 codes. The search works only with a tone whose offset from fs/4 makes a
+whole number of cycles in each block and with n counted from the first DOUT
+word after EN rises (decided with SWAP low); the datasheet's Trim section
+gives both, the band sum and that word by clock edges. The measured record
+is then 8192 clocks with the tone on bin 2081 at phase zero and -6 dBFS,
+after trim.
 
 Figures of the model, from the model bench in the clean-clone CI run of
 commit 29cc7f8, one run for each corner and fixed mismatch sample (the rows'
