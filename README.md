@@ -453,21 +453,16 @@ Run the tests (pytest, then `signoff run` on every configuration in
 
 `.ci/run` installs the Python packages, checks that the tools are present,
 prints the open items, builds the Verilator model of the rotation logic and
-runs `make test`. The clean-clone run of commit 7f3f231 (CI=true, empty
-HOME) ended with exit 0 in 116 minutes on 8 cores: SIGNOFF OPEN for
-`signoff/fogquadsdm.toml`, whose only failing items are the two rows out of
-reach, and SIGNOFF PASS for `signoff/integrator_core.toml`. Its spec check
-took 79 minutes, most of it the three whole-modulator runs, which start once
-the model's runs are under way, and its fault check 36 minutes, because
-signoff reruns the DAC2 fault's fifteen model runs two at a time. Every figure
-of that run equals the hand runs above. The model bench of commit 653f47c runs
-its five block decks side by side, so that each rerun takes the time of its
-longest deck. In `signoff run signoff/fogquadsdm.toml --only faults` on a
-clean clone of that commit, the fifteen reruns of the DAC2 fault took 23
-minutes with a clean copy's spec runs beside them (that command reruns the
-spec on a copy, which a whole run does not), against 36 minutes before. That
-puts a whole CI run near 105 minutes, under the 110 that the project allows,
-but no whole CI run of commit 653f47c was made, so the figure is an estimate.
+runs `make test`. The clean-clone run of commit 29cc7f8 (CI=true, empty
+HOME) ran to its end in 89 minutes on 8 cores, with a few single-thread
+model and comparator runs beside it: 163 pytest cases passed, SIGNOFF OPEN
+for `signoff/fogquadsdm.toml`, whose only failing items are the four rows on
+the pending list, and SIGNOFF PASS for `signoff/integrator_core.toml`. Its
+spec check took 63 minutes, most of it the model bench's block runs and then
+the three whole-modulator runs beside the block benches, and its fault check
+26 minutes, in which all three planted faults were caught. The commits after
+it change documents, the pending list's reasons and project rows, and a
+test's comment only.
 
 ## Layout of the repository
 
