@@ -207,8 +207,9 @@ commit 7138c72 (the tt mismatch sample 2 parameters of the plots, DAC2 1%
 high), a continuous 4.0637 MHz tone stopped the search at code -12, with
 51.6 dB image rejection after it, and the measured record's 4.0645 MHz (bin
 2081 of 8192, 8.25 cycles a block), restarted at phase zero each block, at
--29 (69.2 dB), against -27 (89.6 dB) with 4.0703 MHz. The sum is taken on the band alone: y is shifted by -fs/4 (multiplied by
-(-j)^n) and summed over 8 clocks twice before it is squared. n = 0 is the
+-29 (69.2 dB), against -27 (89.6 dB) with 4.0703 MHz. The sum is taken on
+the band alone: y is shifted by -fs/4 (multiplied by (-j)^n) and summed over
+8 clocks twice before it is squared. n = 0 is the
 first DOUT word after EN rises, the one decided with SWAP low. EN passes two
 flops clocked by P1, so DOUTI and DOUTQ take that word at the third P1 rising
 edge after EN: 8 ns after the third CLK rising edge when EN rises while CLK

@@ -733,22 +733,29 @@ Whole-modulator run stopping at the decisions with the neutralizing caps
    without a stop (0.061 LSB offset, 0.85 ns decision, one hand run). Its
    effect on the trip points and the other rows is not run yet.
 
-   The 280-clock runs were repeated with other solver settings, each at tt,
-   slow and fast (hand runs of the netlists of commit d978468):
+   The 280-clock runs were repeated with other solver settings (hand runs of
+   the netlists of commit d978468; the 22 fC floor at slow and fast only):
 
    ==============================  ==================================================
    setting                         outcome
    ==============================  ==================================================
-   charge floor 20 fC, gmin 1e-11  the same stops as the CI run at slow and fast
-   rshunt 1e12 ohm                 stopped at fast (3.287 us) and tt (12.79 us)
+   charge floor 20 fC, gmin 1e-11  the same stops as the CI run at slow and fast;
+                                   tt ran
+   rshunt 1e12 ohm                 stopped at fast (3.287 us) and tt (12.79 us);
+                                   slow ran
    charge floor 22 fC              stopped at slow (7.01 us); fast ran, VREFH
                                    1.44 mV from its final level
-   charge floor 21 fC              stopped at tt (0.73 us)
-   charge floor 19 fC              stopped at slow (8.32 us)
+   charge floor 21 fC              stopped at tt (0.73 us); slow and fast ran
+   charge floor 19 fC              stopped at slow (8.32 us); tt and fast ran
    charge floor 18 fC (the bench)  all 280 clocks at every corner: 56.4, 54.1 and
                                    54.6 dB, 0 overloads, 0 reset flips, 987,
                                    1,095 and 966 iterations a clock
    ==============================  ==================================================
+
+   The floor was chosen for a run that finishes, not for the loop's accuracy:
+   no run here shows that a tighter floor leaves the SNDR or the stage-1
+   residual unchanged, so the whole-modulator figures are function figures,
+   not a measure of the loop's accuracy.
 
    The 18 fC floor raises the iterations a clock at slow by 10.4% over the
    992 of commit 7f3f231 (tt -0.7%, fast +2.1%); the stopped CI run at slow had
