@@ -8,7 +8,11 @@ the plan added cases S1 to S3. Every case R1 to S3 held for the plan as it
 stood, and each was fixed in the plan before the circuits were drawn up. Cases
 D1 to D5 were then shown by runs of the first landed circuits and benches, and
 each was fixed in the circuits. D6 to D11 were shown by runs of the second
-landing, with the whole-modulator bench run to its end outside CI.
+landing, with the whole-modulator bench run to its end outside CI. D12 to
+D18 came from a reading of a later landing and its runs: a clean-clone CI
+run, its whole-modulator runs split against their own quantizer inputs and
+integrator states, and 152-clock runs at tt, slow and fast with the bench's
+tolerances and with tighter ones.
 
 The last column names the bench or run that covers the case. Where that bench
 does not exist yet, or does not yet show the case, the entry says so, and the
@@ -310,9 +314,46 @@ matching row or part stands on the pending list (``signoff/pending``).
      - high
      - 100 fF neutralizing caps; the model takes the trip points.
      - ``quantizer``, row ``quantizer_trip`` (unmet, pending).
+   * - D13
+     - tt. With the bench's tolerances the stage-1 updates leave a residual
+       of about 0.5 mV against their difference equation, which a 1 fC
+       charge floor cuts to 0.17 mV, so the whole-modulator run cannot show a
+       loss of a few dB of loop accuracy.
+     - high
+     - Not fixed yet. The whole-modulator figures are function figures.
+     - Not covered: no loop-accuracy bench (pending, ``loop_accuracy``).
+   * - D14
+     - Model bench. I and Q share one parameter set, settling comes from the
+       AC crossover, and the ``agreement`` row compares the fundamental only.
+       Offsets and trip points now come from the real adder (D12).
+     - medium
+     - Partly fixed: trip points from the ``quantizer`` bench, I and Q apart.
+     - Not covered: no in-band error split row (pending,
+       ``model_error_split``).
+   * - D15
+     - Flow constraints. The SDC takes P2 rising and P1E falling from
+       nominal figures, 0.46 ns optimistic on P2, and leaves the select
+       driver and the DAC unit's inverter out of the path.
+     - low
+     - Not fixed yet.
+     - Not covered (pending, ``flow_clock_constraints``).
    * - D16
      - Integration figures missing; among them the trim procedure, whose
        search needs its tone and the word n counts from.
      - medium
      - Trim section: tone, band sum, n = 0 by P1 edges after EN.
      - Model runs named there; the rest pending (``integration_figures``).
+   * - D17
+     - Slow corner. The stage-1 residual stays at 0.8 mV with every
+       tolerance, and a third of it follows the previous clock's code and
+       state, so an update remembers the clock before.
+     - high
+     - Not fixed yet.
+     - Not covered: no loop-accuracy bench (pending, ``loop_accuracy``).
+   * - D18
+     - Fast corner. A cubic term of the input remains in the stage-1
+       residual that the ``distortion`` bench does not show, and one update
+       in 128 was off by one DAC level while the codes agreed.
+     - high
+     - Not fixed yet.
+     - Not covered: no loop-accuracy bench (pending, ``loop_accuracy``).
