@@ -67,6 +67,12 @@ xlogicn logic_in out 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u
 xlogicp logic_in out vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
 cwire_out out 0 5f
 
+* A bisection step a few uV from the trip point decides near metastability,
+* and with the default charge floor such a step can stop with "timestep too
+* small". With 1 fC every sample runs, and in five runs repeated with
+* 0.1 fC no offset moved by more than 0.0003 LSB.
+.option chgtol=1e-15
+
 .control
 set num_threads=1
 save v(out) v(clkb) v(sum_common) v(sum_difference) v(vdd) v(vref)

@@ -65,7 +65,7 @@ every corner.
      - P1E falls with CLK
    * - comparator decision
      - within 2 ns of CLK falling
-     - row ``comparator_decision``, 0.67 to 1.92 ns
+     - row ``comparator_decision``, 0.69 to 1.91 ns (schematic)
    * - DAC selects settled
      - before P2 rises, CLK falling + 8.5 ns
      - routed logic 1.87 to 4.41 ns after the decision
@@ -230,8 +230,8 @@ Comparator offset
 
 The comparator offset is not trimmed. It is held as a sigma at the
 comparator's input, in LSB there, over fixed-seed mismatch samples (schematic,
-from the adder's sum nodes at the bias block's VCMC, clean-clone CI run of
-commit 29cc7f8):
+from the adder's sum nodes at the bias block's VCMC, hand runs of the
+comparator bench on commit 46fda4d with its 1 fC charge floor):
 
 .. list-table::
    :header-rows: 1
@@ -250,8 +250,7 @@ commit 29cc7f8):
      - 0.0455 LSB
    * - fast
      - 10
-     - not measured: sample 10 stops at a near-metastable decision; the
-       other nine give 0.0343 LSB
+     - 0.0361 LSB
      - 0.0455 LSB
 
 Quantizer trip points

@@ -549,8 +549,10 @@ Comparator offset at the fast corner
    within a nanosecond of a decision or of the reset that follows it. The
    comparator bench had shown the same with several of the variants. The
    comparator therefore stays as it was, which ran the 280 clocks at every
-   corner, and ``comparator_offset_corners`` stands on the pending list with
-   the fast figure. Meeting both rows with margin needs a change of
+   corner, and ``comparator_offset_corners`` stood on the pending list with
+   the fast figure until the neutralizing caps and the bench's 1 fC floor
+   (see "Whole-modulator run stopping at the decisions with the
+   neutralizing caps"). Meeting both rows with margin needs a change of
    structure rather than of sizes, such as keeping the pair out of triode
    while it decides (a reset of the drains as well as the latch nodes) or a
    larger adder unit, which raises the gain over the comparator's input
@@ -706,7 +708,7 @@ Quantizer trip points 1.26 times the thresholds
    went past 2 ns, and with a wider tail the comparator stayed high after a
    high decision 1 mV beyond its offset in 4 to 5 of 30 samples at tt. The
    caps alone keep every sample deciding; the decision at slow, 85 C is
-   1.92 ns.
+   1.91 ns.
 
    The model bench now takes every comparator's offset as its trip point less
    its threshold, from the ``quantizer`` bench's circuit (one deck a path,
@@ -728,10 +730,30 @@ Whole-modulator run stopping at the decisions with the neutralizing caps
    nodes, which climb by 0.3 V (slow) to 0.55 V (fast) in common mode. Near
    metastability the loop from each drain through its cap to the other input
    has a gain above one, so the node charges have no continuous solution at
-   any step. A series resistor in each cap gives that loop a time constant:
-   with 2 kohm ideal resistors the comparator bench's fast sample 10 ran
-   without a stop (0.061 LSB offset, 0.85 ns decision, one hand run). Its
-   effect on the trip points and the other rows is not run yet.
+   any step.
+
+   A series resistor in each cap, meant to give that loop a time constant,
+   did not remove the stops and was not kept. With 2 kohm (ideal, or rppd
+   0.5 x 3.7 um) the comparator bench's fast sample 10 ran, but sample 6
+   (ideal) or sample 4 (rppd placed after the latch) stopped instead, and the
+   resistors delay the cancellation: the ``quantizer`` bench gave 0.36 to
+   0.39 LSB at tt and 0.47 to 0.50 LSB at fast (-40 and 27 C), against 0.10
+   to 0.14 and 0.24 without them (hand runs of ``signoff sim`` on the files
+   of commit 7477f26 with the resistors added).
+
+   The comparator bench's stops are the charge floor's. A one-trial deck of
+   the stopping step ran through with a 1 fC or 0.1 pC floor, with
+   ``reltol=1e-4``, ``rshunt=1e12`` or ``trtol=1``, or with a 20 ps step cap,
+   and stopped with the default floor, ``gmin=1e-11`` or ``abstol=1e-13``.
+   The bench now uses a 1 fC floor: every sample runs at every corner, no
+   offset moves by more than 0.0011 LSB from the default floor's where both
+   ran, and five runs repeated with 0.1 fC (fast at -40 and 85 C, fast
+   samples 3 and 10, slow at 85 C) moved none by more than 0.0003 LSB and
+   no decision by more than 0.02 ns. The nominal
+   offset at fast, -40 C moved from -0.016 to 0.000 LSB. Offset sigma:
+   0.0358 LSB at tt (30 samples), 0.0245 at slow and 0.0361 at fast (10
+   samples each), so ``comparator_offset_corners`` is met (hand runs of
+   ``signoff sim`` on the files of this change).
 
    The 280-clock runs were repeated with other solver settings (hand runs of
    the netlists of commit d978468; the 22 fC floor at slow and fast only):
@@ -761,7 +783,31 @@ Whole-modulator run stopping at the decisions with the neutralizing caps
    992 of commit 7f3f231 (tt -0.7%, fast +2.1%); the stopped CI run at slow had
    already taken 1,047 a clock with 20 fC. At fast VREFH leaves its final
    level by up to 1.22 mV at single decisions, against 0.67 mV before, so
-   ``modulator_reference_error`` is unmet there and listed as pending. The
-   excursions are not related to the codes of the clock before and decay
-   within a clock, faster than the divider's 80 ns, so whether they are the
-   circuit's or the integration's is not found yet.
+   ``modulator_reference_error`` is unmet there.
+
+   Those excursions are the floor's, not the circuit's. At the start of
+   every P1 the DAC rails return to VREFH and lift it by about 1.75 mV, which
+   the divider draws back with its 80 ns time constant, so VREFH at the
+   decision 25 ns later still carries most of the step. We ran the fast
+   corner's netlist for 40 clocks under other settings (hand runs of the
+   bench's netlist, whose circuit is that of commit 7477f26, VREFH at the
+   decisions of clocks 20 to 39):
+
+   ================  =======================  ===========  =================
+   setting           iterations in 40 clocks  P1 step      spread at the
+                                                           decisions
+   ================  =======================  ===========  =================
+   trap, 18 fC       38,301                   1.24-2.91 mV 1.38 mV
+   trap, 10 fC       44,790                   1.53-1.84 mV 0.21 mV
+   trap, 5 fC        51,776                   1.65-1.80 mV 0.10 mV
+   trap, 1 fC        67,908                   1.74-1.78 mV 0.02 mV
+   gear, 20 fC       59,790                   1.74-1.76 mV 0.01 mV
+   gear, 18 fC       62,155                   1.74-1.77 mV 0.02 mV
+   ================  =======================  ===========  =================
+
+   The step is the same every clock once the floor is tight enough, so the
+   circuit's VREFH does not move with the codes. The 280-clock runs with a
+   10 fC floor ran all 280 clocks at slow (53.6 dB, reference error
+   0.18 mV, 1,262 iterations a clock) and fast (57.6 dB, 0.34 mV, 1,132),
+   but stopped at tt at 0.10 us, in the power-up, and a 12 fC floor stopped
+   at slow at 5.79 us (hand runs of the same netlists).

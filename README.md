@@ -62,8 +62,8 @@ through d_cosim.
 | non-overlap gaps, P1 to P2 and P2 to P1 | 0.60 to 1.33 ns | 0.5 to 1.5 ns (own rows) | schematic | every corner, -40 to 85 C |
 | comparator clock between decisions | 0.30 to 0.47% of VDD | at most 10% (own row) | schematic | every corner, -40 to 85 C |
 | third harmonic of the sampled input, -6 dBFS through 500 ohm | -118.1 to -104.3 dBc | at most -75 dBc (own row) | schematic | every corner, -40 to 85 C |
-| comparator decision, 1 mV beyond its own offset | 0.67 to 1.92 ns | at most 2 ns (own row) | schematic, CI of commit 29cc7f8 | every corner, -40 to 85 C |
-| comparator offset sigma at its input | 0.0358 (tt), 0.0245 (slow) LSB; fast not measured (one sample stops, nine give 0.0343) | at most 1/22 LSB, 0.0455 (own rows) | schematic, CI of commit 29cc7f8 | 30 samples at tt, 10 at slow and fast |
+| comparator decision, 1 mV beyond its own offset | 0.69 to 1.91 ns | at most 2 ns (own row) | schematic, hand runs on commit 46fda4d with the bench's 1 fC floor | every corner, -40 to 85 C |
+| comparator offset sigma at its input | 0.0358 (tt), 0.0245 (slow), 0.0361 (fast) LSB | at most 1/22 LSB, 0.0455 (own rows) | schematic, hand runs on commit 46fda4d with the bench's 1 fC floor | 30 samples at tt, 10 at slow and fast |
 | quantizer trip points, largest distance from (2j - 8)/7 | 0.05 to 0.35 LSB: 0.10 to 0.14 (tt), 0.35 (slow, -40 C, inward), 0.24 (fast, outward), unmet | at most 0.1 LSB (own row, out of reach) | schematic, CI of commit 29cc7f8 | every corner, -40 to 85 C |
 | reference error over the measured window: settling, distortion | 0.07 to 0.16 mV, under 0.02 mV | at most 1 mV (own rows) | schematic | every corner, -40 to 85 C |
 | rotation logic against the integer model | 0 failures in 20,000 clocks | 0 | RTL | Icarus |
@@ -93,17 +93,18 @@ its numerics, and runs of the same netlist with other solver settings read
 51.3 to 55.8 dB (design notes, "Whole-modulator run stopping after the core
 was drawn").
 
-Every part of the specification is built. Four rows are unmet, each listed
+Every part of the specification is built. Three rows are unmet, each listed
 with its reason and best figure in `signoff/pending`, so the verdict is
 SIGNOFF OPEN: `modulator_cost` (987 to 1,095 Newton iterations a clock
 against 800, out of reach after four attempts), `quantizer_trip` (trip points
-up to 0.35 LSB from their thresholds against 0.1, out of reach after three),
-`comparator_offset_corners` (at fast one of the ten samples stops at a
-near-metastable decision; the other nine give 0.0343 LSB against 1/22) and
-`modulator_reference_error` (VREFH 1.22 mV from its final level at one fast
-decision against 1 mV). The list also names the comparator hysteresis of the
-design review, which no bench covers yet. The stretch SNDR of 60 dB is missed
-(57.7 to 59.7 dB, printed only).
+up to 0.35 LSB from their thresholds against 0.1, out of reach after three)
+and `modulator_reference_error` (VREFH 1.22 mV from its final level at one
+fast decision against 1 mV, an error of the bench's charge floor that a
+tighter floor removes). The list also names the design review's faults that
+no bench covers yet (the comparator hysteresis, the loop accuracy, the
+model's in-band error split, the flow's clock constraints and the
+integration figures). The stretch SNDR of 60 dB is missed (57.7 to 59.7 dB,
+printed only).
 
 ## The whole modulator on transistors
 
@@ -171,22 +172,22 @@ gain are tightest.
 
 The comparator offset is held as a sigma at its input, in LSB there, over
 fixed-seed mismatch samples (rows `comparator_offset` and
-`comparator_offset_corners`, at most 1/22 LSB), from the clean-clone CI run
-of commit 29cc7f8:
+`comparator_offset_corners`, at most 1/22 LSB), from hand runs of
+`signoff sim` on commit 46fda4d with the bench's 1 fC charge floor:
 
 | corner | samples | sigma | limit | from |
 |---|---|---|---|---|
 | tt | 30 | 0.0358 LSB | 0.0455 LSB | schematic |
 | slow | 10 | 0.0245 LSB | 0.0455 LSB | schematic |
-| fast | 10 | not measured: sample 10 stops; the other nine give 0.0343 LSB | 0.0455 LSB | schematic |
+| fast | 10 | 0.0361 LSB | 0.0455 LSB | schematic |
 
-Before the neutralizing caps the fast corner read 0.0685 LSB and was recorded
-as out of reach after three attempts (`doc/attempts/`, design notes,
-"Comparator offset at the fast corner"). With the caps, the bisection of
-sample 10 at fast stops with "timestep too small" on its step 5 uV from the
-trip point, where the decision is near metastable, so the row stays on the
-pending list (design notes, "Whole-modulator run stopping at the decisions
-with the neutralizing caps").
+Before the neutralizing caps the fast corner read 0.0685 LSB after three
+recorded attempts (`doc/attempts/`, design notes, "Comparator offset at the
+fast corner"). The bisection decides near metastability on its last steps,
+where the default charge floor stopped one fast sample with "timestep too
+small". The bench's 1 fC floor runs every sample, and five runs repeated with
+0.1 fC moved no offset by more than 0.0003 LSB (design notes, "Whole-modulator run stopping
+at the decisions with the neutralizing caps").
 
 The whole modulator also runs at tt with two fixed mismatch samples of every
 device (`make modulator-mismatch`, rows `function_mismatch` and
