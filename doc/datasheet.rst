@@ -88,9 +88,10 @@ runs of the ``model`` bench (five fixed mismatch samples at each corner, the
 drawn core extracted), transistor figures from hand runs of the ``modulator``
 bench and the block benches with the extracted core, on the files of the
 commit that added this page, and the flow figures from ``make flow``. The
-model, whole-modulator, comparator and quantizer figures, which the
-comparator's neutralizing caps change, are from the clean-clone CI run of
-commit 29cc7f8.
+model and quantizer figures, which the comparator's neutralizing caps
+change, are from the clean-clone CI run of commit 29cc7f8. The
+whole-modulator figures are from hand runs of the bench's netlists with its
+11 fC charge floor (circuit of commit 7477f26).
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +110,7 @@ commit 29cc7f8.
      - at least 55 dB (stretch 70 dB, met)
      - model
    * - whole modulator, 256 clocks, -6 dBFS: SNDR
-     - 56.4 dB (tt), 54.1 dB (slow), 54.6 dB (fast)
+     - 57.2 dB (tt), 58.5 dB (slow), 56.8 dB (fast)
      - 50 dB at tt, 46 dB at every corner
      - transistors, extracted core
    * - whole modulator: quantizer overloads
@@ -117,7 +118,7 @@ commit 29cc7f8.
      - 0
      - transistors, extracted core
    * - fundamental against the model at the same corner
-     - 0.02 dB (tt), 0.03 dB (slow), 0.12 dB (fast)
+     - 0.00 dB (tt), 0.03 dB (slow), 0.18 dB (fast)
      - at most 0.5 dB
      - transistors and model
    * - loaded OTA DC gain, phase margin, CMFB phase margin
@@ -133,7 +134,7 @@ commit 29cc7f8.
      - at most 0.1%
      - schematic
    * - power at tt, 1.2 V, 27 C, every pin
-     - 2.77 mW (0.43 mW of it from VREF)
+     - 2.77 mW (0.44 mW of it from VREF)
      - at most 7 mW
      - transistors, extracted core
    * - bias start-up

@@ -749,14 +749,15 @@ Whole-modulator run stopping at the decisions with the neutralizing caps
    offset moves by more than 0.0011 LSB from the default floor's where both
    ran, and five runs repeated with 0.1 fC (fast at -40 and 85 C, fast
    samples 3 and 10, slow at 85 C) moved none by more than 0.0003 LSB and
-   no decision by more than 0.02 ns. The nominal
-   offset at fast, -40 C moved from -0.016 to 0.000 LSB. Offset sigma:
-   0.0358 LSB at tt (30 samples), 0.0245 at slow and 0.0361 at fast (10
-   samples each), so ``comparator_offset_corners`` is met (hand runs of
-   ``signoff sim`` on the files of this change).
+   no decision by more than 0.02 ns. The nominal offset at fast, -40 C moved
+   from -0.016 to 0.000 LSB. Offset sigma: 0.0358 LSB at tt (30 samples),
+   0.0245 at slow and 0.0361 at fast (10 samples each), so
+   ``comparator_offset_corners`` is met (hand runs of ``signoff sim`` on
+   commit 46fda4d with the 1 fC floor).
 
    The 280-clock runs were repeated with other solver settings (hand runs of
-   the netlists of commit d978468; the 22 fC floor at slow and fast only):
+   the bench's netlists, whose circuit is that of commit 7477f26; the 22 fC
+   floor at slow and fast only, tt and fast with 9 fC not run to the end):
 
    ==============================  ==================================================
    setting                         outcome
@@ -769,45 +770,52 @@ Whole-modulator run stopping at the decisions with the neutralizing caps
                                    1.44 mV from its final level
    charge floor 21 fC              stopped at tt (0.73 us); slow and fast ran
    charge floor 19 fC              stopped at slow (8.32 us); tt and fast ran
-   charge floor 18 fC (the bench)  all 280 clocks at every corner: 56.4, 54.1 and
-                                   54.6 dB, 0 overloads, 0 reset flips, 987,
-                                   1,095 and 966 iterations a clock
+   charge floor 18 fC              all 280 clocks at every corner: 56.4, 54.1 and
+                                   54.6 dB, 987, 1,095 and 966 iterations a clock,
+                                   VREFH 1.22 mV from its final level at fast
+   charge floor 12 fC              stopped at slow (5.79 us)
+   charge floor 11 fC (the bench)  all 280 clocks at every corner: 57.2, 58.5 and
+                                   56.8 dB, 0 overloads, 0 reset flips, reference
+                                   error 0.27, 0.19 and 0.41 mV, 1,186, 1,250 and
+                                   1,094 iterations a clock
+   charge floor 10 fC              stopped at tt (0.10 us, in the power-up); slow
+                                   (53.6 dB, 0.18 mV) and fast (57.6 dB, 0.34 mV)
+                                   ran
+   charge floor 9 fC               stopped at slow (9.79 us)
    ==============================  ==================================================
 
-   The floor was chosen for a run that finishes, not for the loop's accuracy:
-   no run here shows that a tighter floor leaves the SNDR or the stage-1
-   residual unchanged, so the whole-modulator figures are function figures,
-   not a measure of the loop's accuracy.
+   With 18 fC VREFH left its final level by up to 1.22 mV at single
+   decisions at fast, against 0.67 mV before the caps, which fails
+   ``modulator_reference_error``. Those excursions are the floor's, not the
+   circuit's. At the start of every P1 the DAC rails return to VREFH and lift
+   it by about 1.75 mV, which the divider draws back with its 80 ns time
+   constant, so VREFH at the decision 25 ns later still carries most of the
+   step. We ran the fast corner's netlist for 40 clocks under other settings
+   (VREFH at the decisions of clocks 20 to 39):
 
-   The 18 fC floor raises the iterations a clock at slow by 10.4% over the
-   992 of commit 7f3f231 (tt -0.7%, fast +2.1%); the stopped CI run at slow had
-   already taken 1,047 a clock with 20 fC. At fast VREFH leaves its final
-   level by up to 1.22 mV at single decisions, against 0.67 mV before, so
-   ``modulator_reference_error`` is unmet there.
-
-   Those excursions are the floor's, not the circuit's. At the start of
-   every P1 the DAC rails return to VREFH and lift it by about 1.75 mV, which
-   the divider draws back with its 80 ns time constant, so VREFH at the
-   decision 25 ns later still carries most of the step. We ran the fast
-   corner's netlist for 40 clocks under other settings (hand runs of the
-   bench's netlist, whose circuit is that of commit 7477f26, VREFH at the
-   decisions of clocks 20 to 39):
-
-   ================  =======================  ===========  =================
-   setting           iterations in 40 clocks  P1 step      spread at the
-                                                           decisions
-   ================  =======================  ===========  =================
-   trap, 18 fC       38,301                   1.24-2.91 mV 1.38 mV
-   trap, 10 fC       44,790                   1.53-1.84 mV 0.21 mV
-   trap, 5 fC        51,776                   1.65-1.80 mV 0.10 mV
-   trap, 1 fC        67,908                   1.74-1.78 mV 0.02 mV
-   gear, 20 fC       59,790                   1.74-1.76 mV 0.01 mV
-   gear, 18 fC       62,155                   1.74-1.77 mV 0.02 mV
-   ================  =======================  ===========  =================
+   ================  =======================  ============  =================
+   setting           iterations in 40 clocks  P1 step       spread at the
+                                                            decisions
+   ================  =======================  ============  =================
+   trap, 18 fC       38,301                   1.24-2.91 mV  1.38 mV
+   trap, 10 fC       44,790                   1.53-1.84 mV  0.21 mV
+   trap, 5 fC        51,776                   1.65-1.80 mV  0.10 mV
+   trap, 1 fC        67,908                   1.74-1.78 mV  0.02 mV
+   gear, 20 fC       59,790                   1.74-1.76 mV  0.01 mV
+   gear, 18 fC       62,155                   1.74-1.77 mV  0.02 mV
+   ================  =======================  ============  =================
 
    The step is the same every clock once the floor is tight enough, so the
-   circuit's VREFH does not move with the codes. The 280-clock runs with a
-   10 fC floor ran all 280 clocks at slow (53.6 dB, reference error
-   0.18 mV, 1,262 iterations a clock) and fast (57.6 dB, 0.34 mV, 1,132),
-   but stopped at tt at 0.10 us, in the power-up, and a 12 fC floor stopped
-   at slow at 5.79 us (hand runs of the same netlists).
+   circuit's VREFH does not move with the codes. The bench takes 11 fC, the
+   loosest floor below 18 fC that ran every corner. It resolves the
+   references to within a few tenths of a millivolt, but it is not shown to
+   be past the loop accuracy's floor: the 256-clock SNDR moves by several dB
+   from one setting to the next (53.6 to 58.5 dB at slow), which is the
+   trajectory's scatter, so the whole-modulator figures remain function
+   figures (design review D13).
+
+   The 11 fC floor costs 1,186 (tt), 1,250 (slow) and 1,094 (fast)
+   iterations a clock, 20%, 14% and 13% over the 18 fC figures and 19%, 26%
+   and 16% over the 994, 992 and 946 of commit 7f3f231. The slow run sets the
+   bench's time in CI: scaled by its iterations, about 43 CPU minutes against
+   38.

@@ -49,7 +49,7 @@ matching row or part stands on the pending list (``signoff/pending``).
        directions. Every other branch transfers by shorting its P and N
        bottom plates, so no branch carries common-mode charge.
      - ``ota`` and ``settling`` biased as in the modulator. ``modulator``
-       prints ``summing_cm_shift_mv`` at every corner (7 to 19 mV).
+       prints ``summing_cm_shift_mv`` at every corner (10 to 40 mV).
    * - R3
      - About 950 MOSFETs and some 45 switching instants a clock make one
        whole-modulator corner cost 49 to 112 CPU minutes, so CI with planted
@@ -218,12 +218,12 @@ matching row or part stands on the pending list (``signoff/pending``).
      - high
      - The P1E lead is an eleven-stage delay line whose gates see edges of
        1.2 ns at most. The bench uses trapezoidal integration, ``xtrtol=7``, a
-       5 ns cap and a 20 fC charge floor in the truncation error test, and
+       5 ns cap and an 11 fC charge floor in the truncation error test, and
        prints its Newton iterations, time points and MOSFETs.
      - ``modulator`` at every corner, row ``modulator_cost`` on
        ``iterations_per_clock`` (800 at most); ``clockgen`` rows
-       ``clockgen_lead`` and the two gap rows. The row is unmet at 938 to
-       1,009 iterations a clock and recorded as out of reach (D6).
+       ``clockgen_lead`` and the two gap rows. The row is unmet at 1,094 to
+       1,250 iterations a clock and recorded as out of reach (D6).
    * - D5
      - Fast corner. The bench started every common-mode feedback node at
        VDD - 0.49 V whatever the corner, and the first decisions saw 1.1 to

@@ -68,13 +68,13 @@ through d_cosim.
 | reference error over the measured window: settling, distortion | 0.07 to 0.16 mV, under 0.02 mV | at most 1 mV (own rows) | schematic | every corner, -40 to 85 C |
 | rotation logic against the integer model | 0 failures in 20,000 clocks | 0 | RTL | Icarus |
 | unknown output bits after reset | 0 | 0 | RTL | Icarus |
-| whole modulator: SNDR, -6 dBFS, 256 clocks | 56.4 (tt), 54.1 (slow), 54.6 (fast) dB | 50 dB at tt, 46 dB at every corner | transistors, extracted core | see below |
+| whole modulator: SNDR, -6 dBFS, 256 clocks | 57.2 (tt), 58.5 (slow), 56.8 (fast) dB | 50 dB at tt, 46 dB at every corner | transistors, extracted core | see below |
 | whole modulator: quantizer overloads | 0 at every corner | 0 | transistors, extracted core | every corner |
-| whole modulator: power from every pin | 2.77 mW, 0.43 mW of it from VREF | at most 7 mW at tt | transistors, extracted core | tt |
+| whole modulator: power from every pin | 2.77 mW, 0.44 mW of it from VREF | at most 7 mW at tt | transistors, extracted core | tt |
 | whole modulator: comparator output changes in reset | 0 at every corner | 0 (own row) | transistors, extracted core | every corner |
-| whole modulator: reference error over the record | 0.21 to 0.25 mV, 1.22 mV at fast (unmet) | at most 1 mV (own row) | transistors, extracted core | every corner |
-| whole modulator: Newton iterations a clock | 987 (tt), 1,095 (slow), 966 (fast), unmet | 800 (own row, out of reach) | transistors, extracted core | every corner |
-| whole modulator: fundamental against the model at the same corner | 0.02 (tt), 0.03 (slow), 0.12 (fast) dB | at most 0.5 dB | transistors and model | every corner |
+| whole modulator: reference error over the record | 0.19 to 0.41 mV | at most 1 mV (own row) | transistors, extracted core | every corner |
+| whole modulator: Newton iterations a clock | 1,186 (tt), 1,250 (slow), 1,094 (fast), unmet | 800 (own row, out of reach) | transistors, extracted core | every corner |
+| whole modulator: fundamental against the model at the same corner | 0.00 (tt), 0.03 (slow), 0.18 (fast) dB | at most 0.5 dB | transistors and model | every corner |
 | SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 57.7 dB worst (fast), 58.3 to 59.6 dB at tt and slow | at least 57 dB | model | every corner |
 | image rejection after trim, five mismatch samples | 78.4 dB worst (slow) | at least 55 dB | model | every corner |
 | routed rotation logic: setup / hold slack, violations | 1.81 / 0.29 ns slow, 4.37 / 0.12 ns fast, 0 | at least 0, 0 | routed layout | slow and fast Liberty |
@@ -93,14 +93,12 @@ its numerics, and runs of the same netlist with other solver settings read
 51.3 to 55.8 dB (design notes, "Whole-modulator run stopping after the core
 was drawn").
 
-Every part of the specification is built. Three rows are unmet, each listed
+Every part of the specification is built. Two rows are unmet, each listed
 with its reason and best figure in `signoff/pending`, so the verdict is
-SIGNOFF OPEN: `modulator_cost` (987 to 1,095 Newton iterations a clock
-against 800, out of reach after four attempts), `quantizer_trip` (trip points
-up to 0.35 LSB from their thresholds against 0.1, out of reach after three)
-and `modulator_reference_error` (VREFH 1.22 mV from its final level at one
-fast decision against 1 mV, an error of the bench's charge floor that a
-tighter floor removes). The list also names the design review's faults that
+SIGNOFF OPEN: `modulator_cost` (1,094 to 1,250 Newton iterations a clock
+against 800, out of reach after four attempts) and `quantizer_trip` (trip
+points up to 0.35 LSB from their thresholds against 0.1, out of reach after
+three). The list also names the design review's faults that
 no bench covers yet (the comparator hysteresis, the loop accuracy, the
 model's in-band error split, the flow's clock constraints and the
 integration figures). The stretch SNDR of 60 dB is missed (57.7 to 59.7 dB,
@@ -110,31 +108,32 @@ printed only).
 
 The whole modulator runs 24 warm-up clocks from a 10 ns power-up and then
 256 measured clocks with a -6 dBFS complex tone on bin 65, at every corner,
-with the drawn core extracted. The figures below are from the clean-clone CI
-run of commit 29cc7f8, each corner one run of the bench with the corner's
-models, supply and temperature.
+with the drawn core extracted. The figures below are from hand runs of the
+bench's netlists with its 11 fC charge floor (circuit of commit 7477f26),
+each corner one run with the corner's models, supply and temperature.
 
 | figure | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -40 C) | fast (ff, 1.32 V, 85 C) | limit | from |
 |---|---|---|---|---|---|
-| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 56.4 dB | 54.1 dB | 54.6 dB | 50 dB at tt (`function_typical`), 46 dB at every corner (`function`) | transistors, extracted core |
-| tone level, and the model's at the same corner | -6.19, -6.17 dBFS | -6.19, -6.16 dBFS | -6.51, -6.38 dBFS | | transistors, extracted core; model |
-| fundamental against the model | 0.02 dB | 0.03 dB | 0.12 dB | 0.5 dB (`agreement`) | transistors and model |
-| quantizer overloads, largest quantizer input | 0, 0.91 | 0, 0.83 | 0, 0.88 | 0 (`overload`) | transistors, extracted core |
+| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 57.2 dB | 58.5 dB | 56.8 dB | 50 dB at tt (`function_typical`), 46 dB at every corner (`function`) | transistors, extracted core |
+| tone level, and the model's at the same corner | -6.17, -6.17 dBFS | -6.19, -6.16 dBFS | -6.56, -6.38 dBFS | | transistors, extracted core; model |
+| fundamental against the model | 0.00 dB | 0.03 dB | 0.18 dB | 0.5 dB (`agreement`) | transistors and model |
+| quantizer overloads, largest quantizer input | 0, 0.87 | 0, 0.79 | 0, 0.88 | 0 (`overload`) | transistors, extracted core |
 | comparator output changes in reset | 0 | 0 | 0 | 0 (`reset_flips`) | transistors, extracted core |
-| power from every pin over the 256 clocks | 2.77 mW | 2.27 mW | 3.33 mW | 7 mW at tt (`power`) | transistors, extracted core |
-| of it from VREF | 0.43 mW | 0.40 mW | 0.48 mW | | transistors, extracted core |
-| largest reference error at the decisions (VCMI, VREFH, VCMC) | 0.25, 0.18, 0.02 mV | 0.21, 0.14, 0.06 mV | 0.83, 1.22, 0.06 mV, unmet | 1 mV (`modulator_reference_error`) | transistors, extracted core |
-| summing-node common mode from VCMI in the transfer phase, largest | 22 mV | 6 mV | 17 mV | | transistors, extracted core |
-| Newton iterations a clock, time points a clock | 987, 215 | 1,095, 226 | 966, 208 | 800 (`modulator_cost`, out of reach) | transistors, extracted core |
+| power from every pin over the 256 clocks | 2.77 mW | 2.27 mW | 3.32 mW | 7 mW at tt (`power`) | transistors, extracted core |
+| of it from VREF | 0.44 mW | 0.40 mW | 0.48 mW | | transistors, extracted core |
+| largest reference error at the decisions (VCMI, VREFH, VCMC) | 0.27, 0.07, 0.03 mV | 0.19, 0.06, 0.05 mV | 0.41, 0.20, 0.10 mV | 1 mV (`modulator_reference_error`) | transistors, extracted core |
+| summing-node common mode from VCMI in the transfer phase, largest | 22 mV | 10 mV | 40 mV | | transistors, extracted core |
+| Newton iterations a clock, time points a clock | 1,186, 265 | 1,250, 272 | 1,094, 252 | 800 (`modulator_cost`, out of reach) | transistors, extracted core |
 | MOSFETs (the extracted core's fingers counted one by one) | 1,384 | 1,384 | 1,384 | | |
-| CPU time of the transient | 34 minutes | 38 minutes | 33 minutes | 95 (the bench's limit) | |
+| CPU time of the transient | 49 minutes | 52 minutes | 47 minutes, with nine runs on eight cores | 95 (the bench's limit) | |
 
 ![output spectrum at tt](doc/spectrum_tt.png)
 
 The notch of the noise transfer function sits at +4 MHz and none at -4 MHz,
 and the shaped noise rises toward the band edges (the plot is from the run of
 commit ae1684d, with the estimated 1.5 ns bridge delays). The SNDR reads
-54.1 to 56.4 dB over the corners in this run, and read 51.3 to 54.9 dB before
+56.8 to 58.5 dB over the corners in this run (54.1 to 56.4 dB with an 18 fC
+floor), and read 51.3 to 54.9 dB before
 the comparators had their neutralizing caps, against the 54.7 to 64 dB that
 an ideal loop gives over tone phases at this record length. The largest
 quantizer input had little margin at slow before the caps: a run of the
@@ -200,7 +199,7 @@ The whole-modulator run is budgeted in Newton iterations a clock, a count that
 machine load cannot move, and the bench prints it with the time points a clock
 and the MOSFET count. The bench uses trapezoidal integration, `xtrtol=7` (so
 that the XSPICE logic does not cut the truncation error factor to 1), a 5 ns
-step cap, an 18 fC charge floor in the truncation error test and the KLU
+step cap, an 11 fC charge floor in the truncation error test and the KLU
 solver, and it starts from zero (`uic`) with a 10 ns supply ramp. The design
 notes give the attempts behind each setting.
 
@@ -221,7 +220,8 @@ notes give the attempts behind each setting.
 | the same netlist in the clean-clone CI run of commit 1fd3c61, tt / slow / fast | 990 / 996 / 947 | 207 / 197 / 203 | 1,384 | 74, 74 and 70 CPU minutes, with two mismatch runs beside CI |
 | the flow's bridge delays (4.413, 2.792 and 1.87 ns), outside CI on the netlists of commit 7f3f231, tt / slow / fast | 994 / 992 / 946 | 208 / 204 / 202 | 1,384 | 67, 66 and 61 CPU minutes |
 | comparators with neutralizing caps, 20 fC, clean-clone CI run of commit d978468, tt / slow / fast | stopped at clock 170 (slow) and 168 (fast), each at a decision | | 1,384 | |
-| the same with an 18 fC floor (the bench), clean-clone CI run of commit 29cc7f8, tt / slow / fast | 987 / 1,095 / 966 | 215 / 226 / 208 | 1,384 | 34, 38 and 33 CPU minutes |
+| the same with an 18 fC floor, clean-clone CI run of commit 29cc7f8, tt / slow / fast | 987 / 1,095 / 966 | 215 / 226 / 208 | 1,384 | 34, 38 and 33 CPU minutes |
+| the same with an 11 fC floor (the bench), hand runs of the netlists of commit 7477f26, tt / slow / fast | 1,186 / 1,250 / 1,094 | 265 / 272 / 252 | 1,384 | 49, 52 and 47 CPU minutes, nine runs on eight cores |
 
 An iteration of the whole circuit costs 11 to 17 ms on this machine, 9 to 14 us
 a MOSFET, two to three times the figure that the plan was budgeted with, so a
@@ -231,10 +231,11 @@ best figure (design notes, "Whole-modulator run cost and step control"). No
 later change may raise the iterations a clock by more than 10% over the CI
 figures of commit 94de66d without a design note. Drawing the core moved them
 by -1.3 to +2.3%, and the flow's bridge delays leave them within 2.7%. The
-comparators' neutralizing caps and the 18 fC floor that the run needs with
-them raise the slow corner's figure by 10.4% over commit 7f3f231 (tt -0.7%,
-fast +2.1%), which the design notes give ("Whole-modulator run stopping at
-the decisions with the neutralizing caps").
+comparators' neutralizing caps and the 11 fC floor, which the run needs to
+resolve VREFH at the decisions, raise the figures by 19% (tt), 26% (slow)
+and 16% (fast) over commit 7f3f231, which the design notes give
+("Whole-modulator run stopping at the decisions with the neutralizing
+caps").
 
 ## Drawn integrator core
 
