@@ -90,8 +90,8 @@ bench and the block benches with the extracted core, on the files of the
 commit that added this page, and the flow figures from ``make flow``. The
 model and quantizer figures, which the comparator's neutralizing caps
 change, are from the clean-clone CI run of commit 29cc7f8. The
-whole-modulator figures are from hand runs of the bench's netlists with its
-11 fC charge floor (circuit of commit 7477f26).
+whole-modulator figures are from the clean-clone CI run of commit dc1c157
+(11 fC charge floor).
 
 .. list-table::
    :header-rows: 1

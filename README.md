@@ -98,19 +98,18 @@ with its reason and best figure in `signoff/pending`, so the verdict is
 SIGNOFF OPEN: `modulator_cost` (1,094 to 1,250 Newton iterations a clock
 against 800, out of reach after four attempts) and `quantizer_trip` (trip
 points up to 0.35 LSB from their thresholds against 0.1, out of reach after
-three). The list also names the design review's faults that
-no bench covers yet (the comparator hysteresis, the loop accuracy, the
-model's in-band error split, the flow's clock constraints and the
-integration figures). The stretch SNDR of 60 dB is missed (57.7 to 59.7 dB,
+three). The list also names the design review's faults that no bench covers
+yet (the comparator hysteresis, the loop accuracy, the model's in-band error
+split, the flow's clock constraints and the integration figures). The stretch SNDR of 60 dB is missed (57.7 to 59.7 dB,
 printed only).
 
 ## The whole modulator on transistors
 
 The whole modulator runs 24 warm-up clocks from a 10 ns power-up and then
 256 measured clocks with a -6 dBFS complex tone on bin 65, at every corner,
-with the drawn core extracted. The figures below are from hand runs of the
-bench's netlists with its 11 fC charge floor (circuit of commit 7477f26),
-each corner one run with the corner's models, supply and temperature.
+with the drawn core extracted. The figures below are from the clean-clone CI
+run of commit dc1c157, each corner one run of the bench (11 fC charge floor)
+with the corner's models, supply and temperature.
 
 | figure | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -40 C) | fast (ff, 1.32 V, 85 C) | limit | from |
 |---|---|---|---|---|---|
@@ -125,7 +124,7 @@ each corner one run with the corner's models, supply and temperature.
 | summing-node common mode from VCMI in the transfer phase, largest | 22 mV | 10 mV | 40 mV | | transistors, extracted core |
 | Newton iterations a clock, time points a clock | 1,186, 265 | 1,250, 272 | 1,094, 252 | 800 (`modulator_cost`, out of reach) | transistors, extracted core |
 | MOSFETs (the extracted core's fingers counted one by one) | 1,384 | 1,384 | 1,384 | | |
-| CPU time of the transient | 49 minutes | 52 minutes | 47 minutes, with nine runs on eight cores | 95 (the bench's limit) | |
+| CPU time of the transient | 43 minutes | 45 minutes | 40 minutes | 95 (the bench's limit) | |
 
 ![output spectrum at tt](doc/spectrum_tt.png)
 
@@ -133,8 +132,8 @@ The notch of the noise transfer function sits at +4 MHz and none at -4 MHz,
 and the shaped noise rises toward the band edges (the plot is from the run of
 commit ae1684d, with the estimated 1.5 ns bridge delays). The SNDR reads
 56.8 to 58.5 dB over the corners in this run (54.1 to 56.4 dB with an 18 fC
-floor), and read 51.3 to 54.9 dB before
-the comparators had their neutralizing caps, against the 54.7 to 64 dB that
+floor), and read 51.3 to 54.9 dB before the comparators had their
+neutralizing caps, against the 54.7 to 64 dB that
 an ideal loop gives over tone phases at this record length. The largest
 quantizer input had little margin at slow before the caps: a run of the
 netlist of commit ae1684d with another solver setting read 1.144 there, one
@@ -184,9 +183,9 @@ Before the neutralizing caps the fast corner read 0.0685 LSB after three
 recorded attempts (`doc/attempts/`, design notes, "Comparator offset at the
 fast corner"). The bisection decides near metastability on its last steps,
 where the default charge floor stopped one fast sample with "timestep too
-small". The bench's 1 fC floor runs every sample, and five runs repeated with
-0.1 fC moved no offset by more than 0.0003 LSB (design notes, "Whole-modulator run stopping
-at the decisions with the neutralizing caps").
+small". The bench's 1 fC floor runs every sample, and five runs repeated
+with 0.1 fC moved no offset by more than 0.0003 LSB (design notes,
+"Whole-modulator run stopping at the decisions with the neutralizing caps").
 
 The whole modulator also runs at tt with two fixed mismatch samples of every
 device (`make modulator-mismatch`, rows `function_mismatch` and
@@ -221,7 +220,7 @@ notes give the attempts behind each setting.
 | the flow's bridge delays (4.413, 2.792 and 1.87 ns), outside CI on the netlists of commit 7f3f231, tt / slow / fast | 994 / 992 / 946 | 208 / 204 / 202 | 1,384 | 67, 66 and 61 CPU minutes |
 | comparators with neutralizing caps, 20 fC, clean-clone CI run of commit d978468, tt / slow / fast | stopped at clock 170 (slow) and 168 (fast), each at a decision | | 1,384 | |
 | the same with an 18 fC floor, clean-clone CI run of commit 29cc7f8, tt / slow / fast | 987 / 1,095 / 966 | 215 / 226 / 208 | 1,384 | 34, 38 and 33 CPU minutes |
-| the same with an 11 fC floor (the bench), hand runs of the netlists of commit 7477f26, tt / slow / fast | 1,186 / 1,250 / 1,094 | 265 / 272 / 252 | 1,384 | 49, 52 and 47 CPU minutes, nine runs on eight cores |
+| the same with an 11 fC floor (the bench), clean-clone CI run of commit dc1c157, tt / slow / fast | 1,186 / 1,250 / 1,094 | 265 / 272 / 252 | 1,384 | 43, 45 and 40 CPU minutes |
 
 An iteration of the whole circuit costs 11 to 17 ms on this machine, 9 to 14 us
 a MOSFET, two to three times the figure that the plan was budgeted with, so a
@@ -455,16 +454,16 @@ Run the tests (pytest, then `signoff run` on every configuration in
 
 `.ci/run` installs the Python packages, checks that the tools are present,
 prints the open items, builds the Verilator model of the rotation logic and
-runs `make test`. The clean-clone run of commit 29cc7f8 (CI=true, empty
-HOME) ran to its end in 89 minutes on 8 cores, with a few single-thread
-model and comparator runs beside it: 163 pytest cases passed, SIGNOFF OPEN
-for `signoff/fogquadsdm.toml`, whose only failing items are the four rows on
-the pending list, and SIGNOFF PASS for `signoff/integrator_core.toml`. Its
-spec check took 63 minutes, most of it the model bench's block runs and then
-the three whole-modulator runs beside the block benches, and its fault check
-26 minutes, in which all three planted faults were caught. The commits after
-it change documents, the pending list's reasons and project rows, and a
-test's comment only.
+runs `make test`. The clean-clone run of commit dc1c157 (CI=true, empty
+HOME, `../shared` beside the clone) ran to its end in 92 minutes on 8 cores
+with nothing else running: 163 pytest cases passed, the lock check passed,
+SIGNOFF OPEN for `signoff/fogquadsdm.toml`, whose only failing items are the
+two rows on the pending list, and SIGNOFF PASS for
+`signoff/integrator_core.toml`. Its spec check took 64 minutes, most of it
+the model bench's block runs and then the three whole-modulator runs beside
+the block benches, and its fault check 27 minutes, in which all three
+planted faults were caught. The commit after it changes only the runs that
+this page and the datasheet name for their figures.
 
 ## Layout of the repository
 
