@@ -727,10 +727,9 @@ Whole-modulator run stopping at the decisions with the neutralizing caps
    same way on the bisection step 5 uV from its trip point, where the decision
    is near metastable. In evaluation the PMOS pair's drains rise from about
    0.35 V to VDD together, and the caps carry that rise onto the floating sum
-   nodes, which climb by 0.3 V (slow) to 0.55 V (fast) in common mode. Near
-   metastability the loop from each drain through its cap to the other input
-   has a gain above one, so the node charges have no continuous solution at
-   any step.
+   nodes, which climb by 0.3 V (slow) to 0.55 V (fast) in common mode. We
+   first took the loop from each drain through its cap to the other input,
+   whose gain exceeds one near metastability, for the cause of the stops.
 
    A series resistor in each cap, meant to give that loop a time constant,
    did not remove the stops and was not kept. With 2 kohm (ideal, or rppd
