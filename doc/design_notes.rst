@@ -818,3 +818,67 @@ Whole-modulator run stopping at the decisions with the neutralizing caps
    and 16% over the 994, 992 and 946 of commit 7f3f231. The slow run sets the
    bench's time in CI: scaled by its iterations, about 43 CPU minutes against
    38.
+
+Trim reach short through the first integrator
+   Read through the first I integrator, the trim with 1.15 um square Cm
+   reached 0.972% at slow, 85 C and 0.995% at slow, 27 C on its shorter (the
+   positive) side, against 1.088% or more into the ``dacmatch`` bench's
+   ideal virtual ground. The ``trimread`` bench reads it there: extracted
+   core, clock generator, bias, DAC switches, trim, the Q path's first stage
+   and the I path's second stage as load, each gain as code 7 less code 0 in
+   one P2 from the discharged integrator, DAC2 against DAC1. Its other
+   figures with 1.15 um: reach 1.023% at slow, -40 C, 1.034 to 1.052% at tt
+   and 1.054 to 1.062% at fast, steps 0.0335 to 0.0354% (hand runs of
+   ``signoff sim`` on the files of commit e3f6b8f and this bench).
+
+   Cause. A reading swings the stage-1 output by about 0.59 V on each side
+   of zero (differential), and at the end of that swing the OTA's
+   incremental gain at slow, 85 C is about 40, against an average of about
+   154 over the swing. DAC1 and DAC2 see the same average gain, which
+   cancels in their ratio, but the trim's charge is the last part of DAC2's
+   and moves the output at the incremental gain, so about 8.7% of the reach
+   is lost there. The summing node's residual takes about 2.6% more of the
+   trim node's 210 mV swing. In hand runs at slow, 85 C (decks not kept),
+   the reach read 1.083% with the stage-1 feedback capacitors doubled, which
+   halves the swing; ideal VCMI and VREFH changed nothing; the switches from
+   the trim node to the top plates settled within 0.05%; and the trim node
+   kept its charge through P2. The ``dacmatch`` bench holds the top plates
+   at VCMI and so never sees the OTA.
+
+   Fix. An OTA with more gain at the end of its swing would mend the cause,
+   but it would change the drawn core and every row on it, and was not
+   tried. The trim is sized instead: every Cm is a 1.19 um square (7% more
+   capacitance), which was chosen to put the shortest reach near 1.04% and
+   the largest step near 0.038%, about equally far inside both limits. With
+   1.18 um the reach at slow, 85 C read 1.025%. Through the first
+   integrator the trim now reaches 1.042% (slow, 85 C) to 1.138% (fast,
+   -40 C), with steps of 0.0358 to 0.0378% (hand runs of ``signoff sim`` on
+   the files of this commit).
+
+   The bench. Read first, DAC1 came out 0.14% under the DAC2 readings of
+   code 0 that followed it at slow, -40 C, and the steps at zero read 0.022
+   and 0.044%. A pair of readings that is not used now comes first, so that
+   every used reading follows one of the opposite sign; with it the steps at
+   zero read 0.0337 and 0.0332% there. With one clock a reading instead of
+   two (15 ns of discharge) a reading kept a trace of the one before (code 0
+   read 1.1% apart from DAC1 at slow, 85 C). Solver settings at tt, 60-clock
+   runs (steps at zero and at the carries into bit 4, against gear with a
+   1 fC floor):
+
+   =================================  ==========  ==================  =========
+   setting                            iterations  largest step moved  reach
+                                                                      moved
+   =================================  ==========  ==================  =========
+   gear, reltol=2e-4, 1 fC            223,001     (reference)
+   gear, reltol=2e-4, 10 fC           143,365     0.00014%            0.00006%
+   trap, reltol=2e-4, 1 fC            159,275     0.00015%            0.00010%
+   trap, reltol=2e-4, 10 fC (bench)   106,947     0.00049%            0.00004%
+   gear, reltol=1e-3, 10 fC           82,323      0.00076%            0.00012%
+   trap, reltol=1e-3, 10 fC           55,532      0.00218%            0.00030%
+   =================================  ==========  ==================  =========
+
+   At slow, 85 C a 30 fC floor, ``reltol=3e-4`` or ``trtol=12`` cut the
+   iterations by 12 to 21% and moved single steps by 0.0006 to 0.0010%; a
+   2 ns step cap cut 6%. The bench runs 68 clocks: 1,930 to 2,090
+   iterations a clock, about 9.7 CPU minutes a run with eight runs at once,
+   so its nine runs add about 87 CPU minutes, some ten minutes, to CI.

@@ -12,7 +12,8 @@ landing, with the whole-modulator bench run to its end outside CI. D12 to
 D18 came from a reading of a later landing and its runs: a clean-clone CI
 run, its whole-modulator runs split against their own quantizer inputs and
 integrator states, and 152-clock runs at tt, slow and fast with the bench's
-tolerances and with tighter ones.
+tolerances and with tighter ones. T1 came from reading the trim through the
+first integrator.
 
 The last column names the bench or run that covers the case. Where that bench
 does not exist yet, or does not yet show the case, the entry says so, and the
@@ -90,10 +91,10 @@ matching row or part stands on the pending list (``signoff/pending``).
        the capacitance on the trim node. Two-way bit switches double the step,
        and a 1.14 um square MIM is under the minimum area.
      - medium
-     - Cm is a 1.15 um square MIM. Each magnitude bit has a neutral position
+     - Cm is a 1.19 um square MIM. Each magnitude bit has a neutral position
        (VCMI), so the load on the trim node does not depend on the code.
      - ``dacmatch`` code sweep at every corner, with the project's rows
-       ``trim_step`` and ``trim_range``.
+       ``trim_step`` and ``trim_range``; ``trimread`` (T1).
    * - R7
      - EN released near a P1 edge could let swap, count and directions held in
        separate registers slip by one cycle, which shapes element errors with
@@ -357,3 +358,9 @@ matching row or part stands on the pending list (``signoff/pending``).
      - high
      - Not fixed yet.
      - Not covered: no loop-accuracy bench (pending, ``loop_accuracy``).
+   * - T1
+     - Slow, 85 C. Read through the first integrator, the trim reached
+       0.97%: its charge arrives last, where the OTA's gain has fallen.
+     - low
+     - Cm 1.19 um instead of 1.15 um.
+     - ``trimread``, rows ``trim_step_loop`` and ``trim_range_loop``.
