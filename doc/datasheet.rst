@@ -133,6 +133,10 @@ whole-modulator figures are from the clean-clone CI run of commit dc1c157
      - 0.017% worst
      - at most 0.1%
      - schematic
+   * - trim step and shorter reach, read through the first integrator
+     - 0.0335 to 0.0354%, 0.972% at slow, 85 C (unmet)
+     - under 0.04%, at least 1%
+     - extracted core
    * - power at tt, 1.2 V, 27 C, every pin
      - 2.77 mW (0.44 mW of it from VREF)
      - at most 7 mW
@@ -193,7 +197,16 @@ The DAC swap turns a gain mismatch e between DAC1 and DAC2 into an image of
 relative level e/2 at fs/2 - fin. TRIM[5:0] adds a code-proportional charge
 to DAC2: a positive code (TRIM[5] low) raises its gain by 0.0351% a step,
 and the reach is +-1.09% (codes +-31). The ``dacmatch`` bench measures 0.0353
-to 0.0355% and at least 1.094% at every corner and temperature.
+to 0.0355% and at least 1.094% at every corner and temperature, into an ideal
+virtual ground. Read through the first I integrator (``trimread`` bench,
+extracted core, each gain as code 7 less code 0 in one P2 from the
+discharged integrator), where the OTA's gain falls at the end of the output
+swing, the steps at zero and at the carries into bit 4 are 0.0335 to
+0.0354%, and the shorter (positive) reach is 0.972% at slow, 85 C and 0.995%
+at slow, 27 C, short of the 1% limit, and 1.023 to 1.062% at the other
+corners and temperatures (hand runs of ``signoff sim`` on the circuit of
+commit e3f6b8f). A trim code of +31 therefore corrects a DAC2 gain that is
+up to 0.97% low at slow, 85 C.
 
 The code is found once by a sign-sign LMS search, run offline on the output
 codes with a tone applied. The sign of e is read blindly from the output

@@ -821,7 +821,7 @@ Whole-modulator run stopping at the decisions with the neutralizing caps
 
 Trim reach short through the first integrator
    Read through the first I integrator, the trim with 1.15 um square Cm
-   reached 0.972% at slow, 85 C and 0.995% at slow, 27 C on its shorter (the
+   reaches 0.972% at slow, 85 C and 0.995% at slow, 27 C on its shorter (the
    positive) side, against 1.088% or more into the ``dacmatch`` bench's
    ideal virtual ground. The ``trimread`` bench reads it there: extracted
    core, clock generator, bias, DAC switches, trim, the Q path's first stage
@@ -845,15 +845,29 @@ Trim reach short through the first integrator
    kept its charge through P2. The ``dacmatch`` bench holds the top plates
    at VCMI and so never sees the OTA.
 
-   Fix. An OTA with more gain at the end of its swing would mend the cause,
-   but it would change the drawn core and every row on it, and was not
-   tried. The trim is sized instead: every Cm is a 1.19 um square (7% more
-   capacitance), which was chosen to put the shortest reach near 1.04% and
-   the largest step near 0.038%, about equally far inside both limits. With
-   1.18 um the reach at slow, 85 C read 1.025%. Through the first
-   integrator the trim now reaches 1.042% (slow, 85 C) to 1.138% (fast,
-   -40 C), with steps of 0.0358 to 0.0378% (hand runs of ``signoff sim`` on
-   the files of this commit).
+   Attempt, not kept. An OTA with more gain at the end of its swing would
+   mend the cause, but it would change the drawn core and every row on it,
+   and was not tried. Sizing the trim instead, every Cm a 1.19 um square
+   (7% more capacitance, chosen to put the shortest reach near 1.04% and the
+   largest step near 0.038%), met both rows: through the first integrator
+   the reach read 1.042% (slow, 85 C) to 1.138% (fast, -40 C) with steps of
+   0.0358 to 0.0378%, and 1.041% to 1.133% at the four crossed corners; into
+   the ``dacmatch`` bench's ideal ground the steps read 0.0376 to 0.0378%
+   and the reach 1.166 to 1.170%, with a DAC1/DAC2 mismatch after the search
+   of 0.0008 to 0.0187% over the 30 tt samples; the model bench gave an SNDR
+   after trim of 57.2 to 60.0 dB over its fifteen samples (hand runs of
+   ``signoff sim`` on commit 91cac04). 1.18 um had read 1.025% at slow,
+   85 C. The whole-modulator runs of that netlist with the bench's 11 fC
+   charge floor ran all 280 clocks at tt (56.5 dB, 1,189 iterations a clock)
+   and slow (54.4 dB, 1,252), but stopped with "timestep too small" at
+   fast, at 12.10 us (clock 193, 37 ns in, as comparators 3 and 4 of the I
+   path decided), as the numerics of a changed netlist can (see
+   "Whole-modulator run stopping at the decisions with the neutralizing
+   caps"). Runs of the fast netlist with ``itl4`` at 40 and 100 and with 10
+   and 12 fC floors, and of tt and slow with ``itl4`` at 40, were started but
+   not run to their end, so no setting is shown to carry all three corners;
+   the resize is not kept, and ``trim_range_loop`` stays on the pending list
+   with the 1.15 um figures.
 
    The bench. Read first, DAC1 came out 0.14% under the DAC2 readings of
    code 0 that followed it at slow, -40 C, and the steps at zero read 0.022

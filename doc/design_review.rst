@@ -91,7 +91,7 @@ matching row or part stands on the pending list (``signoff/pending``).
        the capacitance on the trim node. Two-way bit switches double the step,
        and a 1.14 um square MIM is under the minimum area.
      - medium
-     - Cm is a 1.19 um square MIM. Each magnitude bit has a neutral position
+     - Cm is a 1.15 um square MIM. Each magnitude bit has a neutral position
        (VCMI), so the load on the trim node does not depend on the code.
      - ``dacmatch`` code sweep at every corner, with the project's rows
        ``trim_step`` and ``trim_range``; ``trimread`` (T1).
@@ -359,8 +359,9 @@ matching row or part stands on the pending list (``signoff/pending``).
      - Not fixed yet.
      - Not covered: no loop-accuracy bench (pending, ``loop_accuracy``).
    * - T1
-     - Slow, 85 C. Read through the first integrator, the trim reached
+     - Slow, 85 C. Read through the first integrator, the trim reaches
        0.97%: its charge arrives last, where the OTA's gain has fallen.
      - low
-     - Cm 1.19 um instead of 1.15 um.
-     - ``trimread``, rows ``trim_step_loop`` and ``trim_range_loop``.
+     - Not fixed: 1.19 um Cm met both rows but stopped the modulator run
+       at fast.
+     - ``trimread``, ``trim_range_loop`` (unmet, pending).

@@ -56,6 +56,8 @@ through d_cosim.
 | DAC1/DAC2 gain mismatch after trim, 30 samples | 0.001 to 0.017% | at most 0.1% | schematic | tt |
 | trim step, sweep of every code | 0.0353 to 0.0355% | under 0.04% (own row) | schematic | every corner, -40 to 85 C |
 | trim reach, shorter side | 1.094 to 1.098% | at least 1% (own row) | schematic | every corner, -40 to 85 C |
+| trim step read through the first integrator, at zero and at the carries into bit 4 | 0.0335 to 0.0354% | under 0.04% (own row) | extracted core, hand runs of the `trimread` bench on the circuit of commit e3f6b8f | every corner, -40 to 85 C |
+| trim reach read through the first integrator, shorter side | 0.972 (slow, 85 C), 0.995 (slow, 27 C), 1.023 to 1.062% elsewhere, unmet | at least 1% (own row, pending) | extracted core, the same runs | every corner, -40 to 85 C |
 | bias start-up | 0.10 to 0.15 us | at most 5 us | schematic | every corner, -40 to 85 C |
 | VCMI, VREFH and VCMC within 0.1% after a 10 ns power-up | 0.42 to 0.67 us | at most 1 us (own row) | schematic | every corner, -40 to 85 C |
 | P1E lead over P1 | 5.86 to 7.66 ns | 5 to 9 ns (own row) | schematic | every corner, -40 to 85 C |
@@ -93,12 +95,13 @@ its numerics, and runs of the same netlist with other solver settings read
 51.3 to 55.8 dB (design notes, "Whole-modulator run stopping after the core
 was drawn").
 
-Every part of the specification is built. Two rows are unmet, each listed
+Every part of the specification is built. Three rows are unmet, each listed
 with its reason and best figure in `signoff/pending`, so the verdict is
 SIGNOFF OPEN: `modulator_cost` (1,094 to 1,250 Newton iterations a clock
-against 800, out of reach after four attempts) and `quantizer_trip` (trip
+against 800, out of reach after four attempts), `quantizer_trip` (trip
 points up to 0.35 LSB from their thresholds against 0.1, out of reach after
-three). The list also names the design review's faults that no bench covers
+three) and `trim_range_loop` (the trim read through the first integrator
+reaches 0.972% at slow, 85 C against 1%). The list also names the design review's faults that no bench covers
 yet (the comparator hysteresis, the loop accuracy, the model's in-band error
 split, the flow's clock constraints and the integration figures). The stretch SNDR of 60 dB is missed (57.7 to 59.7 dB,
 printed only).
@@ -462,8 +465,10 @@ two rows on the pending list, and SIGNOFF PASS for
 `signoff/integrator_core.toml`. Its spec check took 64 minutes, most of it
 the model bench's block runs and then the three whole-modulator runs beside
 the block benches, and its fault check 27 minutes, in which all three
-planted faults were caught. The commit after it changes only the runs that
-this page and the datasheet name for their figures.
+planted faults were caught. The `trimread` bench, added since, puts nine
+runs of about ten CPU minutes each (eight at once) into the spec check,
+about ten minutes more (design notes, "Trim reach short through the first
+integrator").
 
 ## Layout of the repository
 
