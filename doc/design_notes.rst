@@ -895,4 +895,6 @@ Trim reach short through the first integrator
    iterations by 12 to 21% and moved single steps by 0.0006 to 0.0010%; a
    2 ns step cap cut 6%. The bench runs 68 clocks: 1,930 to 2,090
    iterations a clock, about 9.7 CPU minutes a run with eight runs at once,
-   so its nine runs add about 87 CPU minutes, some ten minutes, to CI.
+   so its nine runs add about 87 CPU minutes, some ten minutes, to CI: the
+   spec check of the clean-clone CI run of commit 9d06ae5 took 74 minutes,
+   against 64 for commit dc1c157, and the whole run 99 minutes.

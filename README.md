@@ -457,18 +457,17 @@ Run the tests (pytest, then `signoff run` on every configuration in
 
 `.ci/run` installs the Python packages, checks that the tools are present,
 prints the open items, builds the Verilator model of the rotation logic and
-runs `make test`. The clean-clone run of commit dc1c157 (CI=true, empty
-HOME, `../shared` beside the clone) ran to its end in 92 minutes on 8 cores
-with nothing else running: 163 pytest cases passed, the lock check passed,
-SIGNOFF OPEN for `signoff/fogquadsdm.toml`, whose only failing items are the
-two rows on the pending list, and SIGNOFF PASS for
-`signoff/integrator_core.toml`. Its spec check took 64 minutes, most of it
+runs `make test`. The clean-clone run of commit 9d06ae5 (empty HOME,
+`../shared` beside the clone) ran to its end in 99 minutes on 8 cores with
+nothing else running (other simulations paused): 163 pytest cases passed,
+the lock check passed, SIGNOFF OPEN for `signoff/fogquadsdm.toml`, whose
+only failing items are the three rows on the pending list, and SIGNOFF PASS
+for `signoff/integrator_core.toml`. Its spec check took 74 minutes, most of it
 the model bench's block runs and then the three whole-modulator runs beside
-the block benches, and its fault check 27 minutes, in which all three
-planted faults were caught. The `trimread` bench, added since, puts nine
-runs of about ten CPU minutes each (eight at once) into the spec check,
-about ten minutes more (design notes, "Trim reach short through the first
-integrator").
+the block benches, and its fault check 25 minutes, in which all three
+planted faults were caught. The spec check of commit dc1c157 took 64
+minutes; the `trimread` bench's nine runs, about ten CPU minutes each with
+eight at once, make most of the difference.
 
 ## Layout of the repository
 
