@@ -863,11 +863,13 @@ Trim reach short through the first integrator
    fast, at 12.10 us (clock 193, 37 ns in, as comparators 3 and 4 of the I
    path decided), as the numerics of a changed netlist can (see
    "Whole-modulator run stopping at the decisions with the neutralizing
-   caps"). Runs of the fast netlist with ``itl4`` at 40 and 100 and with 10
-   and 12 fC floors, and of tt and slow with ``itl4`` at 40, were started but
-   not run to their end, so no setting is shown to carry all three corners;
-   the resize is not kept, and ``trim_range_loop`` stays on the pending list
-   with the 1.15 um figures.
+   caps"). Hand runs of the fast netlist: with ``itl4`` at 40 and 100 it
+   stopped at the same instant, and with 10 and 12 fC floors it ran all 280
+   clocks (1,125 and 1,083 iterations a clock; spectra not taken). Neither
+   floor was run at tt and slow, where the netlists before the resize had
+   stopped with 10 and 12 fC, so no setting is shown to carry all three
+   corners; the resize is not kept, and ``trim_range_loop`` stays on the
+   pending list with the 1.15 um figures.
 
    The bench. Read first, DAC1 came out 0.14% under the DAC2 readings of
    code 0 that followed it at slow, -40 C, and the steps at zero read 0.022
