@@ -827,7 +827,7 @@ Trim reach short through the first integrator
    core, clock generator, bias, DAC switches, trim, the Q path's first stage
    and the I path's second stage as load, each gain as code 7 less code 0 in
    one P2 from the discharged integrator, DAC2 against DAC1. Its other
-   figures with 1.15 um: reach 1.023% at slow, -40 C, 1.034 to 1.052% at tt
+   figures with 1.15 um: reach 1.023% at slow, -40 C, 1.033 to 1.052% at tt
    and 1.054 to 1.062% at fast, steps 0.0335 to 0.0354% (hand runs of
    ``signoff sim`` on the files of commit e3f6b8f and this bench).
 
@@ -878,8 +878,9 @@ Trim reach short through the first integrator
    zero read 0.0337 and 0.0332% there. With one clock a reading instead of
    two (15 ns of discharge) a reading kept a trace of the one before (code 0
    read 1.1% apart from DAC1 at slow, 85 C). Solver settings at tt, 60-clock
-   runs (steps at zero and at the carries into bit 4, against gear with a
-   1 fC floor):
+   runs of an earlier schedule (first reading at clock 10, no unused pair;
+   steps at zero and at the carries into bit 4, against gear with a 1 fC
+   floor):
 
    =================================  ==========  ==================  =========
    setting                            iterations  largest step moved  reach
