@@ -90,7 +90,7 @@ save q1p q1n q2p q2n sweepflag
 * code from -31 to 31 (with sweep=1), and mode 2 ends.
 set mode = 0
 set code = 0
-set step = 0.035
+set step = 0.0377
 set measured = 0
 set best_code = 0
 set best_error = 1e9

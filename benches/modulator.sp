@@ -59,14 +59,15 @@ cdoutq2 doutq2 0 50f
 
 * Trapezoidal integration with a 5 ns step cap. XSPICE devices would cut
 * trtol to 1 and double the time points, so xtrtol puts it back to 7. A
-* charge floor of 11 fC in the truncation error test lets the small device
+* charge floor of 12 fC in the truncation error test lets the small device
 * charges of the logic edges take long steps, while every integrator, DAC and
 * sampling capacitor (0.15 to 1.05 pF near 0.6 V) keeps its own relative
 * tolerance. With 18 fC the rails' return to VREFH at each P1 left up to
-* 1.4 mV of integration error on VREFH, and 9, 10, 12 and 20 fC stopped the
-* run at one corner or two (design notes). KLU takes an eighth off the run
-* time, and the bench runs no .noise.
-.option method=trap xtrtol=7 chgtol=1.1e-14 klu
+* 1.4 mV of integration error on VREFH; on this netlist 11 fC stopped the
+* run at fast, and on the one before 9, 10, 12 and 20 fC stopped it at one
+* corner or two (design notes). KLU takes an eighth off the run time, and
+* the bench runs no .noise.
+.option method=trap xtrtol=7 chgtol=1.2e-14 klu
 .csparam tstop={(nwarm + nrec)/fs + 120e-9}
 .csparam measure_from={nwarm/fs + 5e-9}
 .csparam measure_to={(nwarm + nrec)/fs + 5e-9}

@@ -6,47 +6,51 @@
 * The bottom plate (MINUS) of every Cm faces X, so that its substrate
 * parasitic adds to C_X, which is code-independent, and not to a top plate.
 
+* Every Cm is a 1.19 um square cap_cmim, sized for the reach that the first
+* integrator receives, whose OTA loses gain at the end of its output swing:
+* 1.04% or more with steps of 0.038% or less at every corner (trimread bench).
+
 * P side: XP follows the seven bottom plates
-xc0p B0P XP cap_cmim w=1.15u l=1.15u
-xc1p B1P XP cap_cmim w=1.15u l=1.15u
-xc2p B2P XP cap_cmim w=1.15u l=1.15u
-xc3p B3P XP cap_cmim w=1.15u l=1.15u
-xc4p B4P XP cap_cmim w=1.15u l=1.15u
-xc5p B5P XP cap_cmim w=1.15u l=1.15u
-xc6p B6P XP cap_cmim w=1.15u l=1.15u
+xc0p B0P XP cap_cmim w=1.19u l=1.19u
+xc1p B1P XP cap_cmim w=1.19u l=1.19u
+xc2p B2P XP cap_cmim w=1.19u l=1.19u
+xc3p B3P XP cap_cmim w=1.19u l=1.19u
+xc4p B4P XP cap_cmim w=1.19u l=1.19u
+xc5p B5P XP cap_cmim w=1.19u l=1.19u
+xc6p B6P XP cap_cmim w=1.19u l=1.19u
 
 * P side: magnitude units, 2^i Cm for bit i
-xm0_0p F0P XP cap_cmim w=1.15u l=1.15u
-xm1_0p F1P XP cap_cmim w=1.15u l=1.15u
-xm1_1p F1P XP cap_cmim w=1.15u l=1.15u
-xm2_0p F2P XP cap_cmim w=1.15u l=1.15u
-xm2_1p F2P XP cap_cmim w=1.15u l=1.15u
-xm2_2p F2P XP cap_cmim w=1.15u l=1.15u
-xm2_3p F2P XP cap_cmim w=1.15u l=1.15u
-xm3_0p F3P XP cap_cmim w=1.15u l=1.15u
-xm3_1p F3P XP cap_cmim w=1.15u l=1.15u
-xm3_2p F3P XP cap_cmim w=1.15u l=1.15u
-xm3_3p F3P XP cap_cmim w=1.15u l=1.15u
-xm3_4p F3P XP cap_cmim w=1.15u l=1.15u
-xm3_5p F3P XP cap_cmim w=1.15u l=1.15u
-xm3_6p F3P XP cap_cmim w=1.15u l=1.15u
-xm3_7p F3P XP cap_cmim w=1.15u l=1.15u
-xm4_0p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_1p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_2p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_3p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_4p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_5p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_6p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_7p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_8p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_9p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_10p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_11p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_12p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_13p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_14p F4P XP cap_cmim w=1.15u l=1.15u
-xm4_15p F4P XP cap_cmim w=1.15u l=1.15u
+xm0_0p F0P XP cap_cmim w=1.19u l=1.19u
+xm1_0p F1P XP cap_cmim w=1.19u l=1.19u
+xm1_1p F1P XP cap_cmim w=1.19u l=1.19u
+xm2_0p F2P XP cap_cmim w=1.19u l=1.19u
+xm2_1p F2P XP cap_cmim w=1.19u l=1.19u
+xm2_2p F2P XP cap_cmim w=1.19u l=1.19u
+xm2_3p F2P XP cap_cmim w=1.19u l=1.19u
+xm3_0p F3P XP cap_cmim w=1.19u l=1.19u
+xm3_1p F3P XP cap_cmim w=1.19u l=1.19u
+xm3_2p F3P XP cap_cmim w=1.19u l=1.19u
+xm3_3p F3P XP cap_cmim w=1.19u l=1.19u
+xm3_4p F3P XP cap_cmim w=1.19u l=1.19u
+xm3_5p F3P XP cap_cmim w=1.19u l=1.19u
+xm3_6p F3P XP cap_cmim w=1.19u l=1.19u
+xm3_7p F3P XP cap_cmim w=1.19u l=1.19u
+xm4_0p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_1p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_2p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_3p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_4p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_5p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_6p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_7p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_8p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_9p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_10p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_11p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_12p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_13p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_14p F4P XP cap_cmim w=1.19u l=1.19u
+xm4_15p F4P XP cap_cmim w=1.19u l=1.19u
 
 * P side: far plates to the sign node or to VCMI
 xs0p F0P T0 SP VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -71,46 +75,46 @@ xrp XP P1 VREFH VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 cwp XP VSS 5f
 
 * N side: XN follows the seven bottom plates
-xc0n B0N XN cap_cmim w=1.15u l=1.15u
-xc1n B1N XN cap_cmim w=1.15u l=1.15u
-xc2n B2N XN cap_cmim w=1.15u l=1.15u
-xc3n B3N XN cap_cmim w=1.15u l=1.15u
-xc4n B4N XN cap_cmim w=1.15u l=1.15u
-xc5n B5N XN cap_cmim w=1.15u l=1.15u
-xc6n B6N XN cap_cmim w=1.15u l=1.15u
+xc0n B0N XN cap_cmim w=1.19u l=1.19u
+xc1n B1N XN cap_cmim w=1.19u l=1.19u
+xc2n B2N XN cap_cmim w=1.19u l=1.19u
+xc3n B3N XN cap_cmim w=1.19u l=1.19u
+xc4n B4N XN cap_cmim w=1.19u l=1.19u
+xc5n B5N XN cap_cmim w=1.19u l=1.19u
+xc6n B6N XN cap_cmim w=1.19u l=1.19u
 
 * N side: magnitude units, 2^i Cm for bit i
-xm0_0n F0N XN cap_cmim w=1.15u l=1.15u
-xm1_0n F1N XN cap_cmim w=1.15u l=1.15u
-xm1_1n F1N XN cap_cmim w=1.15u l=1.15u
-xm2_0n F2N XN cap_cmim w=1.15u l=1.15u
-xm2_1n F2N XN cap_cmim w=1.15u l=1.15u
-xm2_2n F2N XN cap_cmim w=1.15u l=1.15u
-xm2_3n F2N XN cap_cmim w=1.15u l=1.15u
-xm3_0n F3N XN cap_cmim w=1.15u l=1.15u
-xm3_1n F3N XN cap_cmim w=1.15u l=1.15u
-xm3_2n F3N XN cap_cmim w=1.15u l=1.15u
-xm3_3n F3N XN cap_cmim w=1.15u l=1.15u
-xm3_4n F3N XN cap_cmim w=1.15u l=1.15u
-xm3_5n F3N XN cap_cmim w=1.15u l=1.15u
-xm3_6n F3N XN cap_cmim w=1.15u l=1.15u
-xm3_7n F3N XN cap_cmim w=1.15u l=1.15u
-xm4_0n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_1n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_2n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_3n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_4n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_5n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_6n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_7n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_8n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_9n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_10n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_11n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_12n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_13n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_14n F4N XN cap_cmim w=1.15u l=1.15u
-xm4_15n F4N XN cap_cmim w=1.15u l=1.15u
+xm0_0n F0N XN cap_cmim w=1.19u l=1.19u
+xm1_0n F1N XN cap_cmim w=1.19u l=1.19u
+xm1_1n F1N XN cap_cmim w=1.19u l=1.19u
+xm2_0n F2N XN cap_cmim w=1.19u l=1.19u
+xm2_1n F2N XN cap_cmim w=1.19u l=1.19u
+xm2_2n F2N XN cap_cmim w=1.19u l=1.19u
+xm2_3n F2N XN cap_cmim w=1.19u l=1.19u
+xm3_0n F3N XN cap_cmim w=1.19u l=1.19u
+xm3_1n F3N XN cap_cmim w=1.19u l=1.19u
+xm3_2n F3N XN cap_cmim w=1.19u l=1.19u
+xm3_3n F3N XN cap_cmim w=1.19u l=1.19u
+xm3_4n F3N XN cap_cmim w=1.19u l=1.19u
+xm3_5n F3N XN cap_cmim w=1.19u l=1.19u
+xm3_6n F3N XN cap_cmim w=1.19u l=1.19u
+xm3_7n F3N XN cap_cmim w=1.19u l=1.19u
+xm4_0n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_1n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_2n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_3n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_4n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_5n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_6n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_7n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_8n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_9n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_10n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_11n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_12n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_13n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_14n F4N XN cap_cmim w=1.19u l=1.19u
+xm4_15n F4N XN cap_cmim w=1.19u l=1.19u
 
 * N side: far plates to the sign node or to VCMI
 xs0n F0N T0 SN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
