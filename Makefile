@@ -48,7 +48,7 @@ modulator-mismatch: all
 
 # short benches at the crossed corners of benches/crossed.toml, outside CI
 CROSSED := slow_hot:85 fast_low:85 slow_passives_fast:-40 fast_passives_slow:85
-CROSSED_BENCHES := ota settling dacmatch bias clockgen distortion comparator
+CROSSED_BENCHES := ota settling dacmatch trimread bias clockgen distortion comparator
 
 crossed: all
 	@for pair in $(CROSSED); do \

@@ -147,7 +147,7 @@ Behaviour at the ports
    are also wired to the trim.
 
 ``trim``
-   Node X on each side couples to DAC2's seven bottom plates through Cm (1.15 um
+   Node X on each side couples to DAC2's seven bottom plates through Cm (1.19 um
    square cap_cmim) and is reset to VREFH in P1. Five binary magnitude
    capacitors (1 to 16 Cm) hang from X, and each one's far plate goes to DAC2's
    own top plate (T5 low), the opposite side's top plate (T5 high) or VCMI when

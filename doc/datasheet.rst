@@ -88,10 +88,11 @@ runs of the ``model`` bench (five fixed mismatch samples at each corner, the
 drawn core extracted), transistor figures from hand runs of the ``modulator``
 bench and the block benches with the extracted core, on the files of the
 commit that added this page, and the flow figures from ``make flow``. The
-model and quantizer figures, which the comparator's neutralizing caps
-change, are from the clean-clone CI run of commit 29cc7f8. The
-whole-modulator figures are from the clean-clone CI run of commit dc1c157
-(11 fC charge floor).
+quantizer figures, which the comparator's neutralizing caps change, are
+from the clean-clone CI run of commit 29cc7f8. The trim, DAC matching, model
+and whole-modulator figures, which the trim's 1.19 um unit capacitors and
+the whole-modulator bench's 12 fC charge floor change, are from hand runs of
+``signoff sim`` on commit 5d33f90.
 
 .. list-table::
    :header-rows: 1
@@ -102,15 +103,15 @@ whole-modulator figures are from the clean-clone CI run of commit dc1c157
      - from
    * - SNDR after trim, -6 dBFS, 1 MHz band, 8192 clocks, with unit and
        comparator mismatch
-     - 58.3 to 59.3 dB (tt), 59.1 to 59.6 dB (slow), 57.7 to 58.5 dB (fast)
+     - 58.2 to 59.2 dB (tt), 59.1 to 60.0 dB (slow), 57.2 to 58.8 dB (fast)
      - at least 57 dB (stretch 60 dB, missed)
      - model
    * - image rejection after trim
-     - 78.7 to 92.7 dB (tt), 78.4 to 91.3 dB (slow), 79.0 to 93.7 dB (fast)
+     - 79.0 to 92.9 dB (tt), 79.4 to 91.3 dB (slow), 77.0 to 92.1 dB (fast)
      - at least 55 dB (stretch 70 dB, met)
      - model
    * - whole modulator, 256 clocks, -6 dBFS: SNDR
-     - 57.2 dB (tt), 58.5 dB (slow), 56.8 dB (fast)
+     - 58.3 dB (tt), 54.1 dB (slow), 54.7 dB (fast)
      - 50 dB at tt, 46 dB at every corner
      - transistors, extracted core
    * - whole modulator: quantizer overloads
@@ -118,7 +119,7 @@ whole-modulator figures are from the clean-clone CI run of commit dc1c157
      - 0
      - transistors, extracted core
    * - fundamental against the model at the same corner
-     - 0.00 dB (tt), 0.03 dB (slow), 0.18 dB (fast)
+     - 0.03 dB (tt), 0.04 dB (slow), 0.14 dB (fast)
      - at most 0.5 dB
      - transistors and model
    * - loaded OTA DC gain, phase margin, CMFB phase margin
@@ -130,11 +131,11 @@ whole-modulator figures are from the clean-clone CI run of commit dc1c157
      - at most 28 ns
      - extracted core
    * - DAC1/DAC2 gain mismatch after trim, 30 samples
-     - 0.017% worst
+     - 0.019% worst
      - at most 0.1%
      - schematic
    * - trim step and shorter reach, read through the first integrator
-     - 0.0335 to 0.0354%, 0.972% at slow, 85 C (unmet)
+     - 0.0358 to 0.0378%, at least 1.042% (slow, 85 C)
      - under 0.04%, at least 1%
      - extracted core
    * - power at tt, 1.2 V, 27 C, every pin
@@ -195,18 +196,17 @@ Trim
 
 The DAC swap turns a gain mismatch e between DAC1 and DAC2 into an image of
 relative level e/2 at fs/2 - fin. TRIM[5:0] adds a code-proportional charge
-to DAC2: a positive code (TRIM[5] low) raises its gain by 0.0351% a step,
-and the reach is +-1.09% (codes +-31). The ``dacmatch`` bench measures 0.0353
-to 0.0355% and at least 1.094% at every corner and temperature, into an ideal
-virtual ground. Read through the first I integrator (``trimread`` bench,
-extracted core, each gain as code 7 less code 0 in one P2 from the
-discharged integrator), where the OTA's gain falls at the end of the output
-swing, the steps at zero and at the carries into bit 4 are 0.0335 to
-0.0354%, and the shorter (positive) reach is 0.972% at slow, 85 C and 0.995%
-at slow, 27 C, short of the 1% limit, and 1.023 to 1.062% at the other
-corners and temperatures (hand runs of ``signoff sim`` on the circuit of
-commit e3f6b8f). A trim code of +31 therefore corrects a DAC2 gain that is
-up to 0.97% low at slow, 85 C.
+to DAC2: a positive code (TRIM[5] low) raises its gain. Each unit capacitor
+Cm of the trim is a 1.19 um square MIM. Read through the first I integrator
+(``trimread`` bench, extracted core, each gain as code 7 less code 0 in one
+P2 from the discharged integrator), which is what the loop receives, the
+steps at zero and at the carries into bit 4 are 0.0358 to 0.0378%, and the
+shorter (positive) reach is 1.042% at slow, 85 C and 1.066 to 1.138% at the
+other corners and temperatures: the OTA's gain falls at the end of the
+reading's output swing, where the trim's charge arrives, and costs the reach
+most at slow and hot. Into an ideal virtual ground (``dacmatch`` bench) the
+steps are 0.0376 to 0.0378% and the reach at least 1.166% at every corner
+and temperature (hand runs of ``signoff sim`` on commit 5d33f90).
 
 The code is found once by a sign-sign LMS search, run offline on the output
 codes with a tone applied. The sign of e is read blindly from the output
@@ -233,9 +233,10 @@ search runs to the wrong end of the trim: +31 in the same model runs, with
 39.9 dB image rejection.
 
 On the model the search gives code 0 (TRIM[5:0] = 000000) for nominal devices at
-every corner, and -2 to +2 over the fifteen mismatch samples. With DAC2 1%
-off, it found -30, where the sweep of all 63 codes puts the best at about
--30.5.
+every corner, and -1 to +2 over the fifteen mismatch samples (model bench,
+hand runs on commit 5d33f90). The model's tests put DAC2 1% high and 1% low
+and require the search to end within 1.25 codes of the code that cancels
+it.
 
 .. image:: model_image_trim.png
 

@@ -773,7 +773,7 @@ Whole-modulator run stopping at the decisions with the neutralizing caps
                                    54.6 dB, 987, 1,095 and 966 iterations a clock,
                                    VREFH 1.22 mV from its final level at fast
    charge floor 12 fC              stopped at slow (5.79 us)
-   charge floor 11 fC (the bench)  all 280 clocks at every corner: 57.2, 58.5 and
+   charge floor 11 fC              all 280 clocks at every corner: 57.2, 58.5 and
                                    56.8 dB, 0 overloads, 0 reset flips, reference
                                    error 0.27, 0.19 and 0.41 mV, 1,186, 1,250 and
                                    1,094 iterations a clock
@@ -819,9 +819,14 @@ Whole-modulator run stopping at the decisions with the neutralizing caps
    bench's time in CI: scaled by its iterations, about 43 CPU minutes against
    38.
 
+   With the trim's Cm at 1.19 um the 11 fC floor stopped the run at fast,
+   and the bench now takes 12 fC, which runs every corner on that netlist
+   at 1,139 (tt), 1,229 (slow) and 1,083 (fast) iterations a clock (design
+   note "Trim reach short through the first integrator").
+
 Trim reach short through the first integrator
    Read through the first I integrator, the trim with 1.15 um square Cm
-   reaches 0.972% at slow, 85 C and 0.995% at slow, 27 C on its shorter (the
+   reached 0.972% at slow, 85 C and 0.995% at slow, 27 C on its shorter (the
    positive) side, against 1.088% or more into the ``dacmatch`` bench's
    ideal virtual ground. The ``trimread`` bench reads it there: extracted
    core, clock generator, bias, DAC switches, trim, the Q path's first stage
@@ -845,31 +850,45 @@ Trim reach short through the first integrator
    kept its charge through P2. The ``dacmatch`` bench holds the top plates
    at VCMI and so never sees the OTA.
 
-   Attempt, not kept. An OTA with more gain at the end of its swing would
-   mend the cause, but it would change the drawn core and every row on it,
-   and was not tried. Sizing the trim instead, every Cm a 1.19 um square
-   (7% more capacitance, chosen to put the shortest reach near 1.04% and the
-   largest step near 0.038%), met both rows: through the first integrator
-   the reach read 1.042% (slow, 85 C) to 1.138% (fast, -40 C) with steps of
-   0.0358 to 0.0378%, and 1.041% to 1.133% at the four crossed corners; into
-   the ``dacmatch`` bench's ideal ground the steps read 0.0376 to 0.0378%
-   and the reach 1.166 to 1.170%, with a DAC1/DAC2 mismatch after the search
-   of 0.0008 to 0.0187% over the 30 tt samples; the model bench gave an SNDR
-   after trim of 57.2 to 60.0 dB over its fifteen samples (hand runs of
-   ``signoff sim`` on commit 91cac04). 1.18 um had read 1.025% at slow,
-   85 C. The whole-modulator runs of that netlist with the bench's 11 fC
-   charge floor ran all 280 clocks at tt (56.5 dB, 1,189 iterations a clock)
-   and slow (54.4 dB, 1,252), but stopped with "timestep too small" at
-   fast, at 12.10 us (clock 193, 37 ns in, as comparators 3 and 4 of the I
-   path decided), as the numerics of a changed netlist can (see
-   "Whole-modulator run stopping at the decisions with the neutralizing
-   caps"). Hand runs of the fast netlist: with ``itl4`` at 40 and 100 it
-   stopped at the same instant, and with 10 and 12 fC floors it ran all 280
-   clocks (1,125 and 1,083 iterations a clock; spectra not taken). Neither
-   floor was run at tt and slow, where the netlists before the resize had
-   stopped with 10 and 12 fC, so no setting is shown to carry all three
-   corners; the resize is not kept, and ``trim_range_loop`` stays on the
-   pending list with the 1.15 um figures.
+   Fix. An OTA with more gain at the end of its swing would mend the cause,
+   but it would change the drawn core and every row on it, and was not
+   tried. The trim is sized instead: every Cm is a 1.19 um square (7% more
+   capacitance, chosen to put the shortest reach near 1.04% and the largest
+   step near 0.038%). Through the first integrator the reach reads 1.042%
+   (slow, 85 C) to 1.138% (fast, -40 C) with steps of 0.0358 to 0.0378%,
+   and 1.041 to 1.133% at the four crossed corners; into the ``dacmatch``
+   bench's ideal ground the steps read 0.0376 to 0.0378% and the reach
+   1.166 to 1.170%, with a DAC1/DAC2 mismatch after the search of 0.0008 to
+   0.0187% over the 30 tt samples; the model bench gives an SNDR after trim
+   of 57.2 to 60.0 dB over its fifteen samples (hand runs of ``signoff
+   sim`` on commit 91cac04, repeated on commit 5d33f90 with the same
+   figures).
+
+   First attempt, not kept (commit 91cac04). The whole-modulator runs of
+   the resized netlist with the bench's 11 fC charge floor ran all 280
+   clocks at tt (56.5 dB, 1,189 iterations a clock) and slow (54.4 dB,
+   1,252), but stopped with "timestep too small" at fast, at 12.10 us (clock
+   193, 37 ns in, as comparators 3 and 4 of the I path decided), as the
+   numerics of a changed netlist can (see "Whole-modulator run stopping at
+   the decisions with the neutralizing caps"). With ``itl4`` at 40 and 100
+   it stopped at the same instant, and with a 10 fC floor it ran all 280
+   clocks at fast (1,125 iterations a clock; not run at tt and slow).
+
+   Second and third attempts. With a 12 fC floor the resized netlist runs
+   all 280 clocks at every corner: 58.3 (tt), 54.1 (slow) and 54.7 dB
+   (fast), 0 overloads, 0 reset flips, reference error 0.25, 0.18 and
+   0.40 mV, 1,139, 1,229 and 1,083 iterations a clock, 4, 2 and 1% under
+   the 11 fC figures of the 1.15 um netlist. Every Cm at 1.18 um with the
+   11 fC floor also ran every corner (55.9, 48.5 and 55.7 dB, 1,187, 1,254
+   and 1,093 iterations a clock), but its reach through the first
+   integrator is 1.025% at slow, 85 C. The trim keeps 1.19 um and the
+   modulator bench takes 12 fC (hand runs of ``signoff sim`` on commit
+   5d33f90, the 1.18 um runs on the files of commit dbeb0ea with every Cm
+   at 1.18 um; floors of 13 to 17 fC were not run on this netlist). The
+   SNDR moves by several dB between the two, as other floors on one netlist
+   also move it (53.6 to 58.5 dB at slow, "Whole-modulator run stopping at
+   the decisions with the neutralizing caps"); these are function figures
+   (design review D13).
 
    The bench. Read first, DAC1 came out 0.14% under the DAC2 readings of
    code 0 that followed it at slow, -40 C, and the steps at zero read 0.022

@@ -37,10 +37,13 @@ datasheet, with ports, timing, results, the trim and the model's plots, is
 
 Figures from hand runs of `signoff sim`, one run a corner, temperature and
 sample, with the same configuration that CI runs: the block benches on the
-files of commit ae1684d, whose circuits the later commits leave as they are,
-and the flow on the files of commit 7f3f231. The comparator, quantizer,
-whole-modulator and model rows, which the comparator's neutralizing caps
-change, are from the clean-clone CI run of commit 29cc7f8 (marked). The I-path first integrator core is drawn, and every row that names it (OTA gain
+files of commit ae1684d, whose circuits the later commits leave as they are
+but for the comparator and the trim, and the flow on the files of commit
+7f3f231. The comparator and quantizer rows, which the comparator's
+neutralizing caps change, are marked with their runs. The trim, DAC
+matching, whole-modulator and model rows, which the trim's 1.19 um unit
+capacitors and the whole-modulator bench's 12 fC charge floor change, are
+from hand runs on commit 5d33f90. The I-path first integrator core is drawn, and every row that names it (OTA gain
 and margins, settling, and the whole-modulator rows) simulates its extracted
 netlist. The rest of each bench is schematic, and the whole
 modulator is transistors throughout, with the rotation logic in Verilator
@@ -53,11 +56,11 @@ through d_cosim.
 | common-mode loop phase margin | 96.7 to 99.0 degrees | at least 45 | extracted core, stage 2 schematic | worst at slow, 85 C (stage 2) |
 | first integrator settling to 0.2%, references settled | 12.3 to 22.8 ns | at most 28 ns | extracted core | every corner, -40 to 85 C |
 | OTA DC gain of the drawn core alone | 52.0 to 55.5 dB | at least 50 dB (`core_ota_gain`) | extracted | every corner, -40 to 85 C |
-| DAC1/DAC2 gain mismatch after trim, 30 samples | 0.001 to 0.017% | at most 0.1% | schematic | tt |
-| trim step, sweep of every code | 0.0353 to 0.0355% | under 0.04% (own row) | schematic | every corner, -40 to 85 C |
-| trim reach, shorter side | 1.094 to 1.098% | at least 1% (own row) | schematic | every corner, -40 to 85 C |
-| trim step read through the first integrator, at zero and at the carries into bit 4 | 0.0335 to 0.0354% | under 0.04% (own row) | extracted core, hand runs of the `trimread` bench on the circuit of commit e3f6b8f | every corner, -40 to 85 C |
-| trim reach read through the first integrator, shorter side | 0.972 (slow, 85 C), 0.995 (slow, 27 C), 1.023 to 1.062% elsewhere, unmet | at least 1% (own row, pending) | extracted core, the same runs | every corner, -40 to 85 C |
+| DAC1/DAC2 gain mismatch after trim, 30 samples | 0.001 to 0.019% | at most 0.1% | schematic | tt |
+| trim step, sweep of every code | 0.0376 to 0.0378% | under 0.04% (own row) | schematic | every corner, -40 to 85 C |
+| trim reach, shorter side | 1.166 to 1.170% | at least 1% (own row) | schematic | every corner, -40 to 85 C |
+| trim step read through the first integrator, at zero and at the carries into bit 4 | 0.0358 to 0.0378% | under 0.04% (own row) | extracted core | every corner, -40 to 85 C |
+| trim reach read through the first integrator, shorter side | 1.042% (slow, 85 C) to 1.138% (fast, -40 C) | at least 1% (own row) | extracted core | every corner, -40 to 85 C |
 | bias start-up | 0.10 to 0.15 us | at most 5 us | schematic | every corner, -40 to 85 C |
 | VCMI, VREFH and VCMC within 0.1% after a 10 ns power-up | 0.42 to 0.67 us | at most 1 us (own row) | schematic | every corner, -40 to 85 C |
 | P1E lead over P1 | 5.86 to 7.66 ns | 5 to 9 ns (own row) | schematic | every corner, -40 to 85 C |
@@ -70,15 +73,15 @@ through d_cosim.
 | reference error over the measured window: settling, distortion | 0.07 to 0.16 mV, under 0.02 mV | at most 1 mV (own rows) | schematic | every corner, -40 to 85 C |
 | rotation logic against the integer model | 0 failures in 20,000 clocks | 0 | RTL | Icarus |
 | unknown output bits after reset | 0 | 0 | RTL | Icarus |
-| whole modulator: SNDR, -6 dBFS, 256 clocks | 57.2 (tt), 58.5 (slow), 56.8 (fast) dB | 50 dB at tt, 46 dB at every corner | transistors, extracted core | see below |
+| whole modulator: SNDR, -6 dBFS, 256 clocks | 58.3 (tt), 54.1 (slow), 54.7 (fast) dB | 50 dB at tt, 46 dB at every corner | transistors, extracted core | see below |
 | whole modulator: quantizer overloads | 0 at every corner | 0 | transistors, extracted core | every corner |
 | whole modulator: power from every pin | 2.77 mW, 0.44 mW of it from VREF | at most 7 mW at tt | transistors, extracted core | tt |
 | whole modulator: comparator output changes in reset | 0 at every corner | 0 (own row) | transistors, extracted core | every corner |
-| whole modulator: reference error over the record | 0.19 to 0.41 mV | at most 1 mV (own row) | transistors, extracted core | every corner |
-| whole modulator: Newton iterations a clock | 1,186 (tt), 1,250 (slow), 1,094 (fast), unmet | 800 (own row, out of reach) | transistors, extracted core | every corner |
-| whole modulator: fundamental against the model at the same corner | 0.00 (tt), 0.03 (slow), 0.18 (fast) dB | at most 0.5 dB | transistors and model | every corner |
-| SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 57.7 dB worst (fast), 58.3 to 59.6 dB at tt and slow | at least 57 dB | model | every corner |
-| image rejection after trim, five mismatch samples | 78.4 dB worst (slow) | at least 55 dB | model | every corner |
+| whole modulator: reference error over the record | 0.18 to 0.40 mV | at most 1 mV (own row) | transistors, extracted core | every corner |
+| whole modulator: Newton iterations a clock | 1,139 (tt), 1,229 (slow), 1,083 (fast), unmet | 800 (own row, out of reach) | transistors, extracted core | every corner |
+| whole modulator: fundamental against the model at the same corner | 0.03 (tt), 0.04 (slow), 0.14 (fast) dB | at most 0.5 dB | transistors and model | every corner |
+| SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 57.2 dB worst (fast), 58.2 to 60.0 dB at tt and slow | at least 57 dB | model, hand runs on commit 5d33f90 | every corner |
+| image rejection after trim, five mismatch samples | 77.0 dB worst (fast) | at least 55 dB | model, hand runs on commit 5d33f90 | every corner |
 | routed rotation logic: setup / hold slack, violations | 1.81 / 0.29 ns slow, 4.37 / 0.12 ns fast, 0 | at least 0, 0 | routed layout | slow and fast Liberty |
 
 Drawing the core moved the figures of its rows only a little. Against the
@@ -95,13 +98,12 @@ its numerics, and runs of the same netlist with other solver settings read
 51.3 to 55.8 dB (design notes, "Whole-modulator run stopping after the core
 was drawn").
 
-Every part of the specification is built. Three rows are unmet, each listed
+Every part of the specification is built. Two rows are unmet, each listed
 with its reason and best figure in `signoff/pending`, so the verdict is
-SIGNOFF OPEN: `modulator_cost` (1,094 to 1,250 Newton iterations a clock
-against 800, out of reach after four attempts), `quantizer_trip` (trip
+SIGNOFF OPEN: `modulator_cost` (1,083 to 1,229 Newton iterations a clock
+against 800, out of reach after four attempts) and `quantizer_trip` (trip
 points up to 0.35 LSB from their thresholds against 0.1, out of reach after
-three) and `trim_range_loop` (the trim read through the first integrator
-reaches 0.972% at slow, 85 C against 1%). The list also names the design review's faults that no bench covers
+three). The list also names the design review's faults that no bench covers
 yet (the comparator hysteresis, the loop accuracy, the model's in-band error
 split, the flow's clock constraints and the integration figures). The stretch SNDR of 60 dB is missed (57.7 to 59.7 dB,
 printed only).
@@ -110,31 +112,32 @@ printed only).
 
 The whole modulator runs 24 warm-up clocks from a 10 ns power-up and then
 256 measured clocks with a -6 dBFS complex tone on bin 65, at every corner,
-with the drawn core extracted. The figures below are from the clean-clone CI
-run of commit dc1c157, each corner one run of the bench (11 fC charge floor)
-with the corner's models, supply and temperature.
+with the drawn core extracted. The figures below are from hand runs of
+`signoff sim` on commit 5d33f90, each corner one run of the bench (12 fC charge
+floor) with the corner's models, supply and temperature.
 
 | figure | tt (1.2 V, 27 C) | slow (ss, 1.08 V, -40 C) | fast (ff, 1.32 V, 85 C) | limit | from |
 |---|---|---|---|---|---|
-| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 57.2 dB | 58.5 dB | 56.8 dB | 50 dB at tt (`function_typical`), 46 dB at every corner (`function`) | transistors, extracted core |
-| tone level, and the model's at the same corner | -6.17, -6.17 dBFS | -6.19, -6.16 dBFS | -6.56, -6.38 dBFS | | transistors, extracted core; model |
-| fundamental against the model | 0.00 dB | 0.03 dB | 0.18 dB | 0.5 dB (`agreement`) | transistors and model |
-| quantizer overloads, largest quantizer input | 0, 0.87 | 0, 0.79 | 0, 0.88 | 0 (`overload`) | transistors, extracted core |
+| in-band SNDR, -6 dBFS tone on bin 65, 256 clocks, Hann window | 58.3 dB | 54.1 dB | 54.7 dB | 50 dB at tt (`function_typical`), 46 dB at every corner (`function`) | transistors, extracted core |
+| tone level, and the model's at the same corner | -6.21, -6.17 dBFS | -6.19, -6.16 dBFS | -6.53, -6.38 dBFS | | transistors, extracted core; model |
+| fundamental against the model | 0.03 dB | 0.04 dB | 0.14 dB | 0.5 dB (`agreement`) | transistors and model |
+| quantizer overloads, largest quantizer input | 0, 0.87 | 0, 0.80 | 0, 0.89 | 0 (`overload`) | transistors, extracted core |
 | comparator output changes in reset | 0 | 0 | 0 | 0 (`reset_flips`) | transistors, extracted core |
 | power from every pin over the 256 clocks | 2.77 mW | 2.27 mW | 3.32 mW | 7 mW at tt (`power`) | transistors, extracted core |
 | of it from VREF | 0.44 mW | 0.40 mW | 0.48 mW | | transistors, extracted core |
-| largest reference error at the decisions (VCMI, VREFH, VCMC) | 0.27, 0.07, 0.03 mV | 0.19, 0.06, 0.05 mV | 0.41, 0.20, 0.10 mV | 1 mV (`modulator_reference_error`) | transistors, extracted core |
-| summing-node common mode from VCMI in the transfer phase, largest | 22 mV | 10 mV | 40 mV | | transistors, extracted core |
-| Newton iterations a clock, time points a clock | 1,186, 265 | 1,250, 272 | 1,094, 252 | 800 (`modulator_cost`, out of reach) | transistors, extracted core |
+| largest reference error at the decisions (VCMI, VREFH, VCMC) | 0.25, 0.13, 0.04 mV | 0.18, 0.06, 0.05 mV | 0.40, 0.17, 0.10 mV | 1 mV (`modulator_reference_error`) | transistors, extracted core |
+| summing-node common mode from VCMI in the transfer phase, largest | 22 mV | 8 mV | 38 mV | | transistors, extracted core |
+| Newton iterations a clock, time points a clock | 1,139, 257 | 1,229, 267 | 1,083, 248 | 800 (`modulator_cost`, out of reach) | transistors, extracted core |
 | MOSFETs (the extracted core's fingers counted one by one) | 1,384 | 1,384 | 1,384 | | |
-| CPU time of the transient | 43 minutes | 45 minutes | 40 minutes | 95 (the bench's limit) | |
+| CPU time of the transient, six to ten runs on eight cores | 51 minutes | 56 minutes | 48 minutes | 95 (the bench's limit) | |
 
 ![output spectrum at tt](doc/spectrum_tt.png)
 
 The notch of the noise transfer function sits at +4 MHz and none at -4 MHz,
 and the shaped noise rises toward the band edges (the plot is from the run of
 commit ae1684d, with the estimated 1.5 ns bridge delays). The SNDR reads
-56.8 to 58.5 dB over the corners in this run (54.1 to 56.4 dB with an 18 fC
+54.1 to 58.3 dB over the corners in these runs (56.8 to 58.5 dB with an
+11 fC floor and the 1.15 um trim before, 54.1 to 56.4 dB with an 18 fC
 floor), and read 51.3 to 54.9 dB before the comparators had their
 neutralizing caps, against the 54.7 to 64 dB that
 an ideal loop gives over tone phases at this record length. The largest
@@ -150,8 +153,9 @@ passives, and fast ones with high supply, heat and fast passives. Each block's
 short bench was also run once, outside CI, at the crossings that the
 specification's ranges allow (`make crossed`, corners in
 `benches/crossed.toml`), on the files of commit ae1684d with the drawn core
-extracted, and the comparator bench again on those of commit 52368dd, which
-added the comparator's neutralizing caps. Every row held, so no crossed case
+extracted, the comparator bench again on those of commit 52368dd, which
+added the comparator's neutralizing caps, and the `dacmatch` and `trimread`
+benches on those of commit 5d33f90, which sized the trim at 1.19 um. Every row held, so no crossed case
 was added to the configuration.
 
 | row | slow, 85 C | fast at 1.08 V, 85 C | slow with fast passives, -40 C | fast with slow passives, 1.32 V, 85 C | limit |
@@ -160,7 +164,8 @@ was added to the configuration.
 | differential and common-mode phase margin | 76.8, 96.7 deg | 73.3, 100.7 deg | 84.4, 100.7 deg | 73.8, 95.2 deg | 60 and 45 deg |
 | first integrator settling to 0.2% (extracted core) | 22.8 ns | 17.5 ns | 16.8 ns | 22.7 ns | at most 28 ns |
 | bias start-up, references within 0.1% | 0.15, 0.67 us | 0.15, 0.51 us | 0.11, 0.52 us | 0.16, 0.66 us | 5 us, 1 us |
-| trim step, shorter reach | 0.0353%, 1.094% | 0.0352%, 1.091% | 0.0352%, 1.091% | 0.0351%, 1.088% | under 0.04%, at least 1% |
+| trim step, shorter reach (commit 5d33f90) | 0.0376%, 1.166% | 0.0378%, 1.169% | 0.0377%, 1.170% | 0.0376%, 1.166% | under 0.04%, at least 1% |
+| the same read through the first integrator (extracted core, commit 5d33f90) | 0.0358%, 1.042% | 0.0356%, 1.041% | 0.0360%, 1.079% | 0.0375%, 1.133% | under 0.04%, at least 1% |
 | P1E lead, gaps P1 to P2 and P2 to P1 | 7.24, 1.33, 1.31 ns | 6.05, 0.93, 0.91 ns | 6.51, 1.27, 1.24 ns | 7.21, 0.69, 0.67 ns | 5 to 9 ns, 0.5 to 1.5 ns |
 | comparator clock between decisions | 0.32% | 0.44% | 0.30% | 0.47% | at most 10% |
 | third harmonic of the sampled input | -113.3 dBc | -104.8 dBc | -102.1 dBc | -115.3 dBc | at most -75 dBc |
@@ -201,7 +206,7 @@ The whole-modulator run is budgeted in Newton iterations a clock, a count that
 machine load cannot move, and the bench prints it with the time points a clock
 and the MOSFET count. The bench uses trapezoidal integration, `xtrtol=7` (so
 that the XSPICE logic does not cut the truncation error factor to 1), a 5 ns
-step cap, an 11 fC charge floor in the truncation error test and the KLU
+step cap, a 12 fC charge floor in the truncation error test and the KLU
 solver, and it starts from zero (`uic`) with a 10 ns supply ramp. The design
 notes give the attempts behind each setting.
 
@@ -223,7 +228,8 @@ notes give the attempts behind each setting.
 | the flow's bridge delays (4.413, 2.792 and 1.87 ns), outside CI on the netlists of commit 7f3f231, tt / slow / fast | 994 / 992 / 946 | 208 / 204 / 202 | 1,384 | 67, 66 and 61 CPU minutes |
 | comparators with neutralizing caps, 20 fC, clean-clone CI run of commit d978468, tt / slow / fast | stopped at clock 170 (slow) and 168 (fast), each at a decision | | 1,384 | |
 | the same with an 18 fC floor, clean-clone CI run of commit 29cc7f8, tt / slow / fast | 987 / 1,095 / 966 | 215 / 226 / 208 | 1,384 | 34, 38 and 33 CPU minutes |
-| the same with an 11 fC floor (the bench), clean-clone CI run of commit dc1c157, tt / slow / fast | 1,186 / 1,250 / 1,094 | 265 / 272 / 252 | 1,384 | 43, 45 and 40 CPU minutes |
+| the same with an 11 fC floor, clean-clone CI run of commit dc1c157, tt / slow / fast | 1,186 / 1,250 / 1,094 | 265 / 272 / 252 | 1,384 | 43, 45 and 40 CPU minutes |
+| 1.19 um trim with a 12 fC floor (the bench), hand runs on commit 5d33f90, tt / slow / fast | 1,139 / 1,229 / 1,083 | 257 / 267 / 248 | 1,384 | 51, 56 and 48 CPU minutes, six to ten runs on eight cores |
 
 An iteration of the whole circuit costs 11 to 17 ms on this machine, 9 to 14 us
 a MOSFET, two to three times the figure that the plan was budgeted with, so a
@@ -237,7 +243,9 @@ comparators' neutralizing caps and the 11 fC floor, which the run needs to
 resolve VREFH at the decisions, raise the figures by 19% (tt), 26% (slow)
 and 16% (fast) over commit 7f3f231, which the design notes give
 ("Whole-modulator run stopping at the decisions with the neutralizing
-caps").
+caps"). With the trim's 1.19 um unit capacitors the run stopped at fast
+with 11 fC and ran every corner with 12 fC, 4, 2 and 1% under the 11 fC
+figures (design notes, "Trim reach short through the first integrator").
 
 ## Drawn integrator core
 
@@ -326,15 +334,15 @@ gives both, the band sum and that word by clock edges. The measured record
 is then 8192 clocks with the tone on bin 2081 at phase zero and -6 dBFS,
 after trim.
 
-Figures of the model, from the model bench in the clean-clone CI run of
-commit 29cc7f8, one run for each corner and fixed mismatch sample (the rows'
-five samples, plus a nominal run for the stretch rows):
+Figures of the model, from hand runs of the model bench on commit 5d33f90,
+one run for each corner and fixed mismatch sample (the rows' five samples,
+plus a nominal run for the stretch rows):
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 58.3 to 59.3 dB | 59.1 to 59.6 dB | 57.7 to 58.5 dB | at least 57 dB (`sndr`) |
-| image rejection after trim, five mismatch samples | 78.7 to 92.7 dB | 78.4 to 91.3 dB | 79.0 to 93.7 dB | at least 55 dB (`image_rejection`) |
-| trim code found, five mismatch samples (nominal devices) | -2 to +2 (0) | -1 to +1 (0) | -2 to +2 (0) | |
+| SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 58.2 to 59.2 dB | 59.1 to 60.0 dB | 57.2 to 58.8 dB | at least 57 dB (`sndr`) |
+| image rejection after trim, five mismatch samples | 79.0 to 92.9 dB | 79.4 to 91.3 dB | 77.0 to 92.1 dB | at least 55 dB (`image_rejection`) |
+| trim code found, five mismatch samples (nominal devices) | -1 to +1 (0) | -1 to +1 (0) | -1 to +2 (0) | |
 | SNDR and image rejection, nominal devices (stretch rows) | 58.9, 84.5 dB | 59.7, 84.4 dB | 57.7, 83.3 dB | 60 dB (missed) and 70 dB (met), printed only |
 | ideal loop, same stimulus | 59.3 dB | 59.3 dB | 59.3 dB | |
 | input branch against the DACs (`input_gain`) | 0.982 | 0.985 | 0.959 | |
@@ -467,7 +475,10 @@ the model bench's block runs and then the three whole-modulator runs beside
 the block benches, and its fault check 25 minutes, in which all three
 planted faults were caught. The spec check of commit dc1c157 took 64
 minutes; the `trimread` bench's nine runs, about ten CPU minutes each with
-eight at once, make most of the difference.
+eight at once, make most of the difference. Commit 5d33f90, later than that run, sizes the
+trim's unit capacitors at 1.19 um, which takes `trim_range_loop` off the
+list, and moves the whole-modulator bench to a 12 fC floor, 1 to 4% fewer
+iterations a clock; no clean-clone CI run of it is recorded on this page.
 
 ## Layout of the repository
 
