@@ -126,7 +126,12 @@ def quantizer_deck(path):
     sources at the bias block's levels, so the run needs two warm-up clocks in
     place of sixteen, and five halving steps end each search within 0.02 LSB.
     The charge floor stays at the bench's 1e-15: at 1e-14 one fast sample
-    stopped with "timestep too small" as a comparator decided.
+    stopped with "timestep too small" as a comparator decided, and under
+    trapezoidal integration that floor moved trip points by up to 0.11 LSB.
+    Trapezoidal integration in place of the header's gear takes 0.64 of the
+    CPU time; each path stays one deck, since a comparator's trip point
+    depends on the decisions before its search (design notes, CI stopped at
+    its limit).
     """
     if path not in ("i", "q"):
         raise ValueError(f"path {path!r}: i or q")
@@ -137,6 +142,7 @@ def quantizer_deck(path):
         "xbias en vref ib1i ib1q ib2i ib2q vcmi vrefh vcmc vdd 0 bias\n":
             "vcmi_source vcmi 0 {vref/2}\nvcmc_source vcmc 0 {vref*0.5836}\n",
         ".param nwarm=16 nstep=7 ": ".param nwarm=2 nstep=5 ",
+        ".option chgtol=1e-15\n": ".option chgtol=1e-15 method=trap\n",
         "foreach output ci1 ci2 ci3 ci4 ci5 ci6 ci7 cq1 cq2 cq3 cq4 cq5 cq6 cq7\n": f"foreach output {outputs}\n",
     }
     for old, new in replaced.items():

@@ -139,6 +139,7 @@ def test_the_quantizer_deck_searches_one_path_with_bench_references():
     assert deck.count(" comparator\n") == 7 and deck.count("xtaili") == 7
     assert "foreach output cq1 cq2 cq3 cq4 cq5 cq6 cq7\n" in deck
     assert 'echo "trip_$path$number = $&trip"' in deck
+    assert ".option chgtol=1e-15 method=trap\n" in deck
     with pytest.raises(ValueError):
         modelbench.quantizer_deck("x")
 
