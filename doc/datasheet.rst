@@ -89,10 +89,12 @@ drawn core extracted), transistor figures from hand runs of the ``modulator``
 bench and the block benches with the extracted core, on the files of the
 commit that added this page, and the flow figures from ``make flow``. The
 quantizer figures, which the comparator's neutralizing caps change, are
-from the clean-clone CI run of commit 29cc7f8. The trim, DAC matching, model
-and whole-modulator figures, which the trim's 1.19 um unit capacitors and
-the whole-modulator bench's 12 fC charge floor change, are from hand runs of
-``signoff sim`` on commit 5d33f90.
+from the clean-clone CI run of commit 29cc7f8. The trim, DAC matching and
+whole-modulator figures, which the trim's 1.19 um unit capacitors and the
+whole-modulator bench's 12 fC charge floor change, are from hand runs of
+``signoff sim`` on commit 5d33f90, and the model figures, whose comparator
+searches commit 7e70383 moved to trapezoidal integration, from hand runs on
+that commit.
 
 .. list-table::
    :header-rows: 1
@@ -103,11 +105,11 @@ the whole-modulator bench's 12 fC charge floor change, are from hand runs of
      - from
    * - SNDR after trim, -6 dBFS, 1 MHz band, 8192 clocks, with unit and
        comparator mismatch
-     - 58.2 to 59.2 dB (tt), 59.1 to 60.0 dB (slow), 57.2 to 58.8 dB (fast)
+     - 58.2 to 59.0 dB (tt), 58.6 to 59.7 dB (slow), 57.4 to 58.2 dB (fast)
      - at least 57 dB (stretch 60 dB, missed)
      - model
    * - image rejection after trim
-     - 79.0 to 92.9 dB (tt), 79.4 to 91.3 dB (slow), 77.0 to 92.1 dB (fast)
+     - 79.0 to 92.9 dB (tt), 79.5 to 91.2 dB (slow), 77.0 to 92.7 dB (fast)
      - at least 55 dB (stretch 70 dB, met)
      - model
    * - whole modulator, 256 clocks, -6 dBFS: SNDR
@@ -234,7 +236,7 @@ search runs to the wrong end of the trim: +31 in the same model runs, with
 
 On the model the search gives code 0 (TRIM[5:0] = 000000) for nominal devices at
 every corner, and -1 to +2 over the fifteen mismatch samples (model bench,
-hand runs on commit 5d33f90). The model's tests put DAC2 1% high and 1% low
+hand runs on commit 7e70383). The model's tests put DAC2 1% high and 1% low
 and require the search to end within 1.25 codes of the code that cancels
 it.
 

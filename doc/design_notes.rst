@@ -920,3 +920,63 @@ Trim reach short through the first integrator
    so its nine runs add about 87 CPU minutes, some ten minutes, to CI: the
    spec check of the clean-clone CI run of commit 9d06ae5 took 74 minutes,
    against 64 for commit dc1c157, and the whole run 99 minutes.
+
+CI stopped at its limit
+   The clean-clone CI run of commit 6774663 was stopped at its 120 minutes
+   on the machine that lands commits, where commit dbeb0ea, with the same
+   benches, had run in 95. A clean-clone run of the same commit here took
+   125 minutes for its spec check alone, against 74 for commit 9d06ae5, and
+   its whole-modulator transients took 62, 68 and 58 CPU minutes against
+   51, 56 and 48 in hand runs of the same netlist: a machine's speed moves
+   that much from one run to the next, and the path through CI left no room
+   for it.
+
+   Cause, read from the start and end times of that run's folders. The
+   locked table's first rows are the model bench's, so its 18 runs held all
+   eight slots for the first 30 minutes, and the whole-modulator runs
+   started only then (69 minutes at slow). The ``quantizer`` bench's nine
+   runs, the longest of the block benches (873 CPU seconds at tt, 27 C),
+   were queued among the last and ran on 25 minutes after the
+   whole-modulator runs had ended. The fault check reran the DAC2 fault's
+   fifteen model runs two at a time, each as long as its longest deck, a
+   path's quantizer search (233 CPU seconds of the 620 of tt sample 1 under
+   gear), 6 to 7 minutes a pair.
+
+   Fix. The model bench's quantizer decks use trapezoidal integration: 148
+   CPU seconds instead of 233 for the I path of tt sample 1, so a model run
+   takes about 455 CPU seconds instead of 620 and a fault rerun's longest
+   deck 0.64 of its time. Of the 252 trip points of the 18 model runs at
+   tt, slow and fast (hand runs of ``signoff sim`` on commit 7e70383), 236
+   are within 1e-4 of full scale of gear's in the CI run of commit 6774663,
+   four within 0.001 LSB, and twelve one search step away (0.037 to 0.113
+   LSB): a decision that falls within the numerics of a trip point sends the
+   rest of the search to one side, under either method. The comparator
+   offsets add -70.8 dB or less to the model's in-band error
+   (``error_offset_db``). The SNDR after trim moves as any change of the
+   parameters moves it (tt sample 1, whose trip points all stayed within
+   1e-4, reads 58.53 dB against 59.22): 57.40 to 59.72 dB over the fifteen
+   samples against 57.24 to 60.02, image rejection 77.0 dB or more. The
+   project's own rows are ordered with the benches of the longest runs
+   first (``quantizer``, ``trimread``, ``distortion``, the DAC sweep), so
+   that they run beside the whole-modulator runs and the short runs fill the
+   end. Neither changes a circuit or a limit.
+
+   Not taken (single runs timed here, tt sample 1 or tt, 27 C):
+
+   * Trapezoidal integration in the ``quantizer`` bench: 539 CPU seconds
+     instead of 873, but three of each path's trip points moved by 0.008 of
+     full scale and the figure from 0.127 to 0.098 LSB, across the row's
+     limit. The bench keeps gear, and its figures stay those of the pending
+     row.
+   * A 1e-14 floor with trapezoidal integration in the model's decks (107
+     CPU seconds): trip points moved by up to 0.11 LSB in fast sample 2 and
+     slow sample 1.
+   * Each path's search split into two decks side by side (comparators 1 to
+     4 and 5 to 7) would have halved a fault rerun's longest deck, but
+     comparator Q5 of slow sample 1 then tripped 0.075 of full scale away,
+     under gear as well: a comparator's trip point depends on the decisions
+     before its search (design review D12 (a)), so each path stays one deck.
+   * Trapezoidal integration in the model's distortion deck read HD3 at
+     -95.4 dBc against -123.2 under gear; KLU in the quantizer deck took 243
+     CPU seconds against 233, and trapezoidal integration in the unit deck
+     26 against 28.

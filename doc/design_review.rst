@@ -63,7 +63,12 @@ matching row or part stands on the pending list (``signoff/pending``).
      - ``modulator`` prints ``iterations_per_clock``, ``points_per_clock``
        and ``mosfets``, held by the row ``modulator_cost`` (out of reach, see
        D6). The README records the short-run and whole-run figures and the
-       CI time.
+       CI time. The other CI runs are not under 60 CPU minutes: single runs
+       timed here take 455 CPU seconds a model run (18 in the spec check, 15
+       in the fault check), 873 a ``quantizer`` run, 634 a ``trimread`` run,
+       343 a ``settling`` run and 295 a ``distortion`` run (nine each), some
+       640 CPU minutes in all, which run beside the whole-modulator runs on
+       eight cores (pending ``other_runs_cpu``).
    * - R4
      - A bias stuck at zero is within 5% of its own final value from t = 0,
        and a failed crossing keeps an old value, so the start-up row could not

@@ -41,9 +41,11 @@ files of commit ae1684d, whose circuits the later commits leave as they are
 but for the comparator and the trim, and the flow on the files of commit
 7f3f231. The comparator and quantizer rows, which the comparator's
 neutralizing caps change, are marked with their runs. The trim, DAC
-matching, whole-modulator and model rows, which the trim's 1.19 um unit
+matching and whole-modulator rows, which the trim's 1.19 um unit
 capacitors and the whole-modulator bench's 12 fC charge floor change, are
-from hand runs on commit 5d33f90. The I-path first integrator core is drawn, and every row that names it (OTA gain
+from hand runs on commit 5d33f90, and the model rows, whose comparator
+searches commit 7e70383 moved to trapezoidal integration, from hand runs on
+that commit. The I-path first integrator core is drawn, and every row that names it (OTA gain
 and margins, settling, and the whole-modulator rows) simulates its extracted
 netlist. The rest of each bench is schematic, and the whole
 modulator is transistors throughout, with the rotation logic in Verilator
@@ -80,8 +82,8 @@ through d_cosim.
 | whole modulator: reference error over the record | 0.18 to 0.40 mV | at most 1 mV (own row) | transistors, extracted core | every corner |
 | whole modulator: Newton iterations a clock | 1,139 (tt), 1,229 (slow), 1,083 (fast), unmet | 800 (own row, out of reach) | transistors, extracted core | every corner |
 | whole modulator: fundamental against the model at the same corner | 0.03 (tt), 0.04 (slow), 0.14 (fast) dB | at most 0.5 dB | transistors and model | every corner |
-| SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 57.2 dB worst (fast), 58.2 to 60.0 dB at tt and slow | at least 57 dB | model, hand runs on commit 5d33f90 | every corner |
-| image rejection after trim, five mismatch samples | 77.0 dB worst (fast) | at least 55 dB | model, hand runs on commit 5d33f90 | every corner |
+| SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 57.4 dB worst (fast), 58.2 to 59.7 dB at tt and slow | at least 57 dB | model, hand runs on commit 7e70383 | every corner |
+| image rejection after trim, five mismatch samples | 77.0 dB worst (fast) | at least 55 dB | model, hand runs on commit 7e70383 | every corner |
 | routed rotation logic: setup / hold slack, violations | 1.81 / 0.29 ns slow, 4.37 / 0.12 ns fast, 0 | at least 0, 0 | routed layout | slow and fast Liberty |
 
 Drawing the core moved the figures of its rows only a little. Against the
@@ -105,8 +107,10 @@ against 800, out of reach after four attempts) and `quantizer_trip` (trip
 points up to 0.35 LSB from their thresholds against 0.1, out of reach after
 three). The list also names the design review's faults that no bench covers
 yet (the comparator hysteresis, the loop accuracy, the model's in-band error
-split, the flow's clock constraints and the integration figures). The stretch SNDR of 60 dB is missed (57.7 to 59.7 dB,
-printed only).
+split, the flow's clock constraints and the integration figures), and the
+CPU time of the CI runs other than the whole-modulator runs (some 640 CPU
+minutes, where the design review's R3 asked for under 60). The stretch SNDR
+of 60 dB is missed (57.7 to 59.5 dB, printed only).
 
 ## The whole modulator on transistors
 
@@ -314,7 +318,7 @@ header and netlist, so the drawn core is the extracted one:
 |---|---|
 | OTA DC gain and feedback factor, both stages | the `ota` bench's circuit, nominal devices (with mismatch its held transfer has no DC feedback and rails) |
 | settling residual | exp(-2 pi f_c t) from the loop crossover of the same run, an estimate |
-| comparator offsets, all fourteen | each comparator's trip point less its threshold, from the `quantizer` bench's circuit with the sample's mismatch: one deck a path (the Q deck's seed moved by 1000 so that the paths draw apart), the path's adder with its seven comparators, the clock generator and the pins' samplers, VCMI and VCMC from sources at the bias block's levels, two warm-up clocks and five halving search steps (within 0.02 LSB) |
+| comparator offsets, all fourteen | each comparator's trip point less its threshold, from the `quantizer` bench's circuit with the sample's mismatch: one deck a path (the Q deck's seed moved by 1000 so that the paths draw apart), the path's adder with its seven comparators, the clock generator and the pins' samplers, VCMI and VCMC from sources at the bias block's levels, two warm-up clocks and five halving search steps (within 0.02 LSB), trapezoidal integration with the bench's 1 fC floor |
 | DAC unit errors, trim step, input branch against the DACs | `benches/model/units.sp`: charge of every unit pair of the extracted core, DAC2 at codes +31 and -31, and the stage-1 input branch from 500 ohm |
 | HD3 of the sampled input | the `distortion` bench's network with bench references, two warm-up clocks |
 | noise | kT/C of the input, cross, damping and DAC branches in the sampling phase, plus `.noise` of the first integrator in its transfer phase, plus twice its `.noise` held in P1, which its own damping capacitor and the other path's cross capacitor sample (estimates: ngspice has no periodic noise analysis) |
@@ -334,16 +338,16 @@ gives both, the band sum and that word by clock edges. The measured record
 is then 8192 clocks with the tone on bin 2081 at phase zero and -6 dBFS,
 after trim.
 
-Figures of the model, from hand runs of the model bench on commit 5d33f90,
+Figures of the model, from hand runs of the model bench on commit 7e70383,
 one run for each corner and fixed mismatch sample (the rows' five samples,
 plus a nominal run for the stretch rows):
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 58.2 to 59.2 dB | 59.1 to 60.0 dB | 57.2 to 58.8 dB | at least 57 dB (`sndr`) |
-| image rejection after trim, five mismatch samples | 79.0 to 92.9 dB | 79.4 to 91.3 dB | 77.0 to 92.1 dB | at least 55 dB (`image_rejection`) |
+| SNDR after trim, -6 dBFS, 8192 clocks, five mismatch samples | 58.2 to 59.0 dB | 58.6 to 59.7 dB | 57.4 to 58.2 dB | at least 57 dB (`sndr`) |
+| image rejection after trim, five mismatch samples | 79.0 to 92.9 dB | 79.5 to 91.2 dB | 77.0 to 92.7 dB | at least 55 dB (`image_rejection`) |
 | trim code found, five mismatch samples (nominal devices) | -1 to +1 (0) | -1 to +1 (0) | -1 to +2 (0) | |
-| SNDR and image rejection, nominal devices (stretch rows) | 58.9, 84.5 dB | 59.7, 84.4 dB | 57.7, 83.3 dB | 60 dB (missed) and 70 dB (met), printed only |
+| SNDR and image rejection, nominal devices (stretch rows) | 58.9, 84.5 dB | 59.5, 85.0 dB | 57.7, 83.3 dB | 60 dB (missed) and 70 dB (met), printed only |
 | ideal loop, same stimulus | 59.3 dB | 59.3 dB | 59.3 dB | |
 | input branch against the DACs (`input_gain`) | 0.982 | 0.985 | 0.959 | |
 | noise per path: kT/C, transfer phase, hold phase (nominal devices) | 0.72e-3 of full scale | 0.72e-3 | 0.79e-3 | |
