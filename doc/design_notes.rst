@@ -959,7 +959,14 @@ CI stopped at its limit
    project's own rows are ordered with the benches of the longest runs
    first (``quantizer``, ``trimread``, ``distortion``, the DAC sweep), so
    that they run beside the whole-modulator runs and the short runs fill the
-   end. Neither changes a circuit or a limit.
+   end. Neither changes a circuit or a limit. The clean-clone CI run of
+   commit 6ad61f4 here, on a day when its whole-modulator runs took 64, 68
+   and 60 CPU minutes, ended in 122 minutes: spec check 100 (the
+   whole-modulator runs started 20 minutes into it instead of 30, the
+   quantizer runs 36 instead of 81), fault check 21. That is still over
+   the 110 minutes CI is to keep (pending ``ci_length``); the
+   whole-modulator runs alone hold the spec check for over an hour on such
+   a day.
 
    Not taken (single runs timed here, tt sample 1 or tt, 27 C):
 

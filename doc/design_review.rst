@@ -258,7 +258,9 @@ matching row or part stands on the pending list (``signoff/pending``).
        reach). In the clean-clone CI run of commit
        94de66d the 280-clock runs read 968 (tt), 1,009 (slow) and 938 (fast)
        iterations a clock in 43 to 46 CPU minutes, and the whole CI took 46
-       minutes.
+       minutes. The clean-clone CI run of commit 6ad61f4 took 122 minutes
+       here, with those runs at 1,139, 1,229 and 1,083 iterations a clock in
+       64, 68 and 60 CPU minutes (pending ``ci_length``).
    * - D7
      - Slow corner, 272 clocks, trapezoidal integration. Q-path comparator
        outputs changed while the comparators were in reset (clocks 49 and 59),

@@ -109,8 +109,9 @@ three). The list also names the design review's faults that no bench covers
 yet (the comparator hysteresis, the loop accuracy, the model's in-band error
 split, the flow's clock constraints and the integration figures), and the
 CPU time of the CI runs other than the whole-modulator runs (some 640 CPU
-minutes, where the design review's R3 asked for under 60). The stretch SNDR
-of 60 dB is missed (57.7 to 59.5 dB, printed only).
+minutes, where the design review's R3 asked for under 60) and the length of
+CI itself (122 minutes in the last clean-clone run here, against 110). The
+stretch SNDR of 60 dB is missed (57.7 to 59.5 dB, printed only).
 
 ## The whole modulator on transistors
 
@@ -469,20 +470,27 @@ Run the tests (pytest, then `signoff run` on every configuration in
 
 `.ci/run` installs the Python packages, checks that the tools are present,
 prints the open items, builds the Verilator model of the rotation logic and
-runs `make test`. The clean-clone run of commit 9d06ae5 (empty HOME,
-`../shared` beside the clone) ran to its end in 99 minutes on 8 cores with
-nothing else running (other simulations paused): 163 pytest cases passed,
-the lock check passed, SIGNOFF OPEN for `signoff/fogquadsdm.toml`, whose
-only failing items are the three rows on the pending list, and SIGNOFF PASS
-for `signoff/integrator_core.toml`. Its spec check took 74 minutes, most of it
-the model bench's block runs and then the three whole-modulator runs beside
-the block benches, and its fault check 25 minutes, in which all three
-planted faults were caught. The spec check of commit dc1c157 took 64
-minutes; the `trimread` bench's nine runs, about ten CPU minutes each with
-eight at once, make most of the difference. Commit 5d33f90, later than that run, sizes the
-trim's unit capacitors at 1.19 um, which takes `trim_range_loop` off the
-list, and moves the whole-modulator bench to a 12 fC floor, 1 to 4% fewer
-iterations a clock; no clean-clone CI run of it is recorded on this page.
+runs `make test`. The clean-clone CI run of commit 6774663 was stopped at
+its 120 minutes on the machine that lands commits, where commit dbeb0ea, with
+the same benches, had run in 95 (design notes, "CI stopped at its limit").
+Commit 7e70383 moves the model bench's comparator searches to trapezoidal
+integration and puts the project's rows with the longest runs first. The
+clean-clone run of commit 6ad61f4 here (empty HOME, `../shared` beside the
+clone, nothing else running) ended in 122 minutes on 8 cores, exit 0: 163
+pytest cases passed, the lock check passed, SIGNOFF OPEN for
+`signoff/fogquadsdm.toml`, whose only failing items are `modulator_cost` and
+`quantizer_trip` on the pending list, and SIGNOFF PASS for
+`signoff/integrator_core.toml`. Its spec check took 100 minutes: the model
+bench's runs held the eight slots for the first 20 minutes, and the three
+whole-modulator runs (64, 68 and 60 CPU minutes, against 51, 56 and 48 in
+hand runs of the same netlist, so this machine ran about 1.2 times slower
+than on those) ran beside the block benches, which ended 11 minutes after
+them. Its fault check took 21 minutes, in which all three planted faults were
+caught. A clean-clone run of commit 6774663 here, on a day of the same speed
+(62, 68 and 58 CPU minutes), took 125 minutes for its spec check, and its
+fault check had run 27 minutes without ending when it was read. The 110
+minutes that CI is to keep on a slow machine were not met in this run
+(pending `ci_length`).
 
 ## Layout of the repository
 
