@@ -971,13 +971,14 @@ CI stopped at its limit
    Not taken (single runs timed here, tt sample 1 or tt, 27 C):
 
    * Trapezoidal integration in the ``quantizer`` bench: 539 CPU seconds
-     instead of 873, but three of each path's trip points moved by 0.008 of
-     full scale and the figure from 0.127 to 0.098 LSB, across the row's
-     limit. The bench keeps gear, and its figures stay those of the pending
-     row.
+     instead of 873 at tt, 27 C, but three of each path's trip points moved
+     by 0.008 of full scale and the figure there from 0.127 to 0.098 LSB,
+     across the row's limit. The bench keeps gear, and its figures stay
+     those of the pending row.
    * A 1e-14 floor with trapezoidal integration in the model's decks (107
-     CPU seconds): trip points moved by up to 0.11 LSB in fast sample 2 and
-     slow sample 1.
+     CPU seconds): in runs with each path split into two decks, comparators
+     Q2 and Q3 of fast sample 2 and Q1 of slow sample 1, whose searches
+     there follow the same decisions as in one deck, moved by 0.11 LSB.
    * Each path's search split into two decks side by side (comparators 1 to
      4 and 5 to 7) would have halved a fault rerun's longest deck, but
      comparator Q5 of slow sample 1 then tripped 0.075 of full scale away,
